@@ -1,0 +1,50 @@
+PYTHON ?= python3
+CELLS := ota_lin
+CONFIG := signoff/chaos_core.toml
+
+.PHONY: all netlist cells layout check-layout pytest test signoff headroom timing clean
+
+all: netlist layout
+
+# schematic netlists, sized from design/sizes.toml
+netlist: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: cells/%.sch cells/%.sym design/sizes.toml skyspiral/netlist.py
+	$(PYTHON) -m skyspiral.netlist $* -o $@
+
+# refresh the committed netlists
+cells: netlist
+	for c in $(CELLS); do cp build/cells/$$c.spice cells/$$c.spice; done
+
+# layouts
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml
+	$(PYTHON) layout/$*.py -o $@
+
+check-layout: layout
+	$(PYTHON) layout/check.py $(CELLS:%=build/gds/%.gds)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the test command: unit tests, then the whole sign-off run
+test: netlist layout
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/check.py $(CELLS:%=build/gds/%.gds)
+	signoff run $(CONFIG)
+
+headroom:
+	$(PYTHON) -m skyspiral.headroom > doc/ota_lin_headroom.rst
+
+signoff: netlist layout
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# wall time of one extracted ota_lin transient (200 periods at 2 MHz), on one core
+timing: netlist layout
+	signoff run $(CONFIG) --only pex
+	mkdir -p build/timing && cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/timing/
+	cd build/timing && /usr/bin/time -f "ota_lin sine: %e s wall, %U s user" env PDK=ihp-sg13g2 ngspice -b ../../benches/timing/ota_lin_sine.sp | grep -i iout_pp

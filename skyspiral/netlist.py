@@ -1,0 +1,226 @@
+"""Sized SPICE netlist of a cell from its xschem schematic and design/sizes.toml.
+
+python3 -m skyspiral.netlist ota_lin -o build/cells/ota_lin.spice [--root .]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+SIZES = Path("design") / "sizes.toml"
+XSCHEM_TIMEOUT = 300
+
+# symbols that xschem writes no device line for
+NO_DEVICE = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym", "noconn.sym", "title.sym"}
+
+# parameter suffixes; sizes.toml holds widths and lengths in um
+UNITS = {"w": "u", "l": "u"}
+
+PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
+INSTANCE = re.compile(r"^C \{([^}]*)\}[^{\n]*\{(.*?)(?<!\\)\}", re.MULTILINE | re.DOTALL)
+PARAMETER = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(.*)$")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def load_sizes(root, cell):
+    path = root / SIZES
+    if not path.is_file():
+        raise NetlistError(f"{SIZES} not found under {root}")
+    try:
+        with open(path, "rb") as handle:
+            sizes = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{SIZES} can not be read: {error}") from error
+    table = sizes.get(cell)
+    if not isinstance(table, dict):
+        raise NetlistError(f"{SIZES} has no table [{cell}]")
+    return table
+
+
+def symbol_pins(path):
+    pins = re.findall(r"^B 5 [^{]*\{[^}]*\bname=([^\s}]+)", path.read_text(), re.MULTILINE)
+    if not pins:
+        raise NetlistError(f"{path.name} has no pins")
+    return pins
+
+
+def schematic_devices(path):
+    devices = []
+    for symbol, properties in INSTANCE.findall(path.read_text()):
+        if Path(symbol).name in NO_DEVICE:
+            continue
+        name = re.search(r"(?:^|\s)name=(\S+)", properties)
+        if name is None:
+            raise NetlistError(f"{path.name}: an instance of {symbol} has no name")
+        devices.append(name.group(1))
+    if not devices:
+        raise NetlistError(f"{path.name} holds no devices")
+    return devices
+
+
+def run_xschem(xschem, root, cell, folder):
+    program = shutil.which(xschem)
+    if program is None:
+        raise NetlistError(f"{xschem} not found on PATH")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NetlistError("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / KIT / "libs.tech" / "xschem" / "xschemrc"
+    if not rcfile.is_file():
+        raise NetlistError(f"{rcfile} not found")
+
+    # xschem can exit 1 without a netlist when HOME has no .xschem, so it gets
+    # a private HOME that has one; the kit's xschemrc chooses its kit from PDK
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    output = folder / "netlist"
+    output.mkdir()
+    environment = dict(os.environ, HOME=str(home), PWD=str(folder), PDK=KIT,
+                       XSCHEM_USER_LIBRARY_PATH=str(root / "cells"))
+
+    command = [program, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
+               "--tcl", "set undo_type memory; set top_is_subckt 1; set lvs_netlist 0",
+               "-o", str(output), "-N", f"{cell}.spice", str(root / "cells" / f"{cell}.sch")]
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise NetlistError(f"xschem did not finish within {XSCHEM_TIMEOUT} s") from error
+    log = (result.stdout + result.stderr).strip()
+    if result.returncode != 0:
+        raise NetlistError(f"xschem exited with {result.returncode}:\n{log}")
+    # a short or a missing symbol is only reported in the log, and the exit code stays 0
+    problems = [line for line in log.splitlines() if line.startswith("Error") or "not found" in line]
+    if problems:
+        raise NetlistError(f"xschem reported problems in cells/{cell}.sch:\n" + "\n".join(problems))
+    path = output / f"{cell}.spice"
+    if not path.is_file():
+        raise NetlistError(f"xschem wrote no netlist:\n{log}")
+    return path.read_text()
+
+
+def statements(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation without a statement: {line}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse(text, cell, pins, devices):
+    lines = statements(text)
+    if not lines or lines[0].split()[:2] != [".subckt", cell]:
+        raise NetlistError(f"xschem netlist does not begin with .subckt {cell}")
+    ports = lines[0].split()[2:]
+    if ports != pins:
+        raise NetlistError(f"ports of {cell} are {' '.join(ports)}, the symbol has {' '.join(pins)}")
+    if lines[-1] != ".ends":
+        raise NetlistError(f"xschem netlist of {cell} has no .ends, it is cut short")
+
+    body = lines[1:-1]
+    for line in body:
+        if not line.upper().startswith("X"):
+            raise NetlistError(f"unexpected line in the netlist of {cell}: {line}")
+    # kit symbols prefix the instance name with X
+    written = {line.split()[0].upper() for line in body}
+    missing = [name for name in devices if not {name.upper(), "X" + name.upper()} & written]
+    if missing or len(body) != len(devices):
+        raise NetlistError(f"xschem netlist of {cell} has {len(body)} device lines for "
+                           f"{len(devices)} instances, missing: {' '.join(missing) or 'none'}")
+    return lines[0], body
+
+
+def number(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise NetlistError(f"{SIZES} key {key} is not a number: {value!r}")
+    if value <= 0:
+        raise NetlistError(f"{SIZES} key {key} is not positive: {value!r}")
+    return format(Decimal(repr(value)).normalize(), "f")
+
+
+def substitute(line, table, cell):
+    fields = line.split()
+    for index, field in enumerate(fields):
+        match = PARAMETER.match(field)
+        if match is None:
+            continue
+        parameter, value = match.groups()
+        if not value:
+            raise NetlistError(f"{fields[0]}: {parameter} is empty, a placeholder was not passed through")
+        placeholder = PLACEHOLDER.fullmatch(value)
+        if placeholder is None:
+            continue
+        key = placeholder.group(1)
+        if key not in table:
+            raise NetlistError(f"{SIZES} [{cell}] has no key {key} (used by {fields[0]})")
+        fields[index] = f"{parameter}={number(table[key], key)}{UNITS.get(parameter, '')}"
+    result = " ".join(fields)
+    if re.search(r"[{}@]", result):
+        raise NetlistError(f"placeholder left unresolved: {result}")
+    return result
+
+
+def build(root, cell, xschem="xschem"):
+    root = Path(root).resolve()
+    schematic = root / "cells" / f"{cell}.sch"
+    symbol = root / "cells" / f"{cell}.sym"
+    for path in (schematic, symbol):
+        if not path.is_file():
+            raise NetlistError(f"cells/{path.name} not found under {root}")
+    table = load_sizes(root, cell)
+    pins = symbol_pins(symbol)
+    devices = schematic_devices(schematic)
+
+    with tempfile.TemporaryDirectory(prefix="skyspiral-netlist-") as folder:
+        text = run_xschem(xschem, root, cell, Path(folder))
+    header, body = parse(text, cell, pins, devices)
+
+    lines = [f"* generated by skyspiral.netlist from cells/{cell}.sch and {SIZES.as_posix()}", header]
+    lines += [substitute(line, table, cell) for line in body]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="skyspiral.netlist", description=__doc__.splitlines()[0])
+    parser.add_argument("cell")
+    parser.add_argument("-o", "--output", required=True, type=Path)
+    parser.add_argument("--root", type=Path, default=Path.cwd(),
+                        help="project root holding cells/ and design/ (default: the current directory)")
+    parser.add_argument("--xschem", default="xschem")
+    args = parser.parse_args(argv)
+
+    try:
+        text = build(args.root, args.cell, args.xschem)
+    except NetlistError as error:
+        print(f"skyspiral.netlist: error: {error}", file=sys.stderr)
+        return 1
+
+    # write beside the target and rename, so a failed run leaves no partial file
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    partial = args.output.with_name(args.output.name + ".partial")
+    partial.write_text(text)
+    partial.replace(args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

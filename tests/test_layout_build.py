@@ -1,0 +1,94 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "ota_lin.py"
+SIZES = ROOT / "design" / "sizes.toml"
+PORTS = ["INP", "INN", "OUT", "VBN", "VDD", "VSS"]
+
+# metal drawing layer and its pin purpose
+METALS = {(8, 2): (8, 0), (10, 2): (10, 0), (30, 2): (30, 0)}
+
+
+def build(output, sizes=None):
+    command = [sys.executable, str(SCRIPT), "-o", str(output)]
+    if sizes is not None:
+        command += ["--sizes", str(sizes)]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    output = tmp_path_factory.mktemp("gds") / "ota_lin.gds"
+    result = build(output)
+    assert result.returncode == 0, result.stderr
+    assert output.is_file()
+    loaded = db.Layout()
+    loaded.read(str(output))
+    return loaded
+
+
+def test_top_cell(layout):
+    assert [cell.name for cell in layout.top_cells()] == ["ota_lin"]
+
+
+def test_ports_labelled_on_metal(layout):
+    top = layout.top_cell()
+    found = {}
+    for pin, drawn in METALS.items():
+        index = layout.find_layer(*pin)
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*drawn)))
+        for text in db.Texts(top.shapes(index)).each():
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            found[text.string] = not (spot & metal).is_empty()
+    assert sorted(found) == sorted(PORTS)
+    assert all(found.values()), f"labels off metal: {[name for name, on in found.items() if not on]}"
+
+
+def sizes_with(tmp_path, edit):
+    path = tmp_path / "sizes.toml"
+    path.write_text(edit(SIZES.read_text()))
+    return path
+
+
+def renamed_table(text):
+    return text.replace("[ota_lin]", "[ota_lin_old]")
+
+
+def dropped_key(text):
+    return re.sub(r"(?m)^deg_l\s*=.*$", "", text)
+
+
+def garbled_value(text):
+    return re.sub(r"(?m)^pair_w\s*=.*$", 'pair_w = "wide"', text)
+
+
+def broken_toml(text):
+    return text.replace("[ota_lin]", "[ota_lin")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (renamed_table, "has no [ota_lin] table"),
+    (dropped_key, "deg_l"),
+    (garbled_value, "pair_w"),
+    (broken_toml, "is not valid TOML"),
+])
+def test_bad_sizes_fail(tmp_path, edit, message):
+    output = tmp_path / "ota_lin.gds"
+    result = build(output, sizes_with(tmp_path, edit))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_missing_sizes_fail(tmp_path):
+    result = build(tmp_path / "ota_lin.gds", tmp_path / "absent.toml")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr

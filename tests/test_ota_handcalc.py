@@ -1,0 +1,215 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from skyspiral.measure import read_wrdata, zero_crossing
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "ota_lin_dc.sp"
+CELL = ROOT / "cells" / "ota_lin.spice"
+
+NMOS = "nsg13_lv_nmos"
+PMOS = "nsg13_lv_pmos"
+DEVICES = {
+    "xm1a": NMOS, "xm1b": NMOS, "xm2a": NMOS, "xm2b": NMOS,
+    "xt1a": NMOS, "xt1b": NMOS, "xt2a": NMOS, "xt2b": NMOS,
+    "xm3a": PMOS, "xm3b": PMOS, "xm4a": PMOS, "xm4b": PMOS,
+}
+SEGMENTS = [f"xr{index}" for index in range(1, 9)]
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    assert models.is_dir(), f"no ngspice models at {models}"
+    return models
+
+
+def bench_body():
+    """The bench's elements, without its title, analysis, control block and .end."""
+    lines = BENCH.read_text().splitlines()[1:]
+    body, in_control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        if not in_control and not word.startswith((".dc", ".end")):
+            body.append(line)
+        if word.startswith(".endc"):
+            in_control = False
+    return body
+
+
+def control_lines():
+    lines = ["set num_threads=1", "op", "let supply = -i(vdd)", 'echo "cell.idd = $&supply"',
+             "let output = i(vout)", 'echo "cell.iout = $&output"']
+    probes = [(device, f"@n.xdut.{device}.{model}[{name}]")
+              for device, model in DEVICES.items() for name in ("ids", "gm", "gmb", "gds")]
+    probes += [(device, f"@n.xdut.{device}.nr1[{name}]")
+               for device in SEGMENTS for name in ("r_dc", "v", "ibody")]
+    for device, probe in probes:
+        name = probe.split("[")[1].rstrip("]")
+        lines += [f"let probe = {probe}", f'echo "{device}.{name} = $&probe"']
+    lines += ["dc vinp 0.58 0.62 1m",
+              "set wr_singlescale", "set wr_vecnames",
+              "let iout = i(vout)",
+              "wrdata slope.txt iout"]
+    return lines
+
+
+def simulate(folder):
+    models = kit_models()
+    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
+    deck = [
+        "* ota_lin operating point and slope at tt",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".include {CELL}",
+        ".temp 27",
+        ".param vdd=1.2",
+        *bench_body(),
+        ".control", *control_lines(), ".endc",
+        ".end",
+    ]
+    (folder / "op.sp").write_text("\n".join(deck) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+
+    values = {}
+    for match in re.finditer(r"^(\w+\.\w+) = (\S+)$", result.stdout, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    expected = 12 * 4 + 8 * 3 + 2
+    assert len(values) == expected, f"{len(values)} of {expected} op values read\n{log}"
+    return values, read_wrdata(folder / "slope.txt", ("v-sweep", "iout"))
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ota_handcalc"))
+
+
+def side(values, devices, name):
+    return sum(values[f"{device}.{name}"] for device in devices)
+
+
+class SmallSignal:
+    """Conductances of the operating point, each side's two units summed."""
+
+    def __init__(self, values):
+        pair1, pair2 = ("xm1a", "xm1b"), ("xm2a", "xm2b")
+        diode, output = ("xm3a", "xm3b"), ("xm4a", "xm4b")
+        self.gm1 = side(values, pair1, "gm")
+        self.gm1_source = sum(side(values, pair1, name) for name in ("gm", "gmb", "gds"))
+        self.gm2_source = sum(side(values, pair2, name) for name in ("gm", "gmb", "gds"))
+        self.gds1 = side(values, pair1, "gds")
+        self.diode = side(values, diode, "gm") + side(values, diode, "gds")
+        self.mirror = side(values, output, "gm") / self.diode
+        self.tail1 = side(values, ("xt1a", "xt1b"), "gds")
+        self.tail2 = side(values, ("xt2a", "xt2b"), "gds")
+        self.resistance = side(values, SEGMENTS, "r_dc")
+
+
+def hand_gm(point):
+    """Gm = (1 + k) (gm1 / gm1') / (1/gm1' + 1/gm2' + R).
+
+    gm' = gm + gmb + gds is the conductance seen into a pair side's source, and
+    gm1 / gm1' is the share of the gate voltage that reaches it, because the
+    bulk stays at VSS while the source moves. k = gm4 / (gm3 + gds3) is the
+    mirror's factor. The tails and the drain of the INP side are left ideal.
+    """
+    return ((1 + point.mirror) * (point.gm1 / point.gm1_source)
+            / (1 / point.gm1_source + 1 / point.gm2_source + point.resistance))
+
+
+def nodal_gm(point):
+    """The same half circuits with the tails' gds and the diode's load on the INP drain."""
+    drain = 1 + point.gds1 / point.diode
+    source1 = point.gm1_source + drain * point.tail1
+    source2 = point.gm2_source + point.tail2
+    chain = point.gm1 / source1 / (point.resistance + drain / source1 + 1 / source2)
+    node1 = (point.gm1 - drain * chain) / source1
+    node2 = chain / source2
+    return point.mirror * (point.tail1 * node1 + chain) - (point.tail2 * node2 - chain)
+
+
+def dc_slope(table):
+    vinp, iout = table["v-sweep"], table["iout"]
+    centre = int(np.argmin(np.abs(vinp - 0.6)))
+    return (iout[centre + 1] - iout[centre - 1]) / (vinp[centre + 1] - vinp[centre - 1])
+
+
+def test_bias_matches_sizes():
+    sizes = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())["ota_lin"]
+    body = "\n".join(bench_body())
+    diodes = re.findall(r"^xbias\d+ vbn vbn 0 0 sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$",
+                        body, re.MULTILINE)
+    assert len(diodes) == sizes["tail_units"]
+    for width, length in diodes:
+        assert float(width) == sizes["tail_w"]
+        assert float(length) == sizes["tail_l"]
+    current = re.search(r"^ibias vbias vbn (\S+)u$", body, re.MULTILINE)
+    assert current and float(current.group(1)) == sizes["tail_current_ua"]
+
+
+def test_tails_carry_the_bias(run):
+    values, _ = run
+    for devices in (("xt1a", "xt1b"), ("xt2a", "xt2b")):
+        assert side(values, devices, "ids") == pytest.approx(4e-6, rel=0.10)
+
+
+def test_chain_resistance_matches_op(run):
+    values, _ = run
+    # every segment carries the same current, so the chain's V/I checks the model's own r_dc
+    current = values["xr1.ibody"]
+    voltage = side(values, SEGMENTS, "v")
+    assert abs(current) > 1e-9
+    assert voltage / current == pytest.approx(side(values, SEGMENTS, "r_dc"), rel=0.01)
+
+
+def test_hand_gm_matches_slope(run):
+    values, table = run
+    point = SmallSignal(values)
+    slope = dc_slope(table)
+    print(f"\ngm1 {point.gm1 * 1e6:.2f} uS, gm1' {point.gm1_source * 1e6:.2f} uS, "
+          f"gm2' {point.gm2_source * 1e6:.2f} uS, R {point.resistance / 1e3:.2f} kohm, "
+          f"k {point.mirror:.4f}")
+    print(f"hand Gm {hand_gm(point) * 1e6:.3f} uS, nodal {nodal_gm(point) * 1e6:.3f} uS, "
+          f"dc slope {slope * 1e6:.3f} uS")
+    assert hand_gm(point) == pytest.approx(slope, rel=0.05)
+
+
+def test_nodal_gm_matches_slope(run):
+    values, table = run
+    assert nodal_gm(SmallSignal(values)) == pytest.approx(dc_slope(table), rel=0.01)
+
+
+def test_supply_current_is_the_mirror_current(run):
+    # VDD feeds only the mirror, which carries the two tails plus the current that leaves
+    # through OUT (ngspice counts it positive into the holding source)
+    values, _ = run
+    mirror = side(values, ("xm3a", "xm3b", "xm4a", "xm4b"), "ids")
+    tails = side(values, ("xt1a", "xt1b", "xt2a", "xt2b"), "ids")
+    assert values["cell.idd"] == pytest.approx(mirror, rel=1e-3)
+    assert values["cell.idd"] - tails == pytest.approx(values["cell.iout"], rel=0.02)
+    assert tails == pytest.approx(8e-6, rel=0.05)
+
+
+def test_offset_matches_current_over_gm(run):
+    # the systematic offset, read as the zero crossing and as Iout(0)/gm
+    _, table = run
+    vinp, iout = table["v-sweep"], table["iout"]
+    centre = int(np.argmin(np.abs(vinp - 0.6)))
+    offset = zero_crossing(vinp - 0.6, iout)
+    assert offset == pytest.approx(-iout[centre] / dc_slope(table), rel=0.05)
+    assert 1e-3 < abs(offset) < 20e-3
