@@ -28,11 +28,8 @@ check-layout: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the test command: unit tests, then the whole sign-off run
-test: netlist layout
-	$(PYTHON) -m pytest -q tests
-	$(PYTHON) layout/check.py $(CELLS:%=build/gds/%.gds)
-	signoff run $(CONFIG)
+# the test command: unit tests, the layout check, then the whole sign-off run
+test: pytest check-layout signoff
 
 headroom:
 	$(PYTHON) -m skyspiral.headroom > doc/ota_lin_headroom.rst

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from skyspiral.bench import elements
 from skyspiral.measure import read_wrdata, zero_crossing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,18 +34,7 @@ def kit_models():
 
 
 def bench_body():
-    """The bench's elements, without its title, analysis, control block and .end."""
-    lines = BENCH.read_text().splitlines()[1:]
-    body, in_control = [], False
-    for line in lines:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            in_control = True
-        if not in_control and not word.startswith((".dc", ".end")):
-            body.append(line)
-        if word.startswith(".endc"):
-            in_control = False
-    return body
+    return elements(BENCH)
 
 
 def control_lines():
