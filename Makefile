@@ -2,9 +2,17 @@ PYTHON ?= python3
 CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 
-.PHONY: all netlist cells layout check-layout pytest test signoff headroom timing clean
+.PHONY: all size tables netlist cells layout check-layout pytest test signoff headroom timing clean
 
 all: netlist layout
+
+# the main job: the ratio chain's targets and the proof that the system is chaotic
+size:
+	$(PYTHON) -m skyspiral.cli size
+
+# gm/ID tables of the kit's devices at every corner, committed under tables/
+tables:
+	$(PYTHON) -m skyspiral.gmid
 
 # schematic netlists, sized from design/sizes.toml
 netlist: $(CELLS:%=build/cells/%.spice)

@@ -24,7 +24,7 @@ First review
      - A map jump fitted to free-run points reads a false jump at the square-root cusp right of X_sep (8 to 21% of X_max for polynomial fits), and a signed jump fails as a negative figure.
      - serious
      - The jump comes from a grazing pair of short transients from V1 = X_U, V2 = V2_eq, with the hysteresis held low and high by ``.ic``, and is printed as a magnitude. Crossings are found by cubic interpolation.
-     - Not built yet (the return-map code and the tran bench). Pending: ``chaos_core:spec:map_continuity``.
+     - On the ideal map: ``tests/test_returnmap.py`` shows an even grid of 600 samples reading 6.3% on the continuous map while the one-sided limits read 1.9e-5, holds the planted a2 = -1.30 and -1.40 cases to a gap of +/-0.011 and a failed continuity verdict, and holds the three-seed square-root fit of the right limit within 0.28% of X_max of the true limit (``doc/sizer.rst``). The tran bench is not built yet. Pending: ``chaos_core:spec:map_continuity``.
    * - R3
      - A static trim of width and sigma leaves a jump of 7.8% of X_max from a 2 ns switching delay, and 5.8% from a 5 mV X_L offset with a2 = 1.30.
      - serious
@@ -34,12 +34,12 @@ First review
      - With X_L a quarter of a millivolt above V1_eq, the 13.8% of returns that switch down on the axis are recorded one turn late, and the map reads 3.6 times high over p = 0.62 to 0.75.
      - serious
      - A return is also recorded at each local minimum of V1 at or above V1_eq while V2 is above V2_eq, by the same rule in the Python map and every circuit measurement.
-     - Not built yet (``returnmap.py``, issue 3). Pending: ``skyspiral:proof:return_map``.
+     - In the Python map: ``skyspiral.returnmap`` records the switch-down return, and ``tests/test_returnmap.py`` holds the maps with xl = +0.004 and -0.004 within 0.012 of the map with xl = 0 over p = 0.02 to 0.75. A copy without the rule fails that test (``tests/cases/planted/returnmap_no_switch_down.patch``). The circuit benches and the Verilog-A run are not built yet.
    * - R5
      - The plan's first Lyapunov reference (0.88) was wrong, and the map has a second kink at p = 0.554.
      - serious
      - The reference is 0.765 per return, and a map given as points is interpolated with free breaks at its maximum and minimum.
-     - Not built yet (``lyapunov.py``). Pending: ``skyspiral:study:lyapunov``.
+     - ``tests/test_lyapunov.py`` holds eq. (6) on the exact map to 0.765 within 1% (0.7645 from p = 0.1, M = 10,000) and the logistic map at r = 4 to ln 2. ``PointsMap`` interpolates a map given as points in monotone pieces that meet at the break and at the kink, and its bound is 0.02 with 24 bench seeds and 0.01 with 40 (``doc/sizer.rst``). ``tests/test_returnmap.py`` places the kink at p = 0.554 with secant slopes of -1.05 and +0.53. The estimate on a map measured in ngspice is pending: ``skyspiral:study:lyapunov``.
    * - R6
      - A class-A VR buffer and 59 uA at tt would draw over 80 uA at sf_hot, where a constant-gm bias needs 1.76 to 1.82 times its tt current.
      - serious

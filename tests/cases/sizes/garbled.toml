@@ -1,0 +1,2 @@
+[design_point
+u_v = 0.16

@@ -1,0 +1,2 @@
+[ota_lin]
+pair_w = 7.0

@@ -1,0 +1,2 @@
+[system]
+a2 = -1.30

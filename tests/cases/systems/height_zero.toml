@@ -1,0 +1,3 @@
+[system]
+"h+" = 0.0
+"h-" = 0.0

@@ -1,0 +1,2 @@
+[system]
+sigma = "-0.2"

@@ -1,0 +1,3 @@
+[system]
+sigma = -0.2
+beta = 1.0

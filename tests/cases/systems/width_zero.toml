@@ -1,0 +1,3 @@
+[system]
+xl = 0.3
+xu = 0.3

@@ -1,0 +1,2 @@
+[parameters]
+sigma = -0.2
