@@ -168,4 +168,4 @@ The document's values are printed beside these for comparison only, and nothing 
 Run time
 --------
 
-``make size`` took 29 s on one core of this machine. The Li-Yorke search on the integrated map takes 12 s of it and the Lyapunov exponent on the closed-form map 4 s.
+``make size`` took 28 s on one core of this machine on 2026-12-23. The Li-Yorke search on the integrated map takes 12 s of it and the Lyapunov exponent on the closed-form map 4 s.
