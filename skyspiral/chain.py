@@ -5,13 +5,10 @@ with node voltages V = VR + U x.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from skyspiral.netlist import SIZES, NetlistError, read_sizes_table
 from skyspiral.system import System
-
-SIZES = Path("design") / "sizes.toml"
 
 
 class ChainError(ValueError):
@@ -41,16 +38,10 @@ class DesignPoint:
 
 def design_point(path=SIZES):
     """The [design_point] table of sizes.toml: f0_mhz, c_pf, u_v and shift."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"{path}: no such file")
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle).get("design_point")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ChainError(f"{path}: not a TOML file ({error})") from None
-    if not isinstance(table, dict):
-        raise ChainError(f"{path}: no [design_point] table")
+        table = read_sizes_table(path, "design_point")
+    except NetlistError as error:
+        raise ChainError(str(error)) from None
     missing = {"f0_mhz", "c_pf", "u_v", "shift"} - set(table)
     if missing:
         raise ChainError(f"{path}: [design_point] lacks {', '.join(sorted(missing))}")

@@ -33,19 +33,24 @@ class NetlistError(RuntimeError):
     pass
 
 
-def load_sizes(root, cell):
-    path = root / SIZES
+def read_sizes_table(path, name):
+    """One table of a sizes file, such as [ota_lin] or [design_point]."""
+    path = Path(path)
     if not path.is_file():
-        raise NetlistError(f"{SIZES} not found under {root}")
+        raise NetlistError(f"{path}: no such file")
     try:
         with open(path, "rb") as handle:
             sizes = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"{SIZES} can not be read: {error}") from error
-    table = sizes.get(cell)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: not a TOML file ({error})") from None
+    table = sizes.get(name)
     if not isinstance(table, dict):
-        raise NetlistError(f"{SIZES} has no table [{cell}]")
+        raise NetlistError(f"{path}: no table [{name}]")
     return table
+
+
+def load_sizes(root, cell):
+    return read_sizes_table(root / SIZES, cell)
 
 
 def symbol_pins(path):

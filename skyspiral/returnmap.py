@@ -52,7 +52,8 @@ class Return:
 
     kind is "crossing" for an upward crossing of x1 = 0 with x2 > 0, and
     "switch_down" for a switch from high to low at x1 = xl >= 0 with x2 > 0,
-    after which x1 turns straight back.
+    after which x1 turns straight back. first_down is x2 at the first switch
+    from high to low, or None for an orbit that stays low.
     """
 
     p: float
@@ -62,6 +63,7 @@ class Return:
     time: float
     x1_range: tuple
     x2_range: tuple
+    first_down: float | None
 
 
 @dataclass(frozen=True)
@@ -265,7 +267,7 @@ class ReturnMap:
 
     def _follow(self, state, high):
         system = self.system
-        time, switches = 0.0, 0
+        time, switches, first_down = 0.0, 0, None
         x1_low = x1_high = state[0]
         x2_low = x2_high = state[1]
 
@@ -300,20 +302,18 @@ class ReturnMap:
             if event is None:
                 continue
             kind = event[0]
-            if kind == "return":
-                return self._return(state, "crossing", switches, time, x1_low, x1_high, x2_low, x2_high)
+            if kind == "down" and first_down is None:
+                first_down = float(state[1])
+            if kind == "return" or (kind == "down" and system.xl >= 0 and state[1] > 0):
+                return Return(p=float(state[1]), x1=float(state[0]),
+                              kind="crossing" if kind == "return" else "switch_down",
+                              switches=switches + (kind == "down"), time=time,
+                              x1_range=(float(x1_low), float(x1_high)),
+                              x2_range=(float(x2_low), float(x2_high)), first_down=first_down)
             switches += 1
             high = kind == "up"
-            if kind == "down" and system.xl >= 0 and state[1] > 0:
-                return self._return(state, "switch_down", switches, time,
-                                    x1_low, x1_high, x2_low, x2_high)
 
         raise MapError(f"no return within {PIECES_PER_RETURN} half-turns")
-
-    @staticmethod
-    def _return(state, kind, switches, time, x1_low, x1_high, x2_low, x2_high):
-        return Return(p=float(state[1]), x1=float(state[0]), kind=kind, switches=switches,
-                      time=time, x1_range=(x1_low, x1_high), x2_range=(x2_low, x2_high))
 
     # proof, part 2: (10.3.23) and (10.3.24)
 
@@ -393,40 +393,24 @@ class ReturnMap:
 
     # the minimum of the map
 
-    def _switch_down_x2(self, p):
-        """x2 at the first switch down of the orbit seeded at p, or None if it returns first."""
-        trace = self.trace(p)
-        if trace.switches == 0:
-            return None
-        state, high = np.array([0.0, p]), False
-        for _ in range(PIECES_PER_RETURN):
-            piece = self.piece(self.system, state, high)
-            if not high and piece.rising and piece.reaches(self.system.xu):
-                state, high = piece.crossing(self.system.xu)[1], True
-                continue
-            if high and not piece.rising and piece.reaches(self.system.xl):
-                return float(piece.crossing(self.system.xl)[1][1])
-            state = piece.end
-        raise MapError(f"the orbit seeded at p = {p} never switches down")
-
     def kink(self, found=None, step=1e-4):
         """The seed whose switch-down lands on x2 = 0, with the one-sided slopes there."""
         found = found or self.break_point()
         low = found.p_sep + 1e-6
-        value = self._switch_down_x2(low)
+        value = self.trace(low).first_down
         if value is None or value >= 0:
             raise MapError("the first switched orbit right of X_sep does not switch down below the axis")
         high = low
         while True:
             high += 0.05
-            value = self._switch_down_x2(high)
+            value = self.trace(high).first_down
             if value is not None and value > 0:
                 break
             if high > 10:
                 raise MapError("no seed up to p = 10 switches down above the axis")
         while high - low > BISECTION_TOLERANCE:
             middle = 0.5 * (low + high)
-            value = self._switch_down_x2(middle)
+            value = self.trace(middle).first_down
             if value is not None and value > 0:
                 high = middle
             else:

@@ -1,10 +1,30 @@
+import shutil
+import subprocess
 from decimal import Decimal
+from pathlib import Path
 
 import pytest
 
 from skyspiral.proof import prove
 from skyspiral.returnmap import ReturnMap, SpiralMap
 from skyspiral.system import System
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def tree_copy(destination, folders, files=()):
+    """A copy of parts of the project, for a deliberate bug to be planted in."""
+    for folder in folders:
+        shutil.copytree(ROOT / folder, destination / folder,
+                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+    for name in files:
+        shutil.copy(ROOT / name, destination)
+    return destination
+
+
+def plant(patch, tree):
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tree, check=True)
 
 
 def near_plan(value, figure):

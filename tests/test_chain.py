@@ -65,7 +65,7 @@ def test_other_levels_give_the_same_currents():
     ("negative_c.toml", "capacitance = -2e-12 must be positive"),
     ("zero_f0.toml", "f0 = 0.0 must be positive"),
     ("text_u.toml", "not a finite number"),
-    ("no_table.toml", "no \\[design_point\\] table"),
+    ("no_table.toml", "no table \\[design_point\\]"),
     ("garbled.toml", "not a TOML file"),
     ("missing.toml", "no such file"),
 ])

@@ -1,22 +1,16 @@
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, plant
+from conftest import tree_copy as copy_parts
+
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def tree_copy(destination):
-    for folder in ("layout", "design", "cells", "signoff", "skyspiral", "benches"):
-        shutil.copytree(ROOT / folder, destination / folder)
-    shutil.copy(ROOT / "Makefile", destination)
-    return destination
-
-
-def plant(patch, tree):
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tree, check=True)
+    return copy_parts(destination, ("layout", "design", "cells", "signoff", "skyspiral", "benches"),
+                      ("Makefile",))
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)

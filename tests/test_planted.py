@@ -1,12 +1,12 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, plant, tree_copy
+
 PLANTED = ROOT / "tests" / "cases" / "planted"
 
 # each deliberate bug and the tests that must fail on it
@@ -24,20 +24,12 @@ def test_every_patch_is_listed():
     assert sorted(path.stem for path in PLANTED.glob("*.patch")) == sorted(MUST_FAIL)
 
 
-def planted_copy(patch, destination):
-    for folder in ("skyspiral", "tests", "design"):
-        shutil.copytree(ROOT / folder, destination / folder,
-                        ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
-    shutil.copy(ROOT / "pyproject.toml", destination)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=destination, check=True)
-    return destination
-
-
 @pytest.mark.parametrize("name", sorted(MUST_FAIL))
 def test_planted_bug_is_caught(name, tmp_path):
     patch = PLANTED / f"{name}.patch"
     assert patch.read_text().startswith("deliberate test bug")
-    tree = planted_copy(patch, tmp_path)
+    tree = tree_copy(tmp_path, ("skyspiral", "tests", "design"), ("pyproject.toml",))
+    plant(patch, tree)
     environment = dict(os.environ, PYTHONPATH=str(tree))
 
     # the copy's package, not the installed one, must be the one under test
