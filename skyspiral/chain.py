@@ -7,7 +7,7 @@ with node voltages V = VR + U x.
 import math
 from dataclasses import dataclass
 
-from skyspiral.netlist import SIZES, NetlistError, read_sizes_table
+from skyspiral.sizes import SIZES, SizesError, read_table
 from skyspiral.system import System
 
 
@@ -39,8 +39,8 @@ class DesignPoint:
 def design_point(path=SIZES):
     """The [design_point] table of sizes.toml: f0_mhz, c_pf, u_v and shift."""
     try:
-        table = read_sizes_table(path, "design_point")
-    except NetlistError as error:
+        table = read_table(path, "design_point")
+    except SizesError as error:
         raise ChainError(str(error)) from None
     missing = {"f0_mhz", "c_pf", "u_v", "shift"} - set(table)
     if missing:

@@ -10,12 +10,13 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
+from skyspiral import sizes
+from skyspiral.sizes import SIZES
+
 KIT = "ihp-sg13g2"
-SIZES = Path("design") / "sizes.toml"
 XSCHEM_TIMEOUT = 300
 
 # symbols that xschem writes no device line for
@@ -33,24 +34,11 @@ class NetlistError(RuntimeError):
     pass
 
 
-def read_sizes_table(path, name):
-    """One table of a sizes file, such as [ota_lin] or [design_point]."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            sizes = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{path}: not a TOML file ({error})") from None
-    table = sizes.get(name)
-    if not isinstance(table, dict):
-        raise NetlistError(f"{path}: no table [{name}]")
-    return table
-
-
 def load_sizes(root, cell):
-    return read_sizes_table(root / SIZES, cell)
+    try:
+        return sizes.load(root, cell)
+    except sizes.SizesError as error:
+        raise NetlistError(str(error)) from None
 
 
 def symbol_pins(path):
