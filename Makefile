@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 
-.PHONY: all size tables netlist cells layout check-layout pytest test signoff headroom timing clean
+.PHONY: all size tables netlist cells layout check-layout pytest test signoff corners corners-check headroom timing clean
 
 all: netlist layout
 
@@ -36,14 +36,22 @@ check-layout: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the test command: unit tests, the layout check, then the whole sign-off run
-test: pytest check-layout signoff
+# the test command: unit tests, the layout check, the whole sign-off run, then the
+# per-corner table of the docs against that run
+test: pytest check-layout signoff corners-check
 
 headroom:
 	$(PYTHON) -m skyspiral.headroom > doc/ota_lin_headroom.rst
 
 signoff: netlist layout
 	signoff run $(CONFIG)
+
+# per-corner table of ota_lin from the last sign-off run's spec/values.csv
+corners:
+	$(PYTHON) -m skyspiral.corners ota_lin -o doc/ota_lin_corners.rst
+
+corners-check:
+	$(PYTHON) -m skyspiral.corners ota_lin -o doc/ota_lin_corners.rst --check
 
 clean:
 	rm -rf build

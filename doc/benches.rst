@@ -23,14 +23,22 @@ ota (ota_lin)
      - the largest deviation of the slope from the centre gm within +/-110 mV
    * - ``ota.idd_ua``
      - the cell's supply current at INP = INN
+   * - ``ota.vos_mv``
+     - the systematic input offset, INP - INN at zero output current
 
 Benches of the core and the comparator
 --------------------------------------
 
 These are not built yet. The rules below were found in review and bind the benches when they are written.
 
-grazing
-   The low run of the grazing pair starts below X_U, not at it, because at X_U with V2 = V2_eq the slope of V1 is zero and the hysteresis can flip high once ``.ic`` releases the state. Its return is scaled back to X_U. A pair is void, and the calibration step fails, unless the step currents show that the low run stayed low and the high run stayed high after release.
+dc
+   The dc bench of the OTAs reads gm and go at every corner, but sigma_eff and omega0 of the loop come from an AC run at f0 that gives the complex transadmittance and output admittance of each OTA, and are checked against the growth and period of a held-low transient of the loop. At 1.8 MHz the excess phase of the OTAs cancels much of their output conductance, so the DC Jacobian alone set gm6 about 30% high in review (R29).
+
+hyst
+   The bench drives the hysteresis input, which is V1T above the lead resistor in the core, and never the capacitor plate, because with the lead the whole F2 step flows through the resistor in the high state and moves the falling threshold by c omega0 U (R25). The input follows a slow transient triangle while the outputs are held, because a DC sweep carries its last solution over and is not a physical state. V1_eq is read on V1, which equals V1T at dc.
+
+map
+   map_jump comes from the break method: seeded returns with the hysteresis switching on its own, bisected across the switch boundary, with the right limit fitted to a square root. A pair started at X_U with the state forced high is not used, because it never contains the delay of the up switch (R27), and its low run could flip high once released (case S1).
 
 bits
    The comparator's threshold (INN at VQ) is trimmed from the measured ones density, because the density moves by about 1.7% per mV and the offset row alone allows a 5 mV sigma. The trim range covers the comparator's offset and the mismatch between VQ and V2_eq together. The density is checked after this trim on mismatch samples, not only on the nominal sample.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the chaos core and the comparator was read against the specification once before design work began, and again later from the plan alone (cases S1 and S2, in which nothing was simulated). Each finding below names the failing case, the fix that the design carries, and the test or run that covers it. Where the part that the fix lives in is not built yet, the row says so, and the matching item stays on the pending list.
+The plan of the chaos core and the comparator was read against the specification before design work began (R1 to R13) and again from the plan alone (cases S1 and S2, in which nothing was simulated). After ota_lin was signed off, it was measured against the core's needs with the kit's corner and mismatch models, and the revised plan was worked through with ngspice decks and integrations of (10.2.7) (R14 to R24). A last round broke the lead compensation by integration and checked it on a transistor-level probe of the core (R25 to R31). Each finding below names the failing case, the fix that the design carries, and the test or run that covers it. Where the part that the fix lives in is not built yet, the row says so, and the matching item stays on the pending list or will be written as a row with that part.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
    * - R2
      - A map jump fitted to free-run points reads a false jump at the square-root cusp right of X_sep (8 to 21% of X_max for polynomial fits), and a signed jump fails as a negative figure.
      - serious
-     - The jump comes from a grazing pair of short transients from V1 = X_U, V2 = V2_eq, with the hysteresis held low and high by ``.ic``, and is printed as a magnitude. Crossings are found by cubic interpolation.
+     - The jump comes from the break method, seeded returns bisected across the switch boundary with the right limit fitted to a square root (R27 replaced the first fix, a grazing pair held low and high by ``.ic``), and is printed as a magnitude. Crossings are found by cubic interpolation.
      - On the ideal map: ``tests/test_returnmap.py`` shows an even grid of 600 samples reading 6.3% on the continuous map while the one-sided limits read 1.9e-5, holds the planted a2 = -1.30 and -1.40 cases to a gap of +/-0.011 and a failed continuity verdict, and holds the three-seed square-root fit of the right limit within 0.28% of X_max of the true limit (``doc/sizer.rst``). The tran bench is not built yet. Pending: ``chaos_core:spec:map_continuity``.
    * - R3
      - A static trim of width and sigma leaves a jump of 7.8% of X_max from a 2 ns switching delay, and 5.8% from a 5 mV X_L offset with a2 = 1.30.
@@ -81,8 +81,8 @@ First review
      - Every run of one sample takes place in one ngspice session, through ``alterparam`` and ``reset``.
      - Not built yet. A test will read one device's threshold in the calibration step and in the measurement step of one sample and require them equal.
 
-Second review
--------------
+Cases from the plan alone
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +96,126 @@ Second review
    * - S1
      - The grazing pair's low run starts exactly at X_U with V2 = V2_eq, where V1 has no slope and falls by under 0.1 mV in 5 ns. Once ``.ic`` releases it, the hysteresis can flip high, both runs follow the upper plane to the same return, and the jump reads about 0 at every G6 code. The G6 search then has no signal and the continuity row passes whatever the real jump is.
      - serious
-     - The low run starts below X_U (1 mV is suggested) and its return is scaled back to X_U. The pair is void unless the step currents show that the two runs stayed in opposite states after release. The rule is written into the grazing bench's description in ``doc/benches.rst``.
-     - Not built yet (the grazing bench). Pending: ``chaos_core:spec:map_continuity``, whose reason names the case.
+     - The grazing pair with a forced state gave way to the break method (R27), in which the hysteresis switches on its own, so no run starts in a state that it can leave. The rule is written into the map bench's description in ``doc/benches.rst``.
+     - Not built yet (the map bench). Pending: ``chaos_core:spec:map_continuity``, whose reason names the case.
    * - S2
      - The density moves by 1.7% per mV, so 0.45 to 0.55 allows about 2.9 mV of threshold error. With the offset row's 5 mV sigma only 44% of comparators lie within 2.9 mV, and the mismatch between VQ and the true V2_eq adds to it. Neither trim corrects the threshold, and the bits bench runs one sample without mismatch, so it passes.
      - serious
      - A small trim of VQ, set from the measured ones density, with range for comparator and VQ mismatch together, and the density checked after trim on mismatch samples. The rule is written into the bits bench's description in ``doc/benches.rst``.
      - Not built yet (the comparator and the bits bench). Pending: ``strongarm:spec:ones_density``, whose reason names the case.
+
+The first cell and the revised plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - With OUT and INN held at 0.6 V the drains of ota_lin's input pair sit 171 mV apart at tt. The systematic offset is -7.6 mV at tt, -3.6 to -11.4 mV over the corners and moves by about -39 mV per volt of VDD, against 1.6 mV allowed between X_L and V1_eq.
+     - serious
+     - The systematic part of X_L - V1_eq is held under 1 mV at every corner and at 1.08 and 1.32 V, either by OTAs whose own offset is that small or by a threshold reference that follows G1's offset. The topology is chosen when ota_lin is resized from the device sizer.
+     - Measured and not yet fixed. The stretch row ``ota_lin_offset`` prints the offset of the extracted ota_lin at the five corners (-7.64 mV at tt, -11.35 to -3.60 mV over the corners, sign-off run of 2026-12-23). The resized ota_lin and the X_L - V1_eq row of the hysteresis bench (``hyst_xl_offset_abs``) are not built yet.
+   * - R15
+     - Over 200 mismatch samples at tt the random offset of ota_lin has a sigma of 2.38 mV. I/Gm = 167 mV multiplies every fractional current error, so the split tails (about 1.7 mV) and the mirror (about 1.3 mV) outweigh the pair (about 1.0 mV), and only about half of the samples stay within 1.6 mV.
+     - serious
+     - Tails and mirrors are sized for a random offset of 1.2 mV per OTA and 1.5 mV for X_L - V1_eq, and the G6 trim nulls about +/-4.5 mV of X_L offset.
+     - Not built yet. The project has no mismatch run of ota_lin. The 40-sample rows ``ota_lin_offset_sigma`` and ``hyst_xl_offset_sigma`` come with the device sizer and the hysteresis cell. Pending: ``chaos_core:spec:chaotic_yield``.
+   * - R16
+     - The output conductance of G1 and G2 (1.1 to 2.1 uS, 4.5 to 9% of g) loads both capacitor nodes and moves sigma from -0.20 to about -0.14 at ss_hot, where the top G6 code reaches only -0.194.
+     - serious
+     - The nominal gm6 is 2 abs(sigma) g plus the node conductances, and the trim absorbs only their spread. The dc bench measures the trace and determinant of the core's Jacobian.
+     - Partly measured. ``doc/ota_lin_headroom.rst`` gives the output conductance of ota_lin at 1.08 V, 125 C and -40 C over a 100 mV output swing (1.1 to 2.9 uS, schematic netlist). ``skyspiral.chain`` does not yet add the node conductances to gm6. Pending: ``chaos_core:spec:sizer_accuracy`` and ``chaos_core:spec:gm_flatness``.
+   * - R17
+     - With a fixed tail current ss_hot gives 1.437 MHz before parasitics and 1.377 MHz with ota_lin's own pin capacitance, under the 1.4 MHz end of the frequency row.
+     - serious
+     - C at the design point counts the pin and wiring capacitance of the extracted netlists, and gm tracks 1/R through the degeneration and the bias cell.
+     - Not built yet (bias cell and transient bench). The sign-off run prints the wiring capacitance of the extracted ota_lin as ``ota_lin.wiring_fF``. Pending: ``chaos_core:spec:spiral_frequency``.
+   * - R18
+     - With VR at VDD - VSG an NMOS reset switch has 149 kohm at tt, 1.08 V and 125 C and 3.2 Mohm at sf, 1.08 V and -40 C, so the 0.76 uA shift current lifts the node far from VR during reset.
+     - serious
+     - A PMOS or transmission-gate reset, sized at the cold and low-supply crossings, holds V1 and V2 within 0.05 U of VR during reset.
+     - Not built yet (reset switches and the start-up bench). Pending: ``chaos_core:spec:startup``.
+   * - R19
+     - A replica VR (VDD - VSG of a copy of the mirror diode) leaves the diode-side input device at VDS = VGS - 110 mV. At 1.08 V and 125 C its VDS is 0.126 V against a VDSAT of 0.167 V at tt, and the gm deviation within +/-110 mV grows from 2.1% to 9.5%.
+     - serious
+     - No replica is taken as fixed. The resized ota_lin must show offset, linear range at 1.08 V and 125 C at every transistor corner, and source headroom together.
+     - Today's ota_lin has no replica. Its headroom at 1.08 V and the corner crossings are tabled in ``doc/ota_lin_headroom.rst`` (``make headroom``, schematic netlist), and the row ``ota_lin_linear_range`` is met at the five corners on the extracted netlist. The resized topology is not built yet.
+   * - R20
+     - At 1.08 V and 125 C the output conductance at OUT = VR - 100 mV is 7.4 to 11.2% of gm, and raising VGS to cut it drops the source node to 0.162 V at ss, wcs and -40 C, under the 0.2 V rule. A 2% budget on go and the source rule cannot both hold.
+     - serious
+     - The 2% budget applies to the spread of the node conductances over corners and span, and the nominal part is absorbed in gm6.
+     - Not built yet (dc bench, trim-reach study and the row ``ota_lin_go_spread``).
+   * - R21
+     - The first G6 range did not cover its own budgets. With a 0.5 ns delay the null moves to -0.217, an X_L offset of -4.5 mV then needs -0.273, past the -0.26 end, and nothing is left for the spread of the node conductances.
+     - moderate
+     - The G6 range is sigma_eff -0.14 to -0.30 with code 8 at -0.22. The doubled-G6 fault still lands at about -0.28, with a jump of 8.6 to 10.7% and the calibration on code 0.
+     - Not built yet (trim-reach study, ota_g6 and its range rows). Pending: ``skyspiral:calibration:trims`` and ``skyspiral:fault:g6_width_doubled``.
+   * - R22
+     - A PMOS mirror of 8/2 um units switched through its gate by a 5 uA input step at tt reaches half its output 14.5 ns after the step, thirty times the 0.5 ns budget. Left on and steered by 1/0.13 um switches, it takes 0.12 ns.
+     - serious
+     - F1 and F2 stay on, and G3 steers their outputs between the capacitor node and a dump node. The glitch charge of the switches is measured with the map.
+     - Not built yet (hysteresis cell and its delay rows ``hyst_delay_up`` and ``hyst_delay_down``).
+   * - R23
+     - A regenerative G3/G4 pair at 7 to 8 uA switches 19 to 26 ns after the threshold at 0.6 mV/ns and 38 to 56 ns at 0.05 mV/ns (tt, ss, ff). Integrating (10.2.7) with a pure delay of 20 ns gives a jump of +82% of X_max at sigma = -0.2 and a null at -0.58.
+     - serious
+     - The delay is compensated by a lead resistor in series with Cx1, and the hysteresis senses V1T above it, with c = R Cx1 about 1.1 times the measured delay. The hysteresis is sized for 10 ns or less, and c omega0 stays under 0.3 to avoid chatter.
+     - Not built yet. ``skyspiral.returnmap`` has neither a delay nor a lead term. The trim-reach study, the hysteresis bench and the map rows will cover it.
+   * - R24
+     - No sizing of the first ota_lin topology holds offset, linear range and headroom together at 1.08 V. Long devices with a replica VR gave an offset under 0.25 mV and a random sigma of 1.0 mV, but the tails fell 58 mV into triode at ss, 1.08 V and -40 C (gm deviation 16%), and the INN-side pair device fell 31 mV out of saturation at ff, 1.08 V and 125 C.
+     - serious
+     - The 1 mV budget applies to X_L - V1_eq, so a threshold reference that tracks G1 may replace a zero-offset OTA. U may drop to 0.13 or 0.14 V (v2_swing needs at least 0.121 V), tails and mirrors may run in weak inversion, and C may be smaller.
+     - Not built yet (device sizer and the resized ota_lin). The ota_lin rows at every transistor corner and the headroom runs at 1.08 V and both temperatures will show it, with ``hyst_xl_offset_abs``.
+
+The lead compensation
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - A hysteresis bench that drives the capacitor plate reads the wrong thresholds. With c = 11 ns the whole F2 step flows through the lead resistor in the high state, so the falling edge switches at V1 = X_L + c omega0 U. X_L then reads 21 mV high and the width 0.169 instead of 0.3.
+     - serious
+     - The hysteresis bench drives the hysteresis input, which is V1T in the core. V1_eq stays on V1, which equals V1T at dc.
+     - Not built yet (hysteresis bench with the rows ``hyst_cell_width`` and ``hyst_xl_offset_abs``). The rule is written into the hyst bench's description in ``doc/benches.rst``.
+   * - R26
+     - One lead cannot match both switching delays. In a free run V1T crosses X_U at 0.2 to 0.83 mV/ns and X_L at 1.8 to 2.6 mV/ns. With a delay that follows the slope to the power -0.27 the falling delay is 0.78 of the rising one, and with c = 11 ns the null moves to -0.119, outside the G6 range.
+     - serious
+     - Both delays are measured against slope and corner and c is set from them. The hysteresis is designed for a delay that depends little on slope, and the trim-reach study takes the measured delays.
+     - Not built yet (rows ``hyst_delay_up`` and ``hyst_delay_down`` and the trim-reach study).
+   * - R27
+     - A grazing pair with the state forced high never contains the delay of the up-switch. At a 10 ns design the pair's null is -0.126, while the true null is -0.209 when the up delay on the touching orbit is 21.5 ns. At the pair's null the real map jumps 7.3%.
+     - serious
+     - The break method replaces the forced state: seeded returns with the hysteresis free, bisected across the switch boundary, with the right limit fitted to a square root.
+     - On the ideal map: ``skyspiral.returnmap`` finds the break by bisection across the switch boundary and fits the right limit to a square root from three seeds, and ``tests/test_returnmap.py`` holds that fit within 0.28% of X_max of the true limit. The transient bench that does this on the circuit is not built yet. Pending: ``chaos_core:spec:map_continuity``.
+   * - R28
+     - At U = 0.13 V each mV of X_L offset moves the null by 0.0135, so +/-4.5 mV of offset with the ratio error and the spread of the node conductances needs +/-0.092 of sigma against a half range of 0.08.
+     - moderate
+     - The G6 range and step are restated at the U that the sizer chooses.
+     - Not built yet (trim-reach study). ``skyspiral size`` keeps U = 0.16 V until the device sizer chooses it.
+   * - R29
+     - The DC Jacobian misleads at f0. The dc bench predicted sigma = -0.2 at gm6 = 12.07 uS, but the held-low transient gave -0.257 there and -0.2 at about 9.3 uS, because the excess phase of the OTAs at 1.8 MHz cancels much of their output conductance.
+     - serious
+     - sigma_eff and omega0 come from the complex transadmittances at f0 (an AC run) and are checked against a held-low transient. The nominal gm6 is set from them.
+     - Not built yet (AC figures of the dc bench and the held-low loop). The rule is written into the dc bench's description in ``doc/benches.rst``.
+   * - R30
+     - With an ideal 22 ns lead and a fixed tail the null at tt was sigma_eff = -0.20, but at ss, 1.08 V and 125 C the delay rose to 19 to 23.5 ns, f0 fell to 1.47 MHz and the null moved to -0.32 to -0.35.
+     - serious
+     - Normalised times track. The lead is an rppd like the degeneration, so c omega0 is a resistor ratio, and the hysteresis currents come from the same reference, so its delay follows 1/omega0.
+     - Not built yet (bias cell, hysteresis cell and the calibration). Pending: ``skyspiral:calibration:trims``.
+   * - R31
+     - With every time tracking the null stays in range (sigma_eff -0.212 at tt, -0.247 at ss, -0.204 at ff), but a hysteresis on a constant-gm bias stopped latching at ss through the IR drop on its rppd loads, the up delay times omega0 was still 15% high at ss, and at ff the free run at the null may sit in a periodic window.
+     - moderate
+     - The hysteresis and the step currents run on a V/R reference and the OTA tails on constant-gm. The chaotic verdict of each sample, not the null alone, decides the yield.
+     - Not built yet (bias cell and the Monte Carlo of the trimmed core). Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.
