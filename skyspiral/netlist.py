@@ -7,9 +7,11 @@ import argparse
 import os
 import re
 import shutil
+import string
 import subprocess
 import sys
 import tempfile
+from collections import Counter, namedtuple
 from decimal import Decimal
 from pathlib import Path
 
@@ -25,9 +27,19 @@ NO_DEVICE = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym",
 # parameter suffixes; sizes.toml holds widths and lengths in um
 UNITS = {"w": "u", "l": "u"}
 
+# A device drawn once with units={pair_units} is written as that many parallel
+# units (XM1A, XM1B, ...), one with segments={deg_segments} as that many segments
+# in series (XR1, XR2, ...) through internal nodes named after it (R1, R2, ...).
+# Every sizes key that ends in _units or _segments must be used this way.
+COUNTS = ("units", "segments")
+LETTERS = string.ascii_uppercase
+
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 INSTANCE = re.compile(r"^C \{([^}]*)\}[^{\n]*\{(.*?)(?<!\\)\}", re.MULTILINE | re.DOTALL)
 PARAMETER = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(.*)$")
+
+
+Device = namedtuple("Device", "name count value")
 
 
 class NetlistError(RuntimeError):
@@ -48,18 +60,61 @@ def symbol_pins(path):
     return pins
 
 
+def attribute(properties, name):
+    match = re.search(rf"(?:^|\s){name}=(\S+)", properties)
+    if match is None:
+        return None
+    return match.group(1).replace("\\{", "{").replace("\\}", "}").strip('"')
+
+
 def schematic_devices(path):
     devices = []
     for symbol, properties in INSTANCE.findall(path.read_text()):
         if Path(symbol).name in NO_DEVICE:
             continue
-        name = re.search(r"(?:^|\s)name=(\S+)", properties)
+        name = attribute(properties, "name")
         if name is None:
             raise NetlistError(f"{path.name}: an instance of {symbol} has no name")
-        devices.append(name.group(1))
+        counts = [(count, value) for count in COUNTS if (value := attribute(properties, count)) is not None]
+        if len(counts) > 1:
+            raise NetlistError(f"{path.name}: {name} has both units and segments")
+        devices.append(Device(name, *(counts[0] if counts else (None, None))))
     if not devices:
         raise NetlistError(f"{path.name} holds no devices")
     return devices
+
+
+def unit_counts(devices, table, cell):
+    """Number of units or segments of each device that has them, from the sizes table."""
+    counts = {}
+    for device in devices:
+        if device.count is None:
+            continue
+        placeholder = PLACEHOLDER.fullmatch(device.value)
+        if placeholder is None:
+            raise NetlistError(f"{cell}.sch: {device.name} has {device.count}={device.value}, "
+                               f"not a key of {SIZES} [{cell}] in braces")
+        key = placeholder.group(1)
+        if not key.endswith(f"_{device.count}"):
+            raise NetlistError(f"{cell}.sch: {device.name} takes its {device.count} from {key}, "
+                               f"whose name does not end in _{device.count}")
+        if key not in table:
+            raise NetlistError(f"{SIZES} [{cell}] has no key {key} (the {device.count} of {device.name})")
+        try:
+            total = sizes.count(table, key, f"{SIZES} [{cell}] ")
+        except sizes.SizesError as error:
+            raise NetlistError(str(error)) from None
+        if device.count == "units" and total > len(LETTERS):
+            raise NetlistError(f"{SIZES} [{cell}] {key} = {total} is more units than the "
+                               f"letters A to Z that name them")
+        counts[device.name] = (device.count, key, total)
+
+    used = {key for _, key, _ in counts.values()}
+    unused = [key for key in table if key.endswith(tuple(f"_{count}" for count in COUNTS)) and key not in used]
+    if unused:
+        raise NetlistError(f"{SIZES} [{cell}] {' '.join(unused)}: no device of cells/{cell}.sch "
+                           f"takes its count from it")
+    return counts
 
 
 def run_xschem(xschem, root, cell, folder):
@@ -149,6 +204,19 @@ def number(value, key):
     return format(Decimal(repr(value)).normalize(), "f")
 
 
+def model_position(fields):
+    """Index of the model name, which follows the nodes and precedes the first parameter."""
+    for index, field in enumerate(fields):
+        if "=" in field:
+            return index - 1
+    return len(fields) - 1
+
+
+def nodes(line):
+    fields = line.split()
+    return fields[1:model_position(fields)]
+
+
 def substitute(line, table, cell):
     fields = line.split()
     for index, field in enumerate(fields):
@@ -171,6 +239,48 @@ def substitute(line, table, cell):
     return result
 
 
+def repeat(line, device, count):
+    """The device lines of one schematic device, and the internal nodes they add."""
+    if count is None:
+        return [line], []
+    kind, _, total = count
+    fields = line.split()
+    if kind == "units":
+        return [" ".join([fields[0] + LETTERS[index], *fields[1:]]) for index in range(total)], []
+
+    # segments run from the first terminal to the second, the remaining terminals are shared
+    inner = [f"{device.name}{index}" for index in range(1, total)]
+    ends = [fields[1], *inner, fields[2]]
+    lines = [" ".join([f"{fields[0]}{index + 1}", ends[index], ends[index + 1], *fields[3:]])
+             for index in range(total)]
+    return lines, inner
+
+
+def expand(body, devices, counts):
+    by_name = {}
+    for device in devices:
+        for name in (device.name.upper(), "X" + device.name.upper()):
+            by_name[name] = device
+    lines, inner = [], []
+    for line in body:
+        device = by_name[line.split()[0].upper()]
+        written, added = repeat(line, device, counts.get(device.name))
+        lines += written
+        inner += added
+
+    # spice names are not case sensitive
+    nets = Counter(node.upper() for line in body for node in nodes(line))
+    nets.update(node.upper() for node in inner)
+    clashes = [node for node in inner if nets[node.upper()] > 1]
+    if clashes:
+        raise NetlistError(f"internal nodes {' '.join(clashes)} of series segments clash with other nets")
+    names = Counter(line.split()[0].upper() for line in lines)
+    twice = sorted({line.split()[0] for line in lines if names[line.split()[0].upper()] > 1})
+    if twice:
+        raise NetlistError(f"instance names {' '.join(twice)} are written twice once the units are repeated")
+    return lines
+
+
 def build(root, cell, xschem="xschem"):
     root = Path(root).resolve()
     schematic = root / "cells" / f"{cell}.sch"
@@ -181,13 +291,15 @@ def build(root, cell, xschem="xschem"):
     table = load_sizes(root, cell)
     pins = symbol_pins(symbol)
     devices = schematic_devices(schematic)
+    counts = unit_counts(devices, table, cell)
 
     with tempfile.TemporaryDirectory(prefix="skyspiral-netlist-") as folder:
         text = run_xschem(xschem, root, cell, Path(folder))
-    header, body = parse(text, cell, pins, devices)
+    header, body = parse(text, cell, pins, [device.name for device in devices])
+    sized = [substitute(line, table, cell) for line in body]
 
     lines = [f"* generated by skyspiral.netlist from cells/{cell}.sch and {SIZES.as_posix()}", header]
-    lines += [substitute(line, table, cell) for line in body]
+    lines += expand(sized, devices, counts)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -3,13 +3,13 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, tree_copy
+
 COMMITTED = ROOT / "cells" / "ota_lin.spice"
-TREE = ["cells/ota_lin.sch", "cells/ota_lin.sym", "design/sizes.toml"]
+CASES = ROOT / "tests" / "cases" / "netlist"
 
 
 def netlist(*arguments, cwd=ROOT):
@@ -20,10 +20,16 @@ def netlist(*arguments, cwd=ROOT):
 
 @pytest.fixture
 def tree(tmp_path):
-    root = tmp_path / "tree"
-    for name in TREE:
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, root / name)
+    return tree_copy(tmp_path / "tree", ("cells", "design"))
+
+
+def stack_tree(root, schematic="stack.sch", symbol="stack.sym"):
+    """A tree holding the small test cell stack, one NMOS with units and one rppd with segments."""
+    (root / "cells").mkdir(parents=True)
+    (root / "design").mkdir()
+    shutil.copy(CASES / schematic, root / "cells" / "stack.sch")
+    shutil.copy(CASES / symbol, root / "cells" / "stack.sym")
+    shutil.copy(CASES / "stack.toml", root / "design" / "sizes.toml")
     return root
 
 
@@ -136,10 +142,10 @@ def test_unresolved_placeholder_fails(tree):
 def test_missing_device_fails(tree):
     path = tree / "cells" / "ota_lin.sch"
     text = path.read_text()
-    assert "name=T2B\n" in text
-    path.write_text(text.replace("name=T2B\n", "name=T2B\nspice_ignore=true\n", 1))
+    assert "name=T2\n" in text
+    path.write_text(text.replace("name=T2\n", "name=T2\nspice_ignore=true\n", 1))
     output = tree / "out.spice"
-    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "T2B")
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "T2")
 
 
 def test_missing_xschem_fails(tree):
@@ -154,3 +160,87 @@ def test_missing_symbol_fails(tree):
     path.write_text(text.replace("sg13g2_pr/rppd.sym", "sg13g2_pr/nokit_rppd.sym", 1))
     output = tree / "out.spice"
     assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "nokit_rppd.sym")
+
+
+# unit counts
+
+def test_units_follow_sizes(tree):
+    edit_sizes(tree, r"^pair_units = .*$", "pair_units = 3")
+    edit_sizes(tree, r"^deg_segments = .*$", "deg_segments = 5")
+    output = tree / "out.spice"
+    result = netlist("ota_lin", "-o", output, "--root", tree)
+    assert result.returncode == 0, result.stderr
+
+    lines = output.read_text().splitlines()[2:-1]
+    names = [line.split()[0] for line in lines]
+    assert names[:6] == ["XM1A", "XM1B", "XM1C", "XM2A", "XM2B", "XM2C"]
+    assert sum(name.startswith(("XT", "XM3", "XM4")) for name in names) == 8
+    chain = [line.split()[:3] for line in lines if line.startswith("XR")]
+    assert chain == [["XR1", "S1", "R1"], ["XR2", "R1", "R2"], ["XR3", "R2", "R3"],
+                     ["XR4", "R3", "R4"], ["XR5", "R4", "S2"]]
+
+
+def test_stack_cell(tmp_path):
+    root = stack_tree(tmp_path / "tree")
+    output = root / "out.spice"
+    result = netlist("stack", "-o", output, "--root", root)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().splitlines()[1:] == [
+        ".subckt stack D G VSS",
+        "XM1A D G S VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1",
+        "XM1B D G S VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1",
+        "XM1C D G S VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1",
+        "XR1 S R1 VSS rppd w=0.5u l=2u m=1 b=0",
+        "XR2 R1 R2 VSS rppd w=0.5u l=2u m=1 b=0",
+        "XR3 R2 VSS VSS rppd w=0.5u l=2u m=1 b=0",
+        ".ends",
+    ]
+
+
+def test_unused_count_key_fails(tree):
+    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 2\nspare_units = 2")
+    output = tree / "out.spice"
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "spare_units")
+
+
+@pytest.mark.parametrize("key", ["pair_units", "deg_segments"])
+def test_missing_count_key_fails(tree, key):
+    edit_sizes(tree, rf"^{key} = .*\n", "")
+    output = tree / "out.spice"
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, key, "sizes.toml")
+
+
+@pytest.mark.parametrize("value", ["0", "-2", "2.5", "2.0", '"2"', "true"])
+def test_bad_count_fails(tree, value):
+    edit_sizes(tree, r"^pair_units = .*$", f"pair_units = {value}")
+    output = tree / "out.spice"
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "pair_units")
+
+
+def test_units_past_the_letters_fail(tree):
+    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 27")
+    output = tree / "out.spice"
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "tail_units", "27")
+
+
+def test_units_up_to_z(tree):
+    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 26")
+    output = tree / "out.spice"
+    result = netlist("ota_lin", "-o", output, "--root", tree)
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in output.read_text().splitlines()[2:-1]]
+    assert [name for name in names if name.startswith("XT1")] == [f"XT1{chr(65 + index)}" for index in range(26)]
+
+
+@pytest.mark.parametrize("schematic, words", [
+    ("stack_units_literal.sch", ["M1", "units=3"]),
+    ("stack_both_counts.sch", ["M1", "units and segments"]),
+    ("stack_wrong_key.sch", ["M1", "deg_segments", "_units"]),
+    ("stack_node_clash.sch", ["R2", "clash"]),
+    ("stack_name_clash.sch", ["XM1B"]),
+])
+def test_bad_count_attribute_fails(tmp_path, schematic, words):
+    root = stack_tree(tmp_path / "tree", schematic)
+    output = root / "out.spice"
+    assert_fails(netlist("stack", "-o", output, "--root", root), output, *words)
+
