@@ -15,7 +15,7 @@ from collections import Counter, namedtuple
 from decimal import Decimal
 from pathlib import Path
 
-from skyspiral import sizes
+from skyspiral import kit, sizes
 from skyspiral.sizes import SIZES
 
 KIT = "ihp-sg13g2"
@@ -24,8 +24,8 @@ XSCHEM_TIMEOUT = 300
 # symbols that xschem writes no device line for
 NO_DEVICE = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym", "noconn.sym", "title.sym"}
 
-# parameter suffixes; sizes.toml holds widths and lengths in um
-UNITS = {"w": "u", "l": "u"}
+# device sizes, held in um by sizes.toml and checked against the kit's range
+LENGTHS = ("w", "l")
 
 # A device drawn once with units={pair_units} is written as that many parallel
 # units (XM1A, XM1B, ...), one with segments={deg_segments} as that many segments
@@ -217,8 +217,21 @@ def nodes(line):
     return fields[1:model_position(fields)]
 
 
+def check_range(value, key, parameter, device, model, cell):
+    try:
+        low, high = kit.device_range(model)[parameter]
+    except kit.KitError as error:
+        raise NetlistError(f"{device}: {error}") from None
+    where = f"{SIZES} [{cell}] {key} = {value} um, the {parameter} of {device} ({model}),"
+    if value < low:
+        raise NetlistError(f"{where} is below the kit's smallest {parameter}, {low:g} um")
+    if value > high:
+        raise NetlistError(f"{where} is above the kit's largest {parameter}, {high:g} um")
+
+
 def substitute(line, table, cell):
     fields = line.split()
+    model = fields[model_position(fields)]
     for index, field in enumerate(fields):
         match = PARAMETER.match(field)
         if match is None:
@@ -232,7 +245,11 @@ def substitute(line, table, cell):
         key = placeholder.group(1)
         if key not in table:
             raise NetlistError(f"{SIZES} [{cell}] has no key {key} (used by {fields[0]})")
-        fields[index] = f"{parameter}={number(table[key], key)}{UNITS.get(parameter, '')}"
+        value = number(table[key], key)
+        if parameter in LENGTHS:
+            check_range(table[key], key, parameter, fields[0], model, cell)
+            value += "u"
+        fields[index] = f"{parameter}={value}"
     result = " ".join(fields)
     if re.search(r"[{}@]", result):
         raise NetlistError(f"placeholder left unresolved: {result}")

@@ -162,6 +162,12 @@ def test_missing_symbol_fails(tree):
     assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "nokit_rppd.sym")
 
 
+def one_line_error(result, output, *words):
+    assert_fails(result, output, *words)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+
+
 # unit counts
 
 def test_units_follow_sizes(tree):
@@ -243,4 +249,42 @@ def test_bad_count_attribute_fails(tmp_path, schematic, words):
     root = stack_tree(tmp_path / "tree", schematic)
     output = root / "out.spice"
     assert_fails(netlist("stack", "-o", output, "--root", root), output, *words)
+
+
+# size range of the kit
+
+LIMITS = [
+    ("pair_w", "0.0001", "XM1", "0.15 um"),
+    ("pair_w", "0.149", "XM1", "0.15 um"),
+    ("pair_w", "10.01", "XM1", "10 um"),
+    ("pair_w", "7000", "XM1", "10 um"),
+    ("pair_l", "0.129", "XM1", "0.13 um"),
+    ("pair_l", "10.01", "XM1", "10 um"),
+    ("mirror_w", "10.01", "XM3", "10 um"),
+    ("deg_w", "0.499", "XR", "0.5 um"),
+    ("deg_w", "1000.1", "XR", "1000 um"),
+    ("deg_l", "0.499", "XR", "0.5 um"),
+    ("deg_l", "1000.1", "XR", "1000 um"),
+]
+
+
+@pytest.mark.parametrize("key, value, device, bound", LIMITS)
+def test_size_out_of_range_fails(tree, key, value, device, bound):
+    edit_sizes(tree, rf"^{key} = .*$", f"{key} = {value}")
+    output = tree / "out.spice"
+    result = netlist("ota_lin", "-o", output, "--root", tree)
+    one_line_error(result, output, f"{key} = {value} um", f" {device} ", bound)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("pair_w", "0.15"), ("pair_w", "10"), ("pair_l", "0.13"), ("pair_l", "10"),
+    ("deg_w", "0.5"), ("deg_w", "1000"), ("deg_l", "0.5"), ("deg_l", "1000"),
+])
+def test_size_at_the_limit_passes(tree, key, value):
+    edit_sizes(tree, rf"^{key} = .*$", f"{key} = {value}")
+    output = tree / "out.spice"
+    result = netlist("ota_lin", "-o", output, "--root", tree)
+    assert result.returncode == 0, result.stderr
+    parameter = key.split("_")[1]
+    assert f" {parameter}={value}u " in output.read_text()
 
