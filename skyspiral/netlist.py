@@ -46,6 +46,15 @@ class NetlistError(RuntimeError):
     pass
 
 
+def read_text(path, name):
+    try:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{name} is not a UTF-8 text file ({error.reason} at byte {error.start})") from None
+    except OSError as error:
+        raise NetlistError(f"{name} cannot be read ({error.strerror})") from None
+
+
 def load_sizes(root, cell):
     try:
         return sizes.load(root, cell)
@@ -54,7 +63,8 @@ def load_sizes(root, cell):
 
 
 def symbol_pins(path):
-    pins = re.findall(r"^B 5 [^{]*\{[^}]*\bname=([^\s}]+)", path.read_text(), re.MULTILINE)
+    text = read_text(path, f"cells/{path.name}")
+    pins = re.findall(r"^B 5 [^{]*\{[^}]*\bname=([^\s}]+)", text, re.MULTILINE)
     if not pins:
         raise NetlistError(f"{path.name} has no pins")
     return pins
@@ -69,7 +79,7 @@ def attribute(properties, name):
 
 def schematic_devices(path):
     devices = []
-    for symbol, properties in INSTANCE.findall(path.read_text()):
+    for symbol, properties in INSTANCE.findall(read_text(path, f"cells/{path.name}")):
         if Path(symbol).name in NO_DEVICE:
             continue
         name = attribute(properties, "name")
@@ -142,7 +152,8 @@ def run_xschem(xschem, root, cell, folder):
                "-o", str(output), "-N", f"{cell}.spice", str(root / "cells" / f"{cell}.sch")]
     try:
         result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
+                                capture_output=True, text=True, errors="replace",
+                                timeout=XSCHEM_TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise NetlistError(f"xschem did not finish within {XSCHEM_TIMEOUT} s") from error
     log = (result.stdout + result.stderr).strip()
@@ -155,7 +166,7 @@ def run_xschem(xschem, root, cell, folder):
     path = output / f"{cell}.spice"
     if not path.is_file():
         raise NetlistError(f"xschem wrote no netlist:\n{log}")
-    return path.read_text()
+    return read_text(path, "the netlist of xschem")
 
 
 def statements(text):

@@ -288,3 +288,17 @@ def test_size_at_the_limit_passes(tree, key, value):
     parameter = key.split("_")[1]
     assert f" {parameter}={value}u " in output.read_text()
 
+
+# unreadable schematics
+
+@pytest.mark.parametrize("name", ["ota_lin.sch", "ota_lin.sym"])
+def test_binary_file_fails(tree, name):
+    shutil.copy(CASES / "binary.sch", tree / "cells" / name)
+    output = tree / "out.spice"
+    one_line_error(netlist("ota_lin", "-o", output, "--root", tree), output, f"cells/{name}", "UTF-8")
+
+
+def test_latin1_schematic_fails(tmp_path):
+    root = stack_tree(tmp_path / "tree", "stack_latin1.sch")
+    output = root / "out.spice"
+    one_line_error(netlist("stack", "-o", output, "--root", root), output, "cells/stack.sch", "UTF-8")
