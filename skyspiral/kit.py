@@ -1,19 +1,23 @@
-"""The kit's own technology parameters (sg13g2_tech.json), read by name as its PCells read them."""
+"""The kit's own technology parameters (sg13g2_tech.json) and layer table (sg13g2.lyp), read by name
+as its PCells read them."""
 
 import functools
 import json
 import os
 import re
 from pathlib import Path
+from xml.etree import ElementTree
 
 KIT = "ihp-sg13g2"
 TECH_FILE = Path("libs.tech") / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+LAYER_FILE = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
 
 # model name of each device to its prefix among the tech parameters
 DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 QUANTITY = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+SOURCE = re.compile(r"^([0-9]+)/([0-9]+)$")
 
 
 class KitError(RuntimeError):
@@ -78,3 +82,37 @@ def device_range(model):
             raise KitError(f"the kit has no {' '.join(missing)}")
         limits[size.lower()] = tuple(1e6 * quantity(params[key]) for key in keys)
     return limits
+
+
+@functools.lru_cache(maxsize=None)
+def _layer_table(path):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"{path}: cannot read the kit's layer table ({error})") from None
+    table = {}
+    for entry in root.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        match = SOURCE.match((entry.findtext("source") or "").strip())
+        if not name or match is None:
+            continue
+        number = (int(match.group(1)), int(match.group(2)))
+        if table.setdefault(name, number) != number:
+            raise KitError(f"{path}: layer {name} is both {table[name]} and {number}")
+    if not table:
+        raise KitError(f"{path}: no layers")
+    return table
+
+
+def layers():
+    """The kit's layer table, "Activ.drawing" to (1, 0)."""
+    return _layer_table(str(kit_root() / LAYER_FILE))
+
+
+def layer(name):
+    """GDS layer and datatype by the kit's name, "Activ" for its drawing purpose or "Metal1.pin"."""
+    key = name if "." in name else f"{name}.drawing"
+    table = layers()
+    if key not in table:
+        raise KitError(f"the kit has no layer {name}")
+    return table[key]
