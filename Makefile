@@ -27,11 +27,11 @@ cells: netlist
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml
-	$(PYTHON) layout/$*.py -o $@
+build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
+	$(PYTHON) -m layout.$* -o $@
 
 check-layout: layout
-	$(PYTHON) layout/check.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m layout.check $(CELLS:%=build/gds/%.gds)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 import argparse
 import itertools
 import math
@@ -10,25 +9,20 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy
 
+from skyspiral.kit import layer
+
 CONFIG = Path(__file__).with_name("matched.toml")
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-RES = (24, 0)
-SALBLOCK = (28, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+# front-end layers of the kit's LVS device recognition
+FRONT_END = {name: layer(name) for name in ("Activ", "GatPoly", "Cont", "nSD", "nSD.block", "pSD", "RES",
+                                            "SalBlock", "NWell", "ThickGateOx", "EXTBlock", "PolyRes")}
 
-# Metal1 to TopMetal2, and the via above each
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-LABEL_DATATYPES = (0, 2, 25)
+# Metal1 to TopMetal2, the via above each, and the label purposes of each metal
+METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIA_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+METALS = [layer(name) for name in METAL_NAMES]
+VIAS = [layer(name) for name in VIA_NAMES]
+LABELS = [[layer(name), layer(f"{name}.pin"), layer(f"{name}.text")] for name in METAL_NAMES]
 
 LIMIT_KEYS = {"centroid_um", "area_spread", "dummy_gap_um", "ring_contact_reach_um"}
 SELECTOR_KEYS = {"gate", "drain", "diode"}
@@ -192,19 +186,18 @@ def load_config(path):
 # extraction
 
 def derive(get):
-    layers = {spec: get(spec) for spec in (ACTIV, GATPOLY, CONT, NSD, NSD_BLOCK, PSD, RES, SALBLOCK,
-                                           NWELL, THICKGATEOX, EXTBLOCK, POLYRES)}
-    activ = layers[ACTIV]
-    poly = layers[GATPOLY]
-    nwell = layers[NWELL]
-    res_mark = layers[POLYRES] + layers[RES]
+    layers = {name: get(spec) for name, spec in FRONT_END.items()}
+    activ = layers["Activ"]
+    poly = layers["GatPoly"]
+    nwell = layers["NWell"]
+    res_mark = layers["PolyRes"] + layers["RES"]
 
     # the kit's LVS deck drops gates under these
-    exclude = layers[NSD] + layers[SALBLOCK] + layers[EXTBLOCK] + layers[THICKGATEOX] + res_mark
+    exclude = layers["nSD"] + layers["SalBlock"] + layers["EXTBlock"] + layers["ThickGateOx"] + res_mark
 
     gate = (poly & activ) - res_mark
-    pactiv = activ & layers[PSD]
-    nactiv = activ - layers[PSD] - layers[NSD_BLOCK]
+    pactiv = activ & layers["pSD"]
+    nactiv = activ - layers["pSD"] - layers["nSD.block"]
     ngate = (nactiv & gate) - nwell - exclude
     pgate = (pactiv & gate & nwell) - exclude
     return {
@@ -217,8 +210,8 @@ def derive(get):
         "ptap": pactiv - nwell - poly,
         "ntap": (nactiv & nwell) - poly,
         "poly": poly - res_mark,
-        "resistor": layers[POLYRES].merged(),
-        "cont": layers[CONT],
+        "resistor": layers["PolyRes"].merged(),
+        "cont": layers["Cont"],
         "metals": [get(spec) for spec in METALS],
         "vias": [get(spec) for spec in VIAS],
     }
@@ -304,9 +297,9 @@ def extract(layout, cell):
 
     # port labels on any metal
     labels = {}
-    for metal_spec, metal in zip(METALS, deep["metals"]):
-        for datatype in LABEL_DATATYPES:
-            index = layout.find_layer(metal_spec[0], datatype)
+    for label_specs, metal in zip(LABELS, deep["metals"]):
+        for spec in label_specs:
+            index = layout.find_layer(*spec)
             if index is None:
                 continue
             for text in kdb.Texts(cell.begin_shapes_rec(index)).each():

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from primitives import (OUTER_SD, PLUS_OVER_TAP, RING_WIDTH, TAP_WIDTH, Painter, dbox, dummy_mos, guard_ring,
-                        mos, nwell, port, rppd, rppd_span, snap, tap, via, wire)
+from layout.primitives import (OUTER_SD, PLUS_OVER_TAP, RING_WIDTH, TAP_WIDTH, Painter, dbox, dummy_mos, guard_ring,
+                               mos, nwell, port, rppd, rppd_span, snap, tap, via, wire)
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.toml"

@@ -5,61 +5,52 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "SalBlock": (28, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "TEXT": (63, 0),
-    "EXTBlock": (111, 0),
-    "PolyRes": (128, 0),
-}
+from skyspiral.kit import layer, rule
 
-GRID = 0.005
+# layers drawn, by the kit's names
+LAYERS = {name: layer(name) for name in (
+    "Activ", "GatPoly", "Cont", "pSD", "SalBlock", "NWell", "EXTBlock", "PolyRes", "TEXT",
+    "Metal1", "Metal1.pin", "Metal1.text", "Via1",
+    "Metal2", "Metal2.pin", "Metal2.text", "Via2",
+    "Metal3", "Metal3.pin", "Metal3.text",
+)}
 
-# kit rule values
-CONT = 0.16                  # Cnt.a
-CONT_SPACE = 0.18            # Cnt.b
-ACTIV_OVER_CONT = 0.07       # Cnt.c
-POLY_OVER_CONT = 0.07        # Cnt.d
-GATE_ENDCAP = 0.18           # Gat.c
-M1_ENDCAP = 0.05             # M1.c1
-VIA = 0.19                   # V1.a, V2.a
-VIA_ENDCAP = 0.05            # V1.c1, M2.c1, V2.c1, M3.c1
-PSD_OVER_PFET_GATE = 0.30    # pSD.i
-RPPD_MIN_W = 0.50            # Rppd.a
-RPPD_PSD_OVER_POLY = 0.18    # Rppd.b
-SAL_TO_CONT = 0.20           # Rppd.c, exact
-EXT_OVER_POLY = 0.18         # Rppd.d
-SAL_OVER_POLY = 0.20         # Sal.c
+GRID = rule("grid")
 
-# drawing choices, each at or above its rule
+# kit rules
+CONT = rule("Cnt.a")
+CONT_SPACE = rule("Cnt.b")
+ACTIV_OVER_CONT = rule("Cnt.c")
+POLY_OVER_CONT = rule("Cnt.d")
+GATE_ENDCAP = rule("Gat.c")
+M1_ENDCAP = rule("M1.c1")
+VIAS = {1: ("Via1", rule("V1.a")), 2: ("Via2", rule("Vn.a"))}
+VIA_ENDCAP = max(rule("Mn.c1"), rule("Vn.c1"))
+PSD_OVER_PFET_GATE = rule("pSD.i")
+RPPD_MIN_W = rule("Rppd.a")
+RPPD_PSD_OVER_POLY = rule("Rppd.b")
+SAL_TO_CONT = rule("Rppd.c")
+EXT_OVER_POLY = rule("Rppd.d")
+SAL_OVER_POLY = rule("Sal.c")
+
+# drawing choices
 CONT_PITCH = CONT + CONT_SPACE
-GATE_TO_CONT = 0.14          # S/D contact to gate edge, Cnt.f is 0.11
+GATE_TO_CONT = rule("Cnt.f") + 0.03  # S/D contact to gate edge
 OUTER_SD = 0.40              # S/D length at the ends of a device
 INNER_SD = CONT + 2 * GATE_TO_CONT
-HEAD_GAP = 0.34              # Activ edge to gate contact, Cnt.e is 0.14, kept clear of the pSD of pSD.i
+HEAD_GAP = PSD_OVER_PFET_GATE + 0.04  # Activ edge to gate contact, clear of the pfet's pSD
 MIN_STRIP = 0.36             # a via with its endcaps, and above M1.d
-TAP_WIDTH = 0.36
-RING_WIDTH = 0.36
-RING_PITCH = 0.36
-PLUS_OVER_TAP = 0.10         # pSD around P+ taps, above pSD.c1 and Cnt.g2
 TAP_OVER_CONT = 0.10
+TAP_WIDTH = CONT + 2 * TAP_OVER_CONT
+RING_WIDTH = TAP_WIDTH
+RING_PITCH = CONT_PITCH + 0.02  # ring contact centres
+PLUS_OVER_TAP = 0.10         # pSD around P+ taps, above pSD.c1 and Cnt.g2
 TRACK = 0.30                 # Metal2 and Metal3 wires
 PAD = 0.40                   # intermediate via landing, above M2.d and M3.d
+
+# narrowest Activ and rppd poly that hold a contact
+CONTACTED_ACTIV = CONT + 2 * ACTIV_OVER_CONT
+CONTACTED_POLY = CONT + 2 * POLY_OVER_CONT
 
 
 def snap(value):
@@ -160,7 +151,7 @@ def mos(paint, kind, w, l, x, y, fingers=1, gate="top", flip=False, name=""):
         else:
             paint.box("GatPoly", start, head_far, start + l, y + w + GATE_ENDCAP)
     head_left, head_right = gates[0], gates[-1] + l
-    if head_right - head_left < CONT + 2 * POLY_OVER_CONT:
+    if head_right - head_left < CONTACTED_POLY:
         middle = (head_left + head_right) / 2
         head_left = middle - CONT / 2 - POLY_OVER_CONT
         head_right = middle + CONT / 2 + POLY_OVER_CONT
@@ -305,16 +296,16 @@ def spread(start, stop, pitch):
 
 def via(paint, x, y, low=1, high=2):
     """Vias centred on (x, y) from Metal(low) to Metal(high), with landing pads on the metals between."""
-    cuts = {1: "Via1", 2: "Via2"}
     for level in range(low, high):
-        paint.box(cuts[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        cut, size = VIAS[level]
+        paint.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         if low < level:
             paint.box(f"Metal{level}", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
 def wire(paint, level, x1, y1, x2, y2, width=TRACK):
     """A straight Metal(level) wire between two via centres, reaching past each by a via endcap."""
-    reach = VIA / 2 + VIA_ENDCAP
+    reach = max(size for _, size in VIAS.values()) / 2 + VIA_ENDCAP
     half = width / 2
     if abs(y1 - y2) < 1e-9:
         return paint.box(f"Metal{level}", min(x1, x2) - reach, y1 - half, max(x1, x2) + reach, y1 + half)

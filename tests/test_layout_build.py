@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "ota_lin.py"
 SIZES = ROOT / "design" / "sizes.toml"
 PORTS = ["INP", "INN", "OUT", "VBN", "VDD", "VSS"]
 
@@ -16,10 +15,10 @@ METALS = {(8, 2): (8, 0), (10, 2): (10, 0), (30, 2): (30, 0)}
 
 
 def build(output, sizes=None):
-    command = [sys.executable, str(SCRIPT), "-o", str(output)]
+    command = [sys.executable, "-m", "layout.ota_lin", "-o", str(output)]
     if sizes is not None:
         command += ["--sizes", str(sizes)]
-    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
 
 
 @pytest.fixture(scope="module")

@@ -6,17 +6,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CHECK = ROOT / "layout" / "check.py"
-OTA_LIN = ROOT / "layout" / "ota_lin.py"
+from cases import layout_cases
+from cases.layout_cases import ota_lin_case
+from skyspiral.kit import layer
 
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import layout_cases  # noqa: E402
-from layout_cases import ota_lin_case  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_check(*paths, config=None):
-    command = [sys.executable, str(CHECK), *map(str, paths)]
+    command = [sys.executable, "-m", "layout.check", *map(str, paths)]
     if config is not None:
         command += ["--config", str(config)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
@@ -225,9 +223,8 @@ def test_broken_config_fails(tmp_path):
 # the real ota_lin layout
 
 def build_ota_lin(tmp_path):
-    assert OTA_LIN.is_file(), f"{OTA_LIN} is missing"
     gds = tmp_path / "ota_lin.gds"
-    result = subprocess.run([sys.executable, str(OTA_LIN), "-o", str(gds)],
+    result = subprocess.run([sys.executable, "-m", "layout.ota_lin", "-o", str(gds)],
                             capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert gds.is_file()
@@ -240,13 +237,13 @@ def remove_ring(source, target):
     top = layout.top_cell()
     top.flatten(-1, True)
 
-    def region(layer, datatype):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer(name))))
 
-    psd = region(14, 0)
-    nwell = region(31, 0)
-    poly = region(5, 0)
-    activ = top.shapes(layout.layer(1, 0))
+    psd = region("pSD")
+    nwell = region("NWell")
+    poly = region("GatPoly")
+    activ = top.shapes(layout.layer(*layer("Activ")))
     taps = [shape for shape in activ.each()
             if (shape_region := kdb.Region(shape.polygon)).interacting(psd).count()
             and shape_region.interacting(nwell).is_empty()

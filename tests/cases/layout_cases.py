@@ -6,15 +6,17 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
+from skyspiral.kit import layer
+
+ACTIV = layer("Activ")
+GATPOLY = layer("GatPoly")
+CONT = layer("Cont")
+METAL1 = layer("Metal1")
+METAL1_TEXT = layer("Metal1.text")
+METAL2 = layer("Metal2")
+PSD = layer("pSD")
+VIA1 = layer("Via1")
+NWELL = layer("NWell")
 
 PORTS = ["INP", "INN", "OUT", "VBN", "VDD", "VSS"]
 SD_LENGTH = 0.8
