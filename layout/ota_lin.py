@@ -1,18 +1,21 @@
 import argparse
 import sys
-import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from layout.primitives import (OUTER_SD, PLUS_OVER_TAP, RING_WIDTH, TAP_WIDTH, Painter, dbox, dummy_mos, guard_ring,
-                               mos, nwell, port, rppd, rppd_span, snap, tap, via, wire)
+from layout.primitives import (CONTACTED_ACTIV, CONTACTED_POLY, OUTER_SD, PLUS_OVER_TAP, RING_WIDTH,
+                               SAL_OVER_POLY, TAP_WIDTH, Painter, dbox, dummy_mos, guard_ring, mos, nwell,
+                               port, rppd, rppd_span, snap, tap, via, wire)
+from skyspiral import kit
+from skyspiral.sizes import SIZES, SizesError, count, number, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "design" / "sizes.toml"
 CELL = "ota_lin"
 
-LENGTHS = ("pair_w", "pair_l", "tail_w", "tail_l", "mirror_w", "mirror_l", "deg_w", "deg_l")
+# the device whose size range bounds each part
+PARTS = {"pair": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_pmos", "deg": "rppd"}
 COUNTS = ("pair_units", "tail_units", "mirror_units", "deg_segments")
 
 UNIT_GAP = 0.40        # Activ to Activ within a row
@@ -24,40 +27,61 @@ WELL_OVER_TAP = 0.30   # NWell beyond its tap
 BANK_CLEAR = 1.00      # NWell and pair row to the resistor bank
 BANK_TO_TAP = 0.35     # substrate tap pSD to the bank's EXTBlock
 BLOCK_SIDE = 0.30      # pSD and EXTBlock beyond the rppd poly
-SEGMENT_SPACE = 0.40   # poly to poly in the bank, so that the SalBlocks abut
+SEGMENT_SPACE = 2 * SAL_OVER_POLY  # poly to poly in the bank, so that the SalBlocks abut
 RING_MARGIN = 0.60     # drawn contents to the inner edge of the guard ring
 RISER_PITCH = 0.60     # Metal3 risers side by side
 TRACK_PITCH = 0.60     # Metal2 tracks side by side
 TRACK_INSET = 0.45     # Activ edge to the outer Metal2 tracks, for the Metal1 endcap at the via
+EPSILON = 1e-9
 
 
 def fail(message):
     raise SystemExit(f"ota_lin layout: {message}")
 
 
+def track_room(lines):
+    """Narrowest Activ that holds the given number of Metal2 tracks."""
+    return 0.0 if lines == 1 else (lines - 1) * TRACK_PITCH + 2 * TRACK_INSET
+
+
+# widths below which the drawing breaks
+DRAWN_MINIMA = {
+    "pair_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ"),
+               (track_room(4), "the narrowest Activ under the pair's four Metal2 tracks")],
+    "tail_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ"),
+               (track_room(2), "the narrowest Activ under the tail's two Metal2 tracks")],
+    "mirror_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ")],
+    "deg_w": [(CONTACTED_POLY, "the narrowest rppd head that holds a contact")],
+}
+
+
+def check_size(key, value, model):
+    """A width or length, checked against the kit's range for model and against the drawn minimum."""
+    size = key[-1]
+    low, high = kit.device_range(model)[size]
+    lows = [(low, f"the kit's smallest {size.upper()} of {model}")] + DRAWN_MINIMA.get(key, [])
+    below = [(bound, reason) for bound, reason in lows if value < bound - EPSILON]
+    if below:
+        bound, reason = max(below)
+        raise SizesError(f"{key} = {value:g} um is below {bound:g} um, {reason}")
+    if value > high + EPSILON:
+        raise SizesError(f"{key} = {value:g} um is above {high:g} um, the kit's largest {size.upper()} of {model}")
+    return value
+
+
 def read_sizes(path):
+    where = f"{path} [{CELL}] "
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        fail(f"{path} is not valid TOML: {error}")
-    table = data.get(CELL)
-    if not isinstance(table, dict):
-        fail(f"{path} has no [{CELL}] table")
-    sizes = {}
-    for key in LENGTHS:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            fail(f"[{CELL}] {key} in {path} must be a positive number of um, not {value!r}")
-        sizes[key] = float(value)
-    for key in COUNTS:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            fail(f"[{CELL}] {key} in {path} must be a positive integer, not {value!r}")
-        sizes[key] = value
+        table = read_table(path, CELL)
+        sizes = {}
+        for part, model in PARTS.items():
+            for size in ("w", "l"):
+                key = f"{part}_{size}"
+                sizes[key] = check_size(key, number(table, key, where), model)
+        for key in COUNTS:
+            sizes[key] = count(table, key, where)
+    except (SizesError, kit.KitError) as error:
+        fail(error)
     if sizes["pair_units"] < 2:
         fail("pair_units below 2 leaves no room between the pair's devices for the vertical wires")
     if sizes["deg_segments"] % 2:
@@ -97,15 +121,15 @@ def row(paint, kind, w, l, x, y, units, prefixes, gates, dummy_gate):
     return devices, dummies, gaps
 
 
-def tracks(y, w, count):
-    """Centre lines of count Metal2 tracks spread over an Activ of height w."""
-    if count == 1:
+def tracks(y, w, lines):
+    """Centre lines of the given number of Metal2 tracks spread over an Activ of height w."""
+    if lines == 1:
         return [snap(y + w / 2)]
-    inset = max(TRACK_INSET, min(w / (count + 1), (w - (count - 1) * TRACK_PITCH) / 2))
+    inset = max(TRACK_INSET, min(w / (lines + 1), (w - (lines - 1) * TRACK_PITCH) / 2))
     span = w - 2 * inset
-    if span < (count - 1) * TRACK_PITCH - 1e-9:
-        fail(f"an Activ {w} um high holds no {count} Metal2 tracks")
-    return [snap(y + inset + span * index / (count - 1)) for index in range(count)]
+    if span < (lines - 1) * TRACK_PITCH - EPSILON:
+        fail(f"an Activ {w} um high holds no {lines} Metal2 tracks")
+    return [snap(y + inset + span * index / (lines - 1)) for index in range(lines)]
 
 
 def track(paint, y, points):
@@ -142,12 +166,30 @@ def bus(paint, pads):
     return paint.box("Metal1", left, pads[0].bottom, right, pads[0].top)
 
 
-def build(sizes):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(CELL)
-    paint = Painter(top)
+@dataclass
+class Placement:
+    tail_y: float
+    pair_y: float
+    mirror_y: float
+    tails: list
+    pairs: list
+    mirrors: list
+    tail_dummies: list
+    pair_dummies: list
+    mirror_dummies: list
+    pair_gaps: list
+    mirror_gaps: list
+    bank: list
+    vdd: db.DBox
+    vss: db.DBox
 
+    @property
+    def chain(self):
+        return self.bank[1:-1]
+
+
+def place(paint, sizes):
+    """Rows, NWell with its taps, rppd bank and substrate tap."""
     pair_w, pair_l = sizes["pair_w"], sizes["pair_l"]
     tail_w, tail_l = sizes["tail_w"], sizes["tail_l"]
     mirror_w, mirror_l = sizes["mirror_w"], sizes["mirror_l"]
@@ -161,8 +203,8 @@ def build(sizes):
 
     tails, tail_dummies, _ = row(paint, "n", tail_w, tail_l, 0.0, tail_y, sizes["tail_units"],
                                  {1: "T1", 2: "T2"}, {1: "top", 2: "top"}, "top")
-    pairs, pair_dummies, gaps = row(paint, "n", pair_w, pair_l, 0.0, pair_y, sizes["pair_units"],
-                                    {1: "M1", 2: "M2"}, {1: "top", 2: "bottom"}, "top")
+    pairs, pair_dummies, pair_gaps = row(paint, "n", pair_w, pair_l, 0.0, pair_y, sizes["pair_units"],
+                                         {1: "M1", 2: "M2"}, {1: "top", 2: "bottom"}, "top")
     mirrors, mirror_dummies, mirror_gaps = row(paint, "p", mirror_w, mirror_l, 0.0, mirror_y,
                                                sizes["mirror_units"], {1: "M3", 2: "M4"},
                                                {1: "bottom", 2: "bottom"}, "bottom")
@@ -192,39 +234,46 @@ def build(sizes):
         dummy = index in (0, segments + 1)
         bank.append(rppd(paint, deg_w, deg_l, bank_x + index * pitch, bank_y, side=SEGMENT_SPACE / 2,
                          name="dummy" if dummy else f"R{index}"))
-    chain = bank[1:-1]
 
     # substrate tap between the tail and pair rows
     right = max(tail_dummies[-1].activ.right, bank[-1].body.right + BLOCK_SIDE)
     vss = tap(paint, "p", 0.0, tap_y, right, tap_y + TAP_WIDTH)
 
+    return Placement(tail_y, pair_y, mirror_y, tails, pairs, mirrors, tail_dummies, pair_dummies,
+                     mirror_dummies, pair_gaps, mirror_gaps, bank, vdd, vss)
+
+
+def route(paint, placed, sizes):
+    """Signal wiring of the rows and the rppd chain. Returns the port shapes as name: (metal, box)."""
+    s2_y, s1_y, d1_y, out_y = tracks(placed.pair_y, sizes["pair_w"], 4)
+    s1_x, s2_x, d1_x, out_x = risers(placed.pair_gaps, placed.mirror_gaps)
+
     # pair row: tracks over the Activ, gate buses above and below
-    s2_y, s1_y, d1_y, out_y = tracks(pair_y, pair_w, 4)
-    s1_x, s2_x, d1_x, out_x = risers(gaps, mirror_gaps)
     nets = {1: ("S1", "D1"), 2: ("S2", "OUT")}
     lines = {"S1": s1_y, "S2": s2_y, "D1": d1_y, "OUT": out_y}
     points = {"S1": [s1_x], "S2": [s2_x], "D1": [d1_x], "OUT": [out_x]}
-    for side, device in pairs:
+    for side, device in placed.pairs:
         source, drain = nets[side]
         for net, strips in ((source, device.sources), (drain, device.drains)):
             for strip in strips:
                 via(paint, strip_centre(strip), lines[net])
                 points[net].append(strip_centre(strip))
     pair_tracks = {net: track(paint, lines[net], points[net]) for net in lines}
-    inp = bus(paint, [device.gate_pad for side, device in pairs if side == 1])
-    inn = bus(paint, [device.gate_pad for side, device in pairs if side == 2])
+    inp = bus(paint, [device.gate_pad for side, device in placed.pairs if side == 1])
+    inn = bus(paint, [device.gate_pad for side, device in placed.pairs if side == 2])
 
     # tail row: drains on tracks, sources down to the ring
-    t2_y, t1_y = tracks(tail_y, tail_w, 2)
+    t2_y, t1_y = tracks(placed.tail_y, sizes["tail_w"], 2)
     tail_lines = {1: t1_y, 2: t2_y}
     tail_points = {1: [s1_x], 2: [s2_x]}
-    for side, device in tails:
+    for side, device in placed.tails:
         for strip in device.drains:
             via(paint, strip_centre(strip), tail_lines[side])
             tail_points[side].append(strip_centre(strip))
-    vbn = bus(paint, [device.gate_pad for _, device in tails])
+    vbn = bus(paint, [device.gate_pad for _, device in placed.tails])
 
     # chain ends rise from the tail tracks to the lower heads in Metal3
+    chain = placed.chain
     first, last = chain[0].bottom.center(), chain[-1].bottom.center()
     tail_points[1].append(first.x)
     tail_points[2].append(last.x)
@@ -242,12 +291,12 @@ def build(sizes):
         paint.box("Metal1", near.left, near.bottom, far.right, far.top)
 
     # mirror row: diode drains down to the gate bus, sources up to the tap
-    d1_bus = bus(paint, [device.gate_pad for _, device in mirrors])
-    mirror_out = snap(mirror_y + mirror_w / 2)
+    d1_bus = bus(paint, [device.gate_pad for _, device in placed.mirrors])
+    mirror_out = snap(placed.mirror_y + sizes["mirror_w"] / 2)
     out_points = [out_x]
-    for side, device in mirrors:
+    for side, device in placed.mirrors:
         for strip in device.sources:
-            paint.box("Metal1", strip.left, strip.top, strip.right, vdd.top)
+            paint.box("Metal1", strip.left, strip.top, strip.right, placed.vdd.top)
         for strip in device.drains:
             if side == 1:
                 paint.box("Metal1", strip.left, d1_bus.bottom, strip.right, strip.top)
@@ -263,42 +312,55 @@ def build(sizes):
         via(paint, x, low, 2, 3)
         via(paint, x, high, landing, 3)
 
-    # dummies to their rails
-    for device in pair_dummies:
+    return {"INP": (1, inp), "INN": (1, inn), "OUT": (2, pair_tracks["OUT"]), "VBN": (1, vbn),
+            "VDD": (1, placed.vdd), "VSS": (1, placed.vss)}
+
+
+def tie_dummies(paint, placed):
+    """Dummy devices and dummy rppd segments to their rails."""
+    vss, vdd = placed.vss, placed.vdd
+    for device in placed.pair_dummies:
         for strip in device.sources + device.drains:
             paint.box("Metal1", strip.left, vss.bottom, strip.right, strip.top)
-    for device in tail_dummies:
+    for device in placed.tail_dummies:
         for strip in device.sources + device.drains:
             paint.box("Metal1", strip.left, device.gate_pad.bottom, strip.right, vss.top)
-    for device in mirror_dummies:
+    for device in placed.mirror_dummies:
         for strip in device.sources + device.drains:
             paint.box("Metal1", strip.left, strip.top, strip.right, vdd.top)
-    for segment in (bank[0], bank[-1]):
+    for segment in (placed.bank[0], placed.bank[-1]):
         paint.box("Metal1", segment.bottom.left, vss.bottom, segment.bottom.right, segment.top.top)
 
-    # tail sources and dummies reach down to the ring
-    ring = top.dbbox().enlarged(RING_MARGIN, RING_MARGIN)
-    strips = [strip for _, device in tails for strip in device.sources]
-    strips += [strip for device in tail_dummies for strip in device.sources + device.drains]
+
+def ring(paint, placed):
+    """A guard ring round everything drawn so far, with the tail sources and dummies reaching down to it."""
+    inner = paint.cell.dbbox().enlarged(RING_MARGIN, RING_MARGIN)
+    strips = [strip for _, device in placed.tails for strip in device.sources]
+    strips += [strip for device in placed.tail_dummies for strip in device.sources + device.drains]
     for strip in strips:
-        paint.box("Metal1", strip.left, ring.bottom - RING_WIDTH / 2, strip.right, strip.bottom)
+        paint.box("Metal1", strip.left, inner.bottom - RING_WIDTH / 2, strip.right, strip.bottom)
 
-    guard_ring(paint, ring)
+    guard_ring(paint, inner)
 
-    # ports
-    port(paint, "INP", 1, inp)
-    port(paint, "INN", 1, inn)
-    port(paint, "OUT", 2, pair_tracks["OUT"])
-    port(paint, "VBN", 1, vbn)
-    port(paint, "VDD", 1, vdd)
-    port(paint, "VSS", 1, vss)
+
+def build(sizes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    paint = Painter(layout.create_cell(CELL))
+
+    placed = place(paint, sizes)
+    ports = route(paint, placed, sizes)
+    tie_dummies(paint, placed)
+    ring(paint, placed)
+    for name, (level, box) in ports.items():
+        port(paint, name, level, box)
     return layout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the ota_lin layout from design/sizes.toml.")
     parser.add_argument("-o", "--output", required=True, help="GDS file to write")
-    parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default: design/sizes.toml)")
+    parser.add_argument("--sizes", default=str(ROOT / SIZES), help="sizes file (default: design/sizes.toml)")
     args = parser.parse_args(argv)
     layout = build(read_sizes(args.sizes))
     output = Path(args.output)

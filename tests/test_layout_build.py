@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -6,19 +7,21 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from skyspiral.kit import layer
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.toml"
 PORTS = ["INP", "INN", "OUT", "VBN", "VDD", "VSS"]
 
-# metal drawing layer and its pin purpose
-METALS = {(8, 2): (8, 0), (10, 2): (10, 0), (30, 2): (30, 0)}
+# pin purpose of each metal and its drawing layer
+METALS = {layer(f"Metal{level}.pin"): layer(f"Metal{level}") for level in (1, 2, 3)}
 
 
-def build(output, sizes=None):
+def build(output, sizes=None, environment=None):
     command = [sys.executable, "-m", "layout.ota_lin", "-o", str(output)]
     if sizes is not None:
         command += ["--sizes", str(sizes)]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120, env=environment)
 
 
 @pytest.fixture(scope="module")
@@ -73,16 +76,23 @@ def broken_toml(text):
     return text.replace("[ota_lin]", "[ota_lin")
 
 
+def narrow_pair(text):
+    return re.sub(r"(?m)^pair_w\s*=.*$", "pair_w = 0.1", text)
+
+
 @pytest.mark.parametrize("edit, message", [
-    (renamed_table, "has no [ota_lin] table"),
-    (dropped_key, "deg_l"),
-    (garbled_value, "pair_w"),
-    (broken_toml, "is not valid TOML"),
+    (renamed_table, "no table [ota_lin]"),
+    (dropped_key, "[ota_lin] no key deg_l"),
+    (garbled_value, "[ota_lin] pair_w is not a number: 'wide'"),
+    (broken_toml, "not a TOML file"),
+    (narrow_pair, "pair_w = 0.1 um is below 2.7 um"),
 ])
 def test_bad_sizes_fail(tmp_path, edit, message):
     output = tmp_path / "ota_lin.gds"
     result = build(output, sizes_with(tmp_path, edit))
     assert result.returncode != 0
+    assert "Traceback" not in result.stderr, result.stderr
+    assert result.stderr.startswith("ota_lin layout: "), result.stderr
     assert message in result.stderr
     assert not output.exists()
 
@@ -90,4 +100,13 @@ def test_bad_sizes_fail(tmp_path, edit, message):
 def test_missing_sizes_fail(tmp_path):
     result = build(tmp_path / "ota_lin.gds", tmp_path / "absent.toml")
     assert result.returncode != 0
-    assert "cannot read" in result.stderr
+    assert "absent.toml: no such file" in result.stderr
+
+
+def test_missing_kit_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    output = tmp_path / "ota_lin.gds"
+    result = build(output, environment=environment)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+    assert not output.exists()

@@ -1,0 +1,103 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import ota_lin
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "sizes.toml"
+
+
+def sizes_file(tmp_path, **values):
+    text = SIZES.read_text()
+    for key, value in values.items():
+        text, found = re.subn(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", text)
+        assert found == 1, key
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+def draw(tmp_path, **values):
+    """Exit message of the layout script on a sizes file with values changed, or None for a drawn GDS."""
+    output = tmp_path / "ota_lin.gds"
+    try:
+        ota_lin.main(["-o", str(output), "--sizes", str(sizes_file(tmp_path, **values))])
+    except SystemExit as error:
+        assert not output.exists()
+        return str(error)
+    layout = db.Layout()
+    layout.read(str(output))
+    assert layout.top_cell().name == "ota_lin"
+    return None
+
+
+# key, a value just past the bound, one just inside, and the bound as the message gives it
+BOUNDS = [
+    ("pair_w", 2.69, 2.7, "2.7 um, the narrowest Activ under the pair's four Metal2 tracks"),
+    ("pair_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_nmos"),
+    ("tail_w", 1.49, 1.5, "1.5 um, the narrowest Activ under the tail's two Metal2 tracks"),
+    ("tail_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_nmos"),
+    ("mirror_w", 0.29, 0.3, "0.3 um, the narrowest contacted Activ"),
+    ("mirror_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_pmos"),
+    ("pair_l", 0.125, 0.13, "0.13 um, the kit's smallest L of sg13_lv_nmos"),
+    ("pair_l", 10.01, 10.0, "10 um, the kit's largest L of sg13_lv_nmos"),
+    ("tail_l", 0.125, 0.13, "0.13 um, the kit's smallest L of sg13_lv_nmos"),
+    ("tail_l", 10.01, 10.0, "10 um, the kit's largest L of sg13_lv_nmos"),
+    ("mirror_l", 0.125, 0.13, "0.13 um, the kit's smallest L of sg13_lv_pmos"),
+    ("mirror_l", 10.01, 10.0, "10 um, the kit's largest L of sg13_lv_pmos"),
+    ("deg_w", 0.495, 0.5, "0.5 um, the kit's smallest W of rppd"),
+    ("deg_w", 1000.01, 1000.0, "1000 um, the kit's largest W of rppd"),
+    ("deg_l", 0.495, 0.5, "0.5 um, the kit's smallest L of rppd"),
+    ("deg_l", 1000.01, 1000.0, "1000 um, the kit's largest L of rppd"),
+]
+
+
+@pytest.mark.parametrize("key, past, inside, bound", BOUNDS)
+def test_size_just_past_bound_fails(tmp_path, key, past, inside, bound):
+    message = draw(tmp_path, **{key: past})
+    assert message is not None, f"{key} = {past} was drawn"
+    direction = "above" if past > inside else "below"
+    assert message == f"ota_lin layout: {key} = {past:g} um is {direction} {bound}"
+
+
+@pytest.mark.parametrize("key, past, inside, bound", BOUNDS)
+def test_size_just_inside_bound_draws(tmp_path, key, past, inside, bound):
+    assert draw(tmp_path, **{key: inside}) is None
+
+
+def test_narrow_pair_names_pair_w(tmp_path):
+    message = draw(tmp_path, pair_w=0.1)
+    assert message.startswith("ota_lin layout: pair_w = 0.1 um is below 2.7 um")
+
+
+# the larger of the kit's minimum and the drawn minimum is named, whichever it is
+@pytest.mark.parametrize("key, value, bound", [
+    ("mirror_w", 0.145, "0.3 um, the narrowest contacted Activ"),
+    ("deg_w", 0.29, "0.5 um, the kit's smallest W of rppd"),
+])
+def test_larger_lower_bound_named(tmp_path, key, value, bound):
+    assert draw(tmp_path, **{key: value}) == f"ota_lin layout: {key} = {value:g} um is below {bound}"
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"pair_w": '"wide"'}, "pair_w is not a number: 'wide'"),
+    ({"deg_l": "true"}, "deg_l is not a number: True"),
+    ({"tail_l": "0"}, "tail_l is not positive: 0"),
+    ({"mirror_w": "-2.0"}, "mirror_w is not positive: -2.0"),
+    ({"tail_units": "2.5"}, "tail_units must be a positive integer, not 2.5"),
+    ({"pair_units": "1"}, "pair_units below 2"),
+    ({"deg_segments": "7"}, "deg_segments must be even"),
+])
+def test_bad_value_fails(tmp_path, values, message):
+    result = draw(tmp_path, **values)
+    assert result is not None and message in result, result
+
+
+def test_missing_key_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(re.sub(r"(?m)^mirror_l\s*=.*$", "", SIZES.read_text()))
+    with pytest.raises(SystemExit, match=r"\[ota_lin\] no key mirror_l"):
+        ota_lin.main(["-o", str(tmp_path / "ota_lin.gds"), "--sizes", str(path)])
