@@ -7,7 +7,7 @@ import klayout.db as db
 
 from layout.primitives import (CONTACTED_ACTIV, CONTACTED_POLY, OUTER_SD, PLUS_OVER_TAP, RING_WIDTH,
                                SAL_OVER_POLY, TAP_WIDTH, Painter, dbox, dummy_mos, guard_ring, mos, nwell,
-                               port, rppd, rppd_span, snap, tap, via, wire)
+                               port, rppd, rppd_span, snap, snap_up, tap, via, wire)
 from skyspiral import kit
 from skyspiral.sizes import SIZES, SizesError, count, number, read_table
 
@@ -44,13 +44,15 @@ def track_room(lines):
     return 0.0 if lines == 1 else (lines - 1) * TRACK_PITCH + 2 * TRACK_INSET
 
 
-# widths below which the drawing breaks
+# widths below which the drawing breaks or fails a kit rule
 DRAWN_MINIMA = {
     "pair_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ"),
                (track_room(4), "the narrowest Activ under the pair's four Metal2 tracks")],
     "tail_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ"),
                (track_room(2), "the narrowest Activ under the tail's two Metal2 tracks")],
-    "mirror_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ")],
+    "mirror_w": [(CONTACTED_ACTIV, "the narrowest contacted Activ"),
+                 (snap_up(kit.rule("Act.d") / TAP_WIDTH),
+                  "the shortest NWell tap post beside the mirror that meets Act.d")],
     "deg_w": [(CONTACTED_POLY, "the narrowest rppd head that holds a contact")],
 }
 

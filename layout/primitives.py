@@ -57,6 +57,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def snap_up(value):
+    return math.ceil(value / GRID - 1e-9) * GRID
+
+
 def dbox(x1, y1, x2, y2):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 

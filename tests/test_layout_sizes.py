@@ -40,7 +40,7 @@ BOUNDS = [
     ("pair_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_nmos"),
     ("tail_w", 1.49, 1.5, "1.5 um, the narrowest Activ under the tail's two Metal2 tracks"),
     ("tail_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_nmos"),
-    ("mirror_w", 0.29, 0.3, "0.3 um, the narrowest contacted Activ"),
+    ("mirror_w", 0.335, 0.34, "0.34 um, the shortest NWell tap post beside the mirror that meets Act.d"),
     ("mirror_w", 10.01, 10.0, "10 um, the kit's largest W of sg13_lv_pmos"),
     ("pair_l", 0.125, 0.13, "0.13 um, the kit's smallest L of sg13_lv_nmos"),
     ("pair_l", 10.01, 10.0, "10 um, the kit's largest L of sg13_lv_nmos"),
@@ -75,7 +75,7 @@ def test_narrow_pair_names_pair_w(tmp_path):
 
 # the larger of the kit's minimum and the drawn minimum is named, whichever it is
 @pytest.mark.parametrize("key, value, bound", [
-    ("mirror_w", 0.145, "0.3 um, the narrowest contacted Activ"),
+    ("mirror_w", 0.145, "0.34 um, the shortest NWell tap post beside the mirror that meets Act.d"),
     ("deg_w", 0.29, "0.5 um, the kit's smallest W of rppd"),
 ])
 def test_larger_lower_bound_named(tmp_path, key, value, bound):
