@@ -13,7 +13,7 @@ from skyspiral.kit import layer
 
 CONFIG = Path(__file__).with_name("matched.toml")
 
-# front-end layers of the kit's LVS device recognition
+# front-end layers for device recognition
 FRONT_END = {name: layer(name) for name in ("Activ", "GatPoly", "Cont", "nSD", "nSD.block", "pSD", "RES",
                                             "SalBlock", "NWell", "ThickGateOx", "EXTBlock", "PolyRes")}
 

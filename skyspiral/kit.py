@@ -106,7 +106,7 @@ def _layer_table(path):
 
 def layers():
     """The kit's layer table, "Activ.drawing" to (1, 0)."""
-    return _layer_table(str(kit_root() / LAYER_FILE))
+    return dict(_layer_table(str(kit_root() / LAYER_FILE)))
 
 
 def layer(name):
