@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 
-.PHONY: all size tables netlist cells layout check-layout pytest test signoff headroom timing clean
+.PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff headroom timing clean
 
 all: netlist layout
 
@@ -24,6 +24,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym design/sizes.toml skyspiral/netlist
 cells: netlist
 	for c in $(CELLS); do cp build/cells/$$c.spice cells/$$c.spice; done
 
+# the dc bench's include: VR, the tail bias and the sweep, from design/sizes.toml and benches/benches.toml
+bench-bias: build/benches/ota_lin_bias.spi
+
+build/benches/ota_lin_bias.spi: design/sizes.toml benches/benches.toml skyspiral/bench.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.bench -o $@
+
+# refresh the committed include
+benches: bench-bias
+	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
+
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -42,7 +52,7 @@ test: pytest check-layout signoff
 headroom:
 	$(PYTHON) -m skyspiral.headroom > doc/ota_lin_headroom.rst
 
-signoff: netlist layout
+signoff: netlist layout bench-bias
 	signoff run $(CONFIG)
 
 clean:

@@ -1,5 +1,5 @@
 * ota_lin dc transfer, INN at VR and OUT held at VR
-.param vr=0.6
+.include ota_lin_bias.spi
 
 * supplies
 vdd vdd 0 {vdd}
@@ -7,9 +7,7 @@ vbias vbias 0 {vdd}
 
 * tail bias
 * The diodes draw from their own supply so that i(vdd) is the cell's current alone.
-ibias vbias vbn 4u
-xbias1 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
-xbias2 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
+xbias vbn vbias 0 ota_lin_bias
 
 * inputs and output
 vinp inp 0 {vr}
@@ -18,7 +16,7 @@ vout out 0 {vr}
 
 xdut inp inn out vbn vdd 0 ota_lin
 
-.dc vinp {vr-0.25} {vr+0.25} 1m
+.dc vinp {vr-dc_span} {vr+dc_span} {dc_step}
 
 .control
 set num_threads=1

@@ -2,14 +2,14 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from skyspiral.bench import elements
+from skyspiral.bench import bias, elements
 from skyspiral.measure import read_wrdata, zero_crossing
+from skyspiral.sizes import count, load, number
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_lin_dc.sp"
@@ -23,6 +23,8 @@ DEVICES = {
     "xm3a": PMOS, "xm3b": PMOS, "xm4a": PMOS, "xm4b": PMOS,
 }
 SEGMENTS = [f"xr{index}" for index in range(1, 9)]
+VR = bias().vr
+TAIL = 1e-6 * bias().tail_current_ua
 
 
 def kit_models():
@@ -47,7 +49,7 @@ def control_lines():
     for device, probe in probes:
         name = probe.split("[")[1].rstrip("]")
         lines += [f"let probe = {probe}", f'echo "{device}.{name} = $&probe"']
-    lines += ["dc vinp 0.58 0.62 1m",
+    lines += [f"dc vinp {VR - 0.02} {VR + 0.02} 1m",
               "set wr_singlescale", "set wr_vecnames",
               "let iout = i(vout)",
               "wrdata slope.txt iout"]
@@ -135,27 +137,31 @@ def nodal_gm(point):
 
 def dc_slope(table):
     vinp, iout = table["v-sweep"], table["iout"]
-    centre = int(np.argmin(np.abs(vinp - 0.6)))
+    centre = int(np.argmin(np.abs(vinp - VR)))
     return (iout[centre + 1] - iout[centre - 1]) / (vinp[centre + 1] - vinp[centre - 1])
 
 
 def test_bias_matches_sizes():
-    sizes = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())["ota_lin"]
-    body = "\n".join(bench_body())
-    diodes = re.findall(r"^xbias\d+ vbn vbn 0 0 sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$",
-                        body, re.MULTILINE)
-    assert len(diodes) == sizes["tail_units"]
+    sizes = load(ROOT, "ota_lin")
+    includes = [line.split(None, 1)[1] for line in bench_body() if line.lower().startswith(".include")]
+    assert len(includes) == 1
+    text = Path(includes[0]).read_text()
+    diodes = re.findall(r"^xunit\d+ vbn vbn vss vss sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$",
+                        text, re.MULTILINE)
+    assert len(diodes) == count(sizes, "tail_units")
     for width, length in diodes:
-        assert float(width) == sizes["tail_w"]
-        assert float(length) == sizes["tail_l"]
-    current = re.search(r"^ibias vbias vbn (\S+)u$", body, re.MULTILINE)
-    assert current and float(current.group(1)) == sizes["tail_current_ua"]
+        assert float(width) == number(sizes, "tail_w")
+        assert float(length) == number(sizes, "tail_l")
+    current = re.search(r"^\.param vr=(\S+) itail=(\S+)u$", text, re.MULTILINE)
+    assert current and float(current.group(2)) == number(sizes, "tail_current_ua")
+    assert float(current.group(1)) == number(load(ROOT, "design_point"), "vr_v")
+    assert re.search(r"^xbias vbn vbias 0 ota_lin_bias$", "\n".join(bench_body()), re.MULTILINE)
 
 
 def test_tails_carry_the_bias(run):
     values, _ = run
     for devices in (("xt1a", "xt1b"), ("xt2a", "xt2b")):
-        assert side(values, devices, "ids") == pytest.approx(4e-6, rel=0.10)
+        assert side(values, devices, "ids") == pytest.approx(TAIL, rel=0.10)
 
 
 def test_chain_resistance_matches_op(run):
@@ -192,14 +198,14 @@ def test_supply_current_is_the_mirror_current(run):
     tails = side(values, ("xt1a", "xt1b", "xt2a", "xt2b"), "ids")
     assert values["cell.idd"] == pytest.approx(mirror, rel=1e-3)
     assert values["cell.idd"] - tails == pytest.approx(values["cell.iout"], rel=0.02)
-    assert tails == pytest.approx(8e-6, rel=0.05)
+    assert tails == pytest.approx(2 * TAIL, rel=0.05)
 
 
 def test_offset_matches_current_over_gm(run):
     # the systematic offset, read as the zero crossing and as Iout(0)/gm
     _, table = run
     vinp, iout = table["v-sweep"], table["iout"]
-    centre = int(np.argmin(np.abs(vinp - 0.6)))
-    offset = zero_crossing(vinp - 0.6, iout)
+    centre = int(np.argmin(np.abs(vinp - VR)))
+    offset = zero_crossing(vinp - VR, iout)
     assert offset == pytest.approx(-iout[centre] / dc_slope(table), rel=0.05)
     assert 1e-3 < abs(offset) < 20e-3

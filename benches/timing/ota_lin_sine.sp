@@ -2,17 +2,17 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../../build/signoff/chaos_core/netlists/ota_lin.spice
+.include ../ota_lin_bias.spi
 .temp 27
+.param vdd=1.2
 .option reltol=1e-4
 
-vdd vdd 0 1.2
-vbias vb 0 1.2
-ib vb vbn 4u
-xb1 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
-xb2 vbn vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
-vinn inn 0 0.6
-vinp inp 0 sin(0.6 0.1 2meg)
-vout out 0 0.6
+vdd vdd 0 {vdd}
+vbias vb 0 {vdd}
+xb vbn vb 0 ota_lin_bias
+vinn inn 0 {vr}
+vinp inp 0 sin({vr} 0.1 2meg)
+vout out 0 {vr}
 xdut inp inn out vbn vdd 0 ota_lin
 
 .control

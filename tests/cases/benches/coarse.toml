@@ -1,0 +1,3 @@
+[ota_lin_dc]
+span_v = 0.3
+step_v = 0.005

@@ -1,0 +1,2 @@
+[ota_lin_dc
+span_v = 0.25

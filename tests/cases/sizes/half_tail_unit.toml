@@ -1,0 +1,8 @@
+[design_point]
+vr_v = 0.6
+
+[ota_lin]
+tail_w = 4.0
+tail_l = 4.0
+tail_units = 1.5
+tail_current_ua = 4.0

@@ -1,0 +1,11 @@
+[[corner]]
+name = "one"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "two"
+process = "tt"
+vdd = 1.2
+temp = -40

@@ -1,0 +1,2 @@
+[[spec]
+name = "ota_lin_linear_range"

@@ -24,7 +24,7 @@ The tests, which CI runs: pytest, the layout check, then the whole sign-off run 
 
     make test
 
-Other targets: `make tables` sweeps the gm/ID tables again; `make netlist` and `make layout` build into `build/`; `make cells` refreshes the committed netlists; `make headroom` regenerates `doc/ota_lin_headroom.rst`. `skyspiral size --system FILE` takes another system from a TOML file (see `doc/sizer.rst`).
+Other targets: `make tables` sweeps the gm/ID tables again; `make netlist` and `make layout` build into `build/`; `make cells` refreshes the committed netlists; `make bench-bias` writes the dc bench's include (VR, the tail bias and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/`, and `make benches` refreshes the committed `benches/ota_lin_bias.spi`; `make headroom` regenerates `doc/ota_lin_headroom.rst`. `skyspiral size --system FILE` takes another system from a TOML file (see `doc/sizer.rst`).
 
 ## Sign-off
 
