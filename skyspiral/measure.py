@@ -105,6 +105,22 @@ def _check_sweep(vd, *values):
     return (vd, *arrays)
 
 
+def check_grid(vd, span, step):
+    """vd must run from -span to +span with step between every pair of points, each within a
+    thousandth of a step."""
+    vd = np.asarray(vd, dtype=float)
+    tolerance = 1e-3 * step
+    if vd.ndim != 1 or vd.size < 2 or not np.all(np.isfinite(vd)):
+        raise MeasureError("the sweep must be a 1-D array of at least 2 finite points")
+    if abs(vd[0] + span) > tolerance or abs(vd[-1] - span) > tolerance:
+        raise MeasureError(f"the sweep runs from {vd[0]:g} to {vd[-1]:g} V, not +/-{span:g} V")
+    gaps = np.diff(vd)
+    worst = int(np.argmax(np.abs(gaps - step)))
+    if abs(gaps[worst] - step) > tolerance:
+        raise MeasureError(f"a step of {gaps[worst]:.6g} V after vd = {vd[worst]:.6g} V, "
+                           f"not the bench's {step:g} V")
+
+
 def slopes(vd, iout):
     """Slopes between neighbouring points, placed at the midpoints."""
     vd, iout = _check_sweep(vd, iout)

@@ -7,12 +7,17 @@ import os
 import sys
 from pathlib import Path
 
-from skyspiral.measure import (MeasureError, gm_deviation, linear_range, read_wrdata, value_at_zero,
-                               zero_crossing)
+import numpy as np
+
+from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
+from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
+                               value_at_zero, zero_crossing)
+from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
 OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd")
-OTA_LIN_DC_END = 0.2495
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 
 def run_folder():
@@ -23,11 +28,22 @@ def run_folder():
 
 
 def ota_lin_dc():
+    vr, settings, linear_window = bias().vr, sweep(), window()
     table = read_wrdata(run_folder() / OTA_LIN_DC_FILE, OTA_LIN_DC_COLUMNS)
     vd, iout, idd = table["vd"], table["iout"], table["idd"]
-    if vd[0] > -OTA_LIN_DC_END or vd[-1] < OTA_LIN_DC_END:
-        raise MeasureError(f"the sweep runs from {vd[0]:g} to {vd[-1]:g} V, "
-                           f"not +/-{OTA_LIN_DC_END:g} V, so the dc analysis stopped early")
+
+    # the bench's own sweep
+    check_grid(vd, settings.span, settings.step)
+    inn = table["v-sweep"] - vd
+    if np.max(np.abs(inn - vr)) > 1e-3 * settings.step:
+        raise MeasureError(f"INN lies between {inn.min():g} and {inn.max():g} V, not at VR = {vr:g} V")
+
+    # OUT sources only current drawn from VDD, though it can sink more than idd through the tails
+    above = np.nonzero(iout > idd)[0]
+    if above.size:
+        index = above[0]
+        raise MeasureError(f"iout = {iout[index]:.4g} A exceeds idd = {idd[index]:.4g} A at "
+                           f"vd = {vd[index]:g} V, a current that OUT cannot source")
 
     found = linear_range(vd, iout, tol=0.10)
     figures = {
@@ -36,11 +52,20 @@ def ota_lin_dc():
         "range_neg_mv": -1e3 * found.edge_neg,
         "gm_us": 1e6 * found.gm_centre,
         "idd_ua": 1e6 * value_at_zero(vd, idd),
-        "dev110_pct": 100 * gm_deviation(vd, iout, 0.110),
+        "dev110_pct": 100 * gm_deviation(vd, iout, linear_window),
         "vos_mv": 1e3 * zero_crossing(vd, iout),
     }
     if figures["idd_ua"] <= 0:
         raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not positive")
+
+    # gm/ID of a MOS device stays below 1/UT, and at vd = 0 the two halves of the pair carry
+    # what VDD supplies, so gm/idd of the cell does too, with the loosest bound at the coldest corner.
+    coldest = coldest_corner()
+    limit = CHARGE / (BOLTZMANN * (coldest + 273.15))
+    ratio = abs(found.gm_centre) / (1e-6 * figures["idd_ua"])
+    if ratio >= limit:
+        raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {coldest:g} C, "
+                           "so iout or idd is not in A")
 
     # notes go to stderr so that signoff reads only the figures
     for side, bound in (("positive", found.pos_is_bound), ("negative", found.neg_is_bound)):
@@ -60,7 +85,7 @@ def main(argv=None):
         return 2
     try:
         figures = BENCHES[argv[0]]()
-    except MeasureError as error:
+    except (MeasureError, SizesError, BenchError) as error:
         print(f"error: {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

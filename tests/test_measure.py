@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from skyspiral.measure import (MeasureError, gm_deviation, linear_range, read_wrdata, value_at_zero,
-                               zero_crossing)
+from skyspiral.bench import coldest_corner
+from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
+                               value_at_zero, zero_crossing)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -154,6 +155,46 @@ def test_tolerance_out_of_range():
         linear_range(*sweep(0.15, 0.15), tol=0)
 
 
+# sweep grid
+
+def test_grid_of_the_bench():
+    vd, _ = sweep(0.15, 0.15)
+    check_grid(vd, 0.25, 1e-3)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.4e-6, True), (1.2e-6, False)])
+def test_grid_point_off_by_a_share_of_the_step(shift, passes):
+    vd, _ = sweep(0.15, 0.15)
+    vd[200] += shift
+    if passes:
+        check_grid(vd, 0.25, 1e-3)
+    else:
+        with pytest.raises(MeasureError, match="a step of"):
+            check_grid(vd, 0.25, 1e-3)
+
+
+def grids():
+    vd, _ = sweep(0.15, 0.15)
+    return {
+        "one step short": (vd[:-1], "runs from"),
+        "one step early": (vd[1:], "runs from"),
+        "one step long": (np.append(vd, 0.251), "runs from"),
+        "half the step": (np.linspace(-0.25, 0.25, 1001), "a step of"),
+        "six points": (np.linspace(-0.25, 0.25, 6), "a step of"),
+        "gap around zero": (vd[np.abs(vd) >= 0.1 - 1e-9], "a step of 0.2"),
+        "one point missing": (np.delete(vd, 300), "a step of 0.002"),
+        "swapped points": (vd[[*range(200), 201, 200, *range(202, len(vd))]], "a step of -0.001"),
+        "nan": (np.where(np.arange(len(vd)) == 7, np.nan, vd), "finite"),
+    }
+
+
+@pytest.mark.parametrize("case", sorted(grids()))
+def test_grid_refuses(case):
+    vd, message = grids()[case]
+    with pytest.raises(MeasureError, match=message):
+        check_grid(vd, 0.25, 1e-3)
+
+
 # wrdata files
 
 def test_read_wrdata():
@@ -259,6 +300,77 @@ def test_post_fails_on_garbled_input(case, tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert figures(result.stdout) == {}
+
+
+def wrdata(table):
+    header = "".join(f" {name:<16}" for name in COLUMNS) + " \n"
+    rows = np.column_stack([table[name] for name in COLUMNS])
+    return header + "".join("".join(f" {value:.9e}" for value in row) + " \n" for row in rows)
+
+
+def good_table():
+    return read_wrdata(CASES / "ota_lin_dc_good.txt", COLUMNS)
+
+
+def refused(result):
+    return (result.returncode == 1 and figures(result.stdout) == {}
+            and len(result.stderr.strip().splitlines()) == 1 and result.stderr.startswith("error:"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("coarse", "a step of 0.1 V"),
+    ("gap", "a step of 0.2 V"),
+    ("milliamp", "exceeds idd"),
+    ("steep_past", "above 1/UT"),
+])
+def test_post_refuses_a_case(case, message, tmp_path):
+    (tmp_path / "ota_lin_dc.txt").write_text((CASES / f"ota_lin_dc_{case}.txt").read_text())
+    result = post(tmp_path)
+    assert refused(result), result.stderr
+    assert message in result.stderr
+
+
+def test_post_takes_gm_just_inside_the_bound(tmp_path):
+    (tmp_path / "ota_lin_dc.txt").write_text((CASES / "ota_lin_dc_steep_inside.txt").read_text())
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    limit = 1.602176634e-19 / (1.380649e-23 * (coldest_corner() + 273.15))
+    assert printed["gm_us"] / printed["idd_ua"] == pytest.approx(0.99 * limit, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, passes", [(1.001, True), (0.999, False)])
+def test_post_bounds_iout_by_idd(share, passes, tmp_path):
+    table = good_table()
+    table["idd"][-1] = share * table["iout"][-1]
+    (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
+    result = post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert refused(result), result.stderr
+        assert "exceeds idd" in result.stderr
+
+
+def test_post_takes_a_sink_above_idd(tmp_path):
+    # OUT sinks through the tails, past the supply current
+    table = good_table()
+    table["idd"][0] = 0.5 * abs(table["iout"][0])
+    (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
+    assert post(tmp_path).returncode == 0
+
+
+@pytest.mark.parametrize("shift, passes", [(0.4e-6, True), (1.2e-6, False), (0.05, False)])
+def test_post_needs_inn_at_vr(shift, passes, tmp_path):
+    table = good_table()
+    table["v-sweep"] += shift
+    (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
+    result = post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert refused(result), result.stderr
+        assert "not at VR" in result.stderr
 
 
 def test_post_needs_signoff_dir():
