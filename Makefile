@@ -50,7 +50,7 @@ pytest:
 test: pytest check-layout signoff
 
 headroom:
-	$(PYTHON) -m skyspiral.headroom > doc/ota_lin_headroom.rst
+	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
 
 signoff: netlist layout bench-bias
 	signoff run $(CONFIG)
