@@ -84,8 +84,10 @@ def read_sizes(path):
             sizes[key] = count(table, key, where)
     except (SizesError, kit.KitError) as error:
         fail(error)
-    if sizes["pair_units"] < 2:
-        fail("pair_units below 2 leaves no room between the pair's devices for the vertical wires")
+    # each row is placed ABBA, which needs an even count a side for a common centroid
+    for key in ("pair_units", "tail_units", "mirror_units"):
+        if sizes[key] % 2:
+            fail(f"{key} = {sizes[key]} must be even, so that the row is placed ABBA about a common centroid")
     if sizes["deg_segments"] % 2:
         fail("deg_segments must be even, so that both ends of the rppd chain face the tail row")
     return sizes

@@ -5,17 +5,16 @@
 
 import argparse
 import math
-import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from skyspiral import spec
+from skyspiral.files import write_beside
 from skyspiral.sizes import SIZES, SizesError, count, number, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTINGS = Path("benches") / "benches.toml"
-CONFIG = Path("signoff") / "chaos_core.toml"
 RANGE_ROW = "ota_lin_linear_range"
 
 
@@ -62,40 +61,16 @@ def sweep(path=ROOT / SETTINGS):
     return Sweep(span=span, step=step)
 
 
-def _config(config, root):
-    """Rows of a signoff configuration and the files it includes, by table name."""
-    merged, queue, seen = {}, [Path(config)], set()
-    while queue:
-        path = queue.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise BenchError(f"{path}: no such file") from None
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise BenchError(f"{path}: not a TOML file ({error})") from None
-
-        # included paths are relative to the project's root, as signoff reads them
-        include = data.get("include", [])
-        names = [include] if isinstance(include, str) else include
-        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-            raise BenchError(f"{path}: include is not a path or a list of paths")
-        queue += [Path(root) / name for name in names]
-
-        for key in ("spec", "corner"):
-            rows = data.get(key, [])
-            if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-                raise BenchError(f"{path}: [[{key}]] is not a list of tables")
-            merged.setdefault(key, []).extend(rows)
-    return merged
+def _specification(config, root):
+    try:
+        return spec.read(config, root)
+    except spec.SpecError as error:
+        raise BenchError(str(error)) from None
 
 
-def window(config=ROOT / CONFIG, root=ROOT):
+def window(config=ROOT / spec.CONFIG, root=ROOT):
     """The linear range row's min, in V."""
-    rows = [row for row in _config(config, root).get("spec", []) if row.get("name") == RANGE_ROW]
+    rows = [row for row in _specification(config, root)["spec"] if row.get("name") == RANGE_ROW]
     if len(rows) != 1:
         raise BenchError(f"{config}: {len(rows)} [[spec]] rows named {RANGE_ROW}, expected 1")
     row = rows[0]
@@ -107,9 +82,9 @@ def window(config=ROOT / CONFIG, root=ROOT):
         raise BenchError(str(error)) from None
 
 
-def coldest_corner(config=ROOT / CONFIG, root=ROOT):
+def coldest_corner(config=ROOT / spec.CONFIG, root=ROOT):
     """The lowest temperature among the specification's corners, in C."""
-    temperatures = [row.get("temp") for row in _config(config, root).get("corner", [])]
+    temperatures = [row.get("temp") for row in _specification(config, root)["corner"]]
     if not temperatures:
         raise BenchError(f"{config}: no [[corner]]")
     for value in temperatures:
@@ -176,11 +151,7 @@ def main(argv=None):
     except (SizesError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, output)
+    write_beside(arguments.output, text)
     return 0
 
 

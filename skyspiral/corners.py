@@ -12,7 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from skyspiral.gmid import TableError, corners
+from skyspiral.files import write_beside
+from skyspiral.spec import SpecError, corners
 
 RUN = Path("build") / "signoff" / "chaos_core"
 GENERATOR = "python3 -m skyspiral.corners"
@@ -160,7 +161,7 @@ def main(argv=None):
     try:
         corner_names = list(corners())
         text = render(read_run(arguments.run, arguments.cell), arguments.cell, corner_names)
-    except (CornersError, TableError, OSError) as error:
+    except (CornersError, SpecError, OSError) as error:
         print(f"{GENERATOR}: error: {error}", file=sys.stderr)
         return 1
 
@@ -172,9 +173,7 @@ def main(argv=None):
             return 1
         return 0
 
-    partial = arguments.output.with_name(arguments.output.name + ".partial")
-    partial.write_text(text)
-    partial.replace(arguments.output)
+    write_beside(arguments.output, text)
     return 0
 
 

@@ -13,7 +13,6 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -22,10 +21,12 @@ import pandas as pd
 from spicelib import RawRead
 from tqdm import tqdm
 
+from skyspiral import spec
+from skyspiral.files import write_beside
 from skyspiral.headroom import HeadroomError, run_ngspice
+from skyspiral.kit import KitError, device_range, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "chaos_core.limits.toml"
 TABLES = ROOT / "tables"
 GENERATOR = "python3 -m skyspiral.gmid"
 
@@ -57,34 +58,21 @@ class TableError(RuntimeError):
 
 # specification and kit
 
-def specification():
-    with open(LIMITS, "rb") as handle:
-        return tomllib.load(handle)
-
-
 def corners():
-    found = {}
-    for corner in specification().get("corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
-        if missing:
-            raise TableError(f"{LIMITS.name}: a [[corner]] lacks {', '.join(missing)}")
-        found[corner["name"]] = corner
-    if not found:
-        raise TableError(f"{LIMITS.name} has no [[corner]] tables")
-    return found
+    try:
+        return spec.corners()
+    except spec.SpecError as error:
+        raise TableError(str(error)) from None
 
 
 def kit_folder(kit=None):
-    expected = specification()["kit"]
-    kit = kit or expected
-    if kit != expected:
-        raise TableError(f"kit {kit!r} is not the kit of the specification ({expected})")
-    if "PDK_ROOT" not in os.environ:
-        raise TableError("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"]) / kit
-    if not folder.is_dir():
-        raise TableError(f"kit {kit} is not installed under PDK_ROOT ({folder})")
-    return folder
+    try:
+        expected = spec.kit()
+        if (kit or expected) != expected:
+            raise TableError(f"kit {kit!r} is not the kit of the specification ({expected})")
+        return kit_root()
+    except (spec.SpecError, KitError) as error:
+        raise TableError(str(error)) from None
 
 
 def kit_file(kit, name):
@@ -107,18 +95,6 @@ def kit_version(kit=None):
         digest.update(kit_file(kit, name).read_bytes())
     return (f"CHANGELOG {release.group(1).strip()}, lv MOS {model.group(1)} revision {revision.group(1)}, "
             f"model files sha256 {digest.hexdigest()[:12]}")
-
-
-def device_range(kit=None):
-    """Valid L and W of the lv models in um, from the header of cornerMOSlv.lib."""
-    text = kit_file(kit, MODEL_FILES[0]).read_text(errors="replace")
-    found = {}
-    for key in ("L", "W"):
-        match = re.search(rf"^\*.*?\b{key} = \(\s*([\d.]+)\s*-\s*([\d.]+)\s*\)\s*um", text, re.MULTILINE)
-        if not match:
-            raise TableError(f"cornerMOSlv.lib gives no valid range of {key}")
-        found[key] = (float(match.group(1)), float(match.group(2)))
-    return found
 
 
 def check_sections(kit, processes):
@@ -270,20 +246,17 @@ def write_table(path, device, corner, version, kit, frame):
     body = "".join(",".join(f"{value:.6g}" for value in row) + "\n"
                    for row in frame[list(COLUMNS)].itertuples(index=False))
     text = header(device, corner, version, kit, frame) + ",".join(COLUMNS) + "\n" + body
-
-    # write beside and rename, so an interrupted run never leaves a cut table
-    partial = path.with_suffix(".csv.part")
-    partial.write_text(text)
-    partial.replace(path)
+    write_beside(path, text)
 
 
 def write_tables(out, jobs, kit=None):
-    kit = kit or specification()["kit"]
+    kit = kit or spec.kit()
     version = kit_version(kit)
-    valid = device_range(kit)
-    outside = [length for length in LENGTHS_UM if not valid["L"][0] <= length <= valid["L"][1]]
-    if outside or not valid["W"][0] <= WIDTH_UM <= valid["W"][1]:
-        raise TableError(f"L {outside} um or W {WIDTH_UM} um lies outside the kit's range {valid}")
+    for device in DEVICES:
+        valid = device_range(device)
+        outside = [length for length in LENGTHS_UM if not valid["l"][0] <= length <= valid["l"][1]]
+        if outside or not valid["w"][0] <= WIDTH_UM <= valid["w"][1]:
+            raise TableError(f"L {outside} um or W {WIDTH_UM} um lies outside the kit's range of {device} {valid}")
     table_corners = corners()
     check_sections(kit, {corner["process"] for corner in table_corners.values()})
 
@@ -318,7 +291,7 @@ def write_tables(out, jobs, kit=None):
 # loading
 
 def load(device, corner, kit=None, folder=TABLES):
-    expected = specification()["kit"]
+    expected = spec.kit()
     kit = kit or expected
     if kit != expected:
         raise TableError(f"kit {kit!r} has no tables, only {expected} has")

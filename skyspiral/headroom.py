@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from skyspiral.files import write_beside
 from skyspiral.bench import BenchError, bias, elements, sweep, window
-from skyspiral.kit import KitError, kit_root
+from skyspiral.kit import KIT, KitError, kit_root
 from skyspiral.measure import MeasureError, check_grid, linear_range, read_wrdata
 from skyspiral.sizes import SizesError
 
@@ -73,7 +74,7 @@ set num_threads=1
 
 def run_ngspice(text, folder):
     (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK=KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
@@ -191,17 +192,6 @@ def report(netlist, name, folder):
         out.append(f"   * - {condition[0]}\n     - {result.gm_centre * 1e6:.2f} uS\n"
                    f"     - {result.range * 1e3:.0f} mV\n     - {min(margins) * 1e3:.0f} mV\n")
     return "".join(out)
-
-
-def write_beside(target, text):
-    """Writes text to target through a file in the same folder, renamed once complete."""
-    target = Path(target)
-    partial = target.with_name(f".{target.name}.partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, target)
-    finally:
-        partial.unlink(missing_ok=True)
 
 
 def main(argv=None):

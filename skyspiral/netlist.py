@@ -16,9 +16,9 @@ from decimal import Decimal
 from pathlib import Path
 
 from skyspiral import kit, sizes
+from skyspiral.files import write_beside
 from skyspiral.sizes import SIZES
 
-KIT = "ihp-sg13g2"
 XSCHEM_TIMEOUT = 300
 
 # symbols that xschem writes no device line for
@@ -131,10 +131,10 @@ def run_xschem(xschem, root, cell, folder):
     program = shutil.which(xschem)
     if program is None:
         raise NetlistError(f"{xschem} not found on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise NetlistError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / KIT / "libs.tech" / "xschem" / "xschemrc"
+    try:
+        rcfile = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
+    except kit.KitError as error:
+        raise NetlistError(str(error)) from None
     if not rcfile.is_file():
         raise NetlistError(f"{rcfile} not found")
 
@@ -144,7 +144,7 @@ def run_xschem(xschem, root, cell, folder):
     (home / ".xschem").mkdir(parents=True)
     output = folder / "netlist"
     output.mkdir()
-    environment = dict(os.environ, HOME=str(home), PWD=str(folder), PDK=KIT,
+    environment = dict(os.environ, HOME=str(home), PWD=str(folder), PDK=kit.KIT,
                        XSCHEM_USER_LIBRARY_PATH=str(root / "cells"))
 
     command = [program, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile),
@@ -347,11 +347,7 @@ def main(argv=None):
         print(f"skyspiral.netlist: error: {error}", file=sys.stderr)
         return 1
 
-    # write beside the target and rename, so a failed run leaves no partial file
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.output.with_name(args.output.name + ".partial")
-    partial.write_text(text)
-    partial.replace(args.output)
+    write_beside(args.output, text)
     return 0
 
 

@@ -165,3 +165,46 @@ def test_bad_layer_table_fails(monkeypatch, tmp_path, case, message):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match=message):
         kit.layer("Activ")
+
+
+# device ranges: the tech parameters against the model file's own statement of its valid range
+
+def model_file_range():
+    text = (kit.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").read_text(errors="replace")
+    found = {}
+    for size in ("L", "W"):
+        match = re.search(rf"^\*.*?\b{size} = \(\s*([\d.]+)\s*-\s*([\d.]+)\s*\)\s*um", text, re.MULTILINE)
+        assert match, f"cornerMOSlv.lib states no range of {size}"
+        found[size.lower()] = (float(match.group(1)), float(match.group(2)))
+    return found
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_mos_range_matches_model_file(model):
+    found, stated = kit.device_range(model), model_file_range()
+    assert found.keys() == stated.keys()
+    for size in stated:
+        assert found[size] == pytest.approx(stated[size]), size
+
+
+def test_rppd_range():
+    found = kit.device_range("rppd")
+    assert found["w"] == pytest.approx((0.5, 1000.0))
+    assert found["l"] == pytest.approx((0.5, 1000.0))
+
+
+def test_unknown_device_fails():
+    with pytest.raises(kit.KitError, match="no size range known for nokit_nmos"):
+        kit.device_range("nokit_nmos")
+
+
+@pytest.mark.parametrize("text, value", [("0.15u", 0.15e-6), ("1m", 1e-3), ("250.0", 250.0), (0.18, 0.18),
+                                         ("35e-6", 35e-6), ("-950e-6", -950e-6)])
+def test_quantity(text, value):
+    assert kit.quantity(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["0.15 u", "u", "0.15meg", "", True, "1e"])
+def test_garbled_quantity_fails(text):
+    with pytest.raises(kit.KitError, match="not a quantity"):
+        kit.quantity(text)

@@ -108,5 +108,5 @@ def test_missing_kit_fails(tmp_path):
     output = tmp_path / "ota_lin.gds"
     result = build(output, environment=environment)
     assert result.returncode != 0
-    assert "PDK_ROOT is not set" in result.stderr
+    assert result.stderr.strip() == "layout: PDK_ROOT is not set"
     assert not output.exists()

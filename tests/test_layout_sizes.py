@@ -88,12 +88,20 @@ def test_larger_lower_bound_named(tmp_path, key, value, bound):
     ({"tail_l": "0"}, "tail_l is not positive: 0"),
     ({"mirror_w": "-2.0"}, "mirror_w is not positive: -2.0"),
     ({"tail_units": "2.5"}, "tail_units must be a positive integer, not 2.5"),
-    ({"pair_units": "1"}, "pair_units below 2"),
+    ({"pair_units": "1"}, "pair_units = 1 must be even"),
+    ({"pair_units": "3"}, "pair_units = 3 must be even"),
+    ({"tail_units": "3"}, "tail_units = 3 must be even"),
+    ({"mirror_units": "1"}, "mirror_units = 1 must be even"),
     ({"deg_segments": "7"}, "deg_segments must be even"),
 ])
 def test_bad_value_fails(tmp_path, values, message):
     result = draw(tmp_path, **values)
     assert result is not None and message in result, result
+
+
+@pytest.mark.parametrize("key", ["pair_units", "tail_units", "mirror_units"])
+def test_four_units_drawn(tmp_path, key):
+    assert draw(tmp_path, **{key: "4"}) is None
 
 
 def test_missing_key_fails(tmp_path):
