@@ -6,7 +6,7 @@ Every figure is measured on the netlist under test, extracted with RC parasitics
 ota (ota_lin)
 -------------
 
-``benches/ota_lin_dc.sp`` holds OUT and INN at VR = 0.6 V with voltage sources and sweeps INP from VR - 250 mV to VR + 250 mV in 1 mV steps. VBN comes from a testbench diode of two tail units fed by an ideal 4 uA source on a supply of its own, so the printed supply current belongs to the cell alone. ``skyspiral.post ota_lin_dc`` takes the slope of the output current and prints:
+``benches/ota_lin_dc.sp`` holds OUT and INN at VR with voltage sources and sweeps INP about VR. VBN comes from testbench diodes, one for each tail unit and of the tail's own size, fed by an ideal current source on a supply of its own, so the printed supply current belongs to the cell alone. VR, the tail current and the sweep are not written in the deck. ``make bench-bias`` generates them into ``benches/ota_lin_bias.spi``, which the deck includes, from ``design/sizes.toml`` (VR, the tail current and the tail unit) and ``benches/benches.toml`` (the sweep's span and step). The sign-off run rebuilds the include and fails when the committed copy differs. ``skyspiral.post ota_lin_dc`` reads the same two files and the limit of ``ota_lin_linear_range``, and refuses a table whose points are not the bench's own grid, whose INN is not at VR, or whose currents are not in amperes (an output current above the supply current, or gm over the supply current at or above 1/UT at the coldest corner). It takes the slope of the output current and prints:
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ ota (ota_lin)
    * - ``ota.range_pos_mv``, ``ota.range_neg_mv``
      - the two sides
    * - ``ota.dev110_pct``
-     - the largest deviation of the slope from the centre gm within +/-110 mV
+     - the largest deviation of the slope from the centre gm within the limit of ``ota_lin_linear_range``
    * - ``ota.idd_ua``
      - the cell's supply current at INP = INN
    * - ``ota.vos_mv``

@@ -209,3 +209,11 @@ def test_offset_matches_current_over_gm(run):
     offset = zero_crossing(vinp - VR, iout)
     assert offset == pytest.approx(-iout[centre] / dc_slope(table), rel=0.05)
     assert 1e-3 < abs(offset) < 20e-3
+
+
+def test_pair_gm_over_id_as_written(run):
+    # design/sizes.toml (pair_reason) and doc/ota_lin.rst give the pair's gm/ID as about 21 at tt
+    values, _ = run
+    for device in ("xm1a", "xm2a"):
+        ratio = values[f"{device}.gm"] / values[f"{device}.ids"]
+        assert 20.0 < ratio < 22.5, f"{device}: gm/ID {ratio:.2f}"
