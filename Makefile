@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
+KIT := ihp-sg13g2
 
 .PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
 
@@ -69,5 +70,5 @@ clean:
 # wall time of one extracted ota_lin transient (200 periods at 2 MHz), on one core
 timing: netlist layout
 	signoff run $(CONFIG) --only pex
-	mkdir -p build/timing && cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/timing/
-	cd build/timing && /usr/bin/time -f "ota_lin sine: %e s wall, %U s user" env PDK=ihp-sg13g2 ngspice -b ../../benches/timing/ota_lin_sine.sp | grep -i iout_pp
+	mkdir -p build/timing && cp $$PDK_ROOT/$(KIT)/libs.tech/ngspice/.spiceinit build/timing/
+	cd build/timing && /usr/bin/time -f "ota_lin sine: %e s wall, %U s user" env PDK=$(KIT) ngspice -b ../../benches/timing/ota_lin_sine.sp | grep -i iout_pp

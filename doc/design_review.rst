@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the chaos core and the comparator was read against the specification before design work began (R1 to R13) and again from the plan alone (cases S1 and S2, in which nothing was simulated). After ota_lin was signed off, it was measured against the core's needs with the kit's corner and mismatch models, and the revised plan was worked through with ngspice decks and integrations of (10.2.7) (R14 to R24). A last round broke the lead compensation by integration and checked it on a transistor-level probe of the core (R25 to R31). Each finding below names the failing case, the fix that the design carries, and the test or run that covers it. Where the part that the fix lives in is not built yet, the row says so, and the matching item stays on the pending list or will be written as a row with that part.
+The plan of the chaos core and the comparator was read against the specification before design work began (R1 to R13) and again from the plan alone (cases S1 and S2, in which nothing was simulated). After ota_lin passed DRC, LVS and extraction in the sign-off run, it was measured against the core's needs with the kit's corner and mismatch models, and the revised plan was worked through with ngspice decks and integrations of (10.2.7) (R14 to R24). A last round broke the lead compensation by integration and checked it on a transistor-level probe of the core (R25 to R31). Each finding below names the failing case, the fix that the design carries, and the test or run that covers it. Where the part that the fix lives in is not built yet, the row says so, and the matching item stays on the pending list or will be written as a row with that part.
 
 First review
 ------------
@@ -120,7 +120,7 @@ The first cell and the revised plan
      - With OUT and INN held at 0.6 V the drains of ota_lin's input pair sit 171 mV apart at tt. The systematic offset is -7.6 mV at tt, -3.6 to -11.4 mV over the corners and moves by about -39 mV per volt of VDD, against 1.6 mV allowed between X_L and V1_eq.
      - serious
      - The systematic part of X_L - V1_eq is held under 1 mV at every corner and at 1.08 and 1.32 V, either by OTAs whose own offset is that small or by a threshold reference that follows G1's offset. The topology is chosen when ota_lin is resized from the device sizer.
-     - Measured and not yet fixed. The stretch row ``ota_lin_offset`` prints the offset of the extracted ota_lin at the five corners (-7.64 mV at tt, -11.35 to -3.60 mV over the corners, sign-off run of 2026-12-23). The resized ota_lin and the X_L - V1_eq row of the hysteresis bench (``hyst_xl_offset_abs``) are not built yet.
+     - Measured and not yet fixed. The stretch row ``ota_lin_offset`` prints the offset of the extracted ota_lin at the five corners (table in ``doc/ota_lin.rst``, Figures). The resized ota_lin and the X_L - V1_eq row of the hysteresis bench (``hyst_xl_offset_abs``) are not built yet.
    * - R15
      - Over 200 mismatch samples at tt the random offset of ota_lin has a sigma of 2.38 mV. I/Gm = 167 mV multiplies every fractional current error, so the split tails (about 1.7 mV) and the mirror (about 1.3 mV) outweigh the pair (about 1.0 mV), and only about half of the samples stay within 1.6 mV.
      - serious

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from skyspiral import spec
 from skyspiral.files import write_beside
-from skyspiral.sizes import SIZES, SizesError, count, number, read_table
+from skyspiral.sizes import SIZES, SizesError, count, number, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTINGS = Path("benches") / "benches.toml"
@@ -52,12 +52,16 @@ def bias(path=ROOT / SIZES):
 
 
 def sweep(path=ROOT / SETTINGS):
-    table = read_table(path, "ota_lin_dc")
-    span = number(table, "span_v", f"{path}: [ota_lin_dc] ")
-    step = number(table, "step_v", f"{path}: [ota_lin_dc] ")
+    # benches.toml shares the sizes file's form, so its reader, but not its error
+    try:
+        table = read_table(path, "ota_lin_dc")
+        span = number(table, "span_v", f"{path}: [ota_lin_dc] ")
+        step = number(table, "step_v", f"{path}: [ota_lin_dc] ")
+    except SizesError as error:
+        raise BenchError(str(error)) from None
     points = 2 * span / step
     if abs(points - round(points)) > 1e-6:
-        raise SizesError(f"{path}: [ota_lin_dc] step_v = {step:g} does not divide 2 * span_v = {2 * span:g}")
+        raise BenchError(f"{path}: [ota_lin_dc] step_v = {step:g} does not divide 2 * span_v = {2 * span:g}")
     return Sweep(span=span, step=step)
 
 
@@ -114,13 +118,6 @@ def elements(deck):
         if word.startswith(".endc"):
             in_control = False
     return body
-
-
-def spice_number(value, suffix=""):
-    text = repr(float(value))
-    if text.endswith(".0"):
-        text = text[:-2]
-    return text + suffix
 
 
 def bias_include(sizes=ROOT / SIZES, settings=ROOT / SETTINGS):

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from skyspiral.files import write_beside
-from skyspiral.spec import SpecError, corners
+from skyspiral import spec
+from skyspiral.spec import SpecError
 
 RUN = Path("build") / "signoff" / "chaos_core"
 GENERATOR = "python3 -m skyspiral.corners"
@@ -23,20 +24,19 @@ GENERATOR = "python3 -m skyspiral.corners"
 class Column:
     row: str
     heading: str
-    unit: str
     digits: int
 
 
 # the rows of each cell, in the order of the table's columns
 CELLS = {
     "ota_lin": [
-        Column("ota_lin_gm", "gm", "uS", 2),
-        Column("ota_lin_linear_range", "linear range, smaller side", "mV", 1),
-        Column("ota_lin_range_pos", "linear range, + side", "mV", 1),
-        Column("ota_lin_range_neg", "linear range, - side", "mV", 1),
-        Column("ota_lin_gm_deviation", "largest gm deviation within the linear-range limit", "%", 2),
-        Column("ota_lin_supply_current", "supply current", "uA", 2),
-        Column("ota_lin_offset", "systematic offset", "mV", 2),
+        Column("ota_lin_gm", "gm", 2),
+        Column("ota_lin_linear_range", "linear range, smaller side", 1),
+        Column("ota_lin_range_pos", "linear range, + side", 1),
+        Column("ota_lin_range_neg", "linear range, - side", 1),
+        Column("ota_lin_gm_deviation", "largest gm deviation within the linear-range limit", 2),
+        Column("ota_lin_supply_current", "supply current", 2),
+        Column("ota_lin_offset", "systematic offset", 2),
     ],
 }
 
@@ -51,6 +51,7 @@ class Run:
     date: str
     values: dict
     wiring_ff: float
+    area_um2: float
     devices: int
     resistors: int
     capacitors: int
@@ -82,11 +83,18 @@ def read_values(path):
     return values
 
 
-def extracted_counts(path):
+def extracted_counts(path, cell):
     if not path.is_file():
         raise CornersError(f"{path}: no extracted netlist")
-    elements = [line.split()[0][0].upper() for line in path.read_text().splitlines()
-                if line.strip() and line.strip()[0].isalpha()]
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except UnicodeDecodeError:
+        raise CornersError(f"{path}: not a text file") from None
+    if not any(fields[:2] == [".subckt", cell] for fields in lines):
+        raise CornersError(f"{path}: no .subckt {cell}")
+    elements = [fields[0][0].upper() for fields in lines if fields[0][0].isalpha()]
+    if not elements.count("X"):
+        raise CornersError(f"{path}: no devices in {cell}")
     return elements.count("X"), elements.count("R"), elements.count("C")
 
 
@@ -101,31 +109,43 @@ def read_run(folder, cell):
         raise CornersError(f"{report_path}: not a JSON report ({error})") from None
     version = report.get("version")
     figures = report.get("figures") or {}
-    wiring = figures.get(f"{cell}.wiring_fF")
-    if not isinstance(version, str) or not isinstance(wiring, (int, float)):
-        raise CornersError(f"{report_path}: no signoff version or no {cell}.wiring_fF figure")
+    wiring, area = figures.get(f"{cell}.wiring_fF"), figures.get(f"{cell}.area_um2")
+    if not isinstance(version, str) or not all(isinstance(value, (int, float)) for value in (wiring, area)):
+        raise CornersError(f"{report_path}: no signoff version, or no {cell}.wiring_fF or {cell}.area_um2 figure")
     date = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
-    devices, resistors, capacitors = extracted_counts(folder / "netlists" / f"{cell}.spice")
+    devices, resistors, capacitors = extracted_counts(folder / "netlists" / f"{cell}.spice", cell)
     return Run(version=version, date=date.strftime("%Y-%m-%d"),
                values=read_values(folder / "spec" / "values.csv"),
-               wiring_ff=float(wiring), devices=devices, resistors=resistors, capacitors=capacitors)
+               wiring_ff=float(wiring), area_um2=float(area), devices=devices, resistors=resistors, capacitors=capacitors)
 
 
-def table(run, cell, corner_names):
+def units(columns, rows):
+    """The unit of each column's [[spec]] row."""
+    found = {}
+    for column in columns:
+        matches = [row for row in rows if row.get("name") == column.row]
+        if len(matches) != 1 or not isinstance(matches[0].get("unit"), str):
+            raise CornersError(f"the specification has {len(matches)} rows named {column.row} with a unit, expected 1")
+        found[column.row] = matches[0]["unit"]
+    return found
+
+
+def table(run, cell, specification):
     if cell not in CELLS:
         raise CornersError(f"no table is defined for {cell}")
     columns = CELLS[cell]
+    unit_of = units(columns, specification["spec"])
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner"]
-    lines += [f"     - {column.heading} ({column.unit})" for column in columns]
-    for corner in corner_names:
+    lines += [f"     - {column.heading} ({unit_of[column.row]})" for column in columns]
+    for corner in corner_names(specification):
         lines.append(f"   * - {corner}")
         for column in columns:
             found = run.values.get((column.row, corner))
             if found is None:
                 raise CornersError(f"values.csv has no {column.row} at {corner}")
             value, unit, netlist = found
-            if unit != column.unit:
-                raise CornersError(f"{column.row} at {corner} is in {unit!r}, expected {column.unit}")
+            if unit != unit_of[column.row]:
+                raise CornersError(f"{column.row} at {corner} is in {unit!r}, expected {unit_of[column.row]}")
             if netlist != "layout":
                 raise CornersError(f"{column.row} at {corner} was measured on the {netlist} netlist, "
                                    "not the extracted one")
@@ -133,14 +153,21 @@ def table(run, cell, corner_names):
     return lines
 
 
-def render(run, cell, corner_names):
+def corner_names(specification):
+    names = [corner.get("name") for corner in specification["corner"]]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise CornersError("the specification names no corners")
+    return names
+
+
+def render(run, cell, specification):
     lines = [f".. generated by {GENERATOR} {cell} from the sign-off run's spec/values.csv; do not edit", ""]
-    lines.append(f"Sign-off run of {run.date} (signoff {run.version}), on the netlist that Magic "
-                 f"extracted from the layout with RC parasitics: {run.devices} devices (dummies included) "
-                 f"and {run.wiring_ff:.1f} fF, {run.resistors} resistors and {run.capacitors} "
-                 "capacitors of wiring.")
+    lines.append(f"Sign-off run of {run.date} (signoff {run.version}), on the netlist extracted from "
+                 f"the layout. It holds {run.devices} devices, dummies included, and {run.wiring_ff:.1f} fF, "
+                 f"{run.resistors} resistors and {run.capacitors} capacitors of wiring. The layout's "
+                 f"area is {run.area_um2:.0f} um2.")
     lines.append("")
-    lines += table(run, cell, corner_names)
+    lines += table(run, cell, specification)
     return "\n".join(lines) + "\n"
 
 
@@ -159,8 +186,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        corner_names = list(corners())
-        text = render(read_run(arguments.run, arguments.cell), arguments.cell, corner_names)
+        text = render(read_run(arguments.run, arguments.cell), arguments.cell, spec.read())
     except (CornersError, SpecError, OSError) as error:
         print(f"{GENERATOR}: error: {error}", file=sys.stderr)
         return 1

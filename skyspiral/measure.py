@@ -6,6 +6,15 @@ from pathlib import Path
 import numpy as np
 
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def thermal_voltage(celsius):
+    """kT/q in V."""
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
 class MeasureError(ValueError):
     """Input that a measurement cannot use."""
 

@@ -12,7 +12,6 @@ import subprocess
 import sys
 import tempfile
 from collections import Counter, namedtuple
-from decimal import Decimal
 from pathlib import Path
 
 from skyspiral import kit, sizes
@@ -27,10 +26,8 @@ NO_DEVICE = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym",
 # device sizes, held in um by sizes.toml and checked against the kit's range
 LENGTHS = ("w", "l")
 
-# A device drawn once with units={pair_units} is written as that many parallel
-# units (XM1A, XM1B, ...), one with segments={deg_segments} as that many segments
-# in series (XR1, XR2, ...) through internal nodes named after it (R1, R2, ...).
-# Every sizes key that ends in _units or _segments must be used this way.
+# unit counts: units={pair_units} repeats a device in parallel (XM1A, XM1B, ...),
+# segments={deg_segments} chains it in series through nodes R1, R2, ...
 COUNTS = ("units", "segments")
 LETTERS = string.ascii_uppercase
 
@@ -212,7 +209,7 @@ def number(value, key):
         raise NetlistError(f"{SIZES} key {key} is not a number: {value!r}")
     if value <= 0:
         raise NetlistError(f"{SIZES} key {key} is not positive: {value!r}")
-    return format(Decimal(repr(value)).normalize(), "f")
+    return sizes.spice_number(value)
 
 
 def model_position(fields):

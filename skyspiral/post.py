@@ -11,13 +11,13 @@ import numpy as np
 
 from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
-                               value_at_zero, zero_crossing)
+                               thermal_voltage, value_at_zero, zero_crossing)
 from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
 OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd")
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+# split tails, one sink a side
+TAILS = 2
 
 
 def run_folder():
@@ -28,7 +28,8 @@ def run_folder():
 
 
 def ota_lin_dc():
-    vr, settings, linear_window = bias().vr, sweep(), window()
+    cell_bias, settings, linear_window = bias(), sweep(), window()
+    vr = cell_bias.vr
     table = read_wrdata(run_folder() / OTA_LIN_DC_FILE, OTA_LIN_DC_COLUMNS)
     vd, iout, idd = table["vd"], table["iout"], table["idd"]
 
@@ -58,10 +59,16 @@ def ota_lin_dc():
     if figures["idd_ua"] <= 0:
         raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not positive")
 
+    # at vd = 0 VDD carries both tails' bias, which catches both currents in another unit
+    tails_ua = TAILS * cell_bias.tail_current_ua
+    if not 0.5 < figures["idd_ua"] / tails_ua < 2:
+        raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not within a factor "
+                           f"of two of the tails' {tails_ua:g} uA, so idd is not in A")
+
     # gm/ID of a MOS device stays below 1/UT, and at vd = 0 the two halves of the pair carry
     # what VDD supplies, so gm/idd of the cell does too, with the loosest bound at the coldest corner.
     coldest = coldest_corner()
-    limit = CHARGE / (BOLTZMANN * (coldest + 273.15))
+    limit = 1 / thermal_voltage(coldest)
     ratio = abs(found.gm_centre) / (1e-6 * figures["idd_ua"])
     if ratio >= limit:
         raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {coldest:g} C, "

@@ -1,6 +1,7 @@
-"""design/sizes.toml: the one loader for device sizes and the design point."""
+"""The one loader of design/sizes.toml, for device sizes and the design point."""
 
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 SIZES = Path("design") / "sizes.toml"
@@ -50,3 +51,8 @@ def count(table, key, where=""):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizesError(f"{where}{key} must be a positive integer, not {value!r}")
     return value
+
+
+def spice_number(value, suffix=""):
+    """A size as a SPICE number without exponent or trailing zeros, such as 0.001 or 4u."""
+    return format(Decimal(repr(float(value))).normalize(), "f") + suffix

@@ -36,7 +36,7 @@ def test_sweep_of_another_file():
     ("absent", "no such file"),
 ])
 def test_bad_sweep_settings(case, message):
-    with pytest.raises(SizesError, match=message):
+    with pytest.raises(BenchError, match=message):
         sweep(CASES / "benches" / f"{case}.toml")
 
 

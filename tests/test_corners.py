@@ -2,14 +2,14 @@ import shutil
 
 import pytest
 
-from skyspiral import corners
+from skyspiral import corners, spec
 from skyspiral.corners import CornersError
 
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "corners"
 VALUES = ROOT / "tests" / "fixtures" / "chaos_core_values.csv"
-NAMES = ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
+SPECIFICATION = spec.read()
 
 
 @pytest.fixture
@@ -31,10 +31,13 @@ def edit_values(folder, old, new):
 
 
 def test_table_holds_every_corner_in_order(run):
-    text = corners.render(corners.read_run(run, "ota_lin"), "ota_lin", NAMES)
-    assert "3 devices (dummies included) and 68.8 fF, 2 resistors and 1 capacitors" in text
+    text = corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
+    assert "It holds 3 devices, dummies included, and 68.8 fF, 2 resistors and 1 capacitors" in text
+    assert "area is 947 um2" in text
+    assert "It holds" in text
     rows = [line for line in text.splitlines() if line.startswith("   * - ")][1:]
-    assert [line.split("- ")[1] for line in rows] == NAMES
+    # the corners in the order that the limits file writes them
+    assert [line.split("- ")[1] for line in rows] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
     # gm at tt, then the linear range at ff_cold, from the fixture
     assert "     - 23.95\n" in text
     assert "     - 184.9\n" in text
@@ -46,19 +49,19 @@ def test_missing_row_at_one_corner_fails(run):
     lines = [line for line in path.read_text().splitlines() if not line.startswith("ota_lin_offset,sf_hot,")]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CornersError, match="ota_lin_offset at sf_hot"):
-        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", NAMES)
+        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
 
 
 def test_schematic_values_fail(run):
     edit_values(run, "ota_lin_gm,tt,23.9478,uS,layout", "ota_lin_gm,tt,23.9478,uS,schematic")
     with pytest.raises(CornersError, match="schematic netlist"):
-        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", NAMES)
+        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
 
 
 def test_wrong_unit_fails(run):
     edit_values(run, "ota_lin_gm,tt,23.9478,uS", "ota_lin_gm,tt,23.9478,mS")
     with pytest.raises(CornersError, match="'mS'"):
-        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", NAMES)
+        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
 
 
 def test_garbled_value_fails(run):
@@ -87,9 +90,28 @@ def test_missing_file_fails(run, name):
         corners.read_run(run, "ota_lin")
 
 
+@pytest.mark.parametrize("text, message", [
+    ("", "no .subckt ota_lin"),
+    (".subckt ota_lin INP INN OUT VBN VDD VSS\nR0 a b 1\n.ends\n", "no devices"),
+])
+def test_empty_or_garbled_netlist_fails(run, text, message):
+    (run / "netlists" / "ota_lin.spice").write_text(text)
+    with pytest.raises(CornersError, match=message):
+        corners.read_run(run, "ota_lin")
+
+
+def test_row_without_unit_in_specification_fails(run):
+    rows = [dict(row) for row in SPECIFICATION["spec"]]
+    for row in rows:
+        if row["name"] == "ota_lin_gm":
+            del row["unit"]
+    with pytest.raises(CornersError, match="ota_lin_gm"):
+        corners.render(corners.read_run(run, "ota_lin"), "ota_lin", dict(SPECIFICATION, spec=rows))
+
+
 def test_report_without_wiring_fails(run):
     (run / "report.json").write_text('{"version": "1.6c", "figures": {}}\n')
-    with pytest.raises(CornersError, match="wiring_fF"):
+    with pytest.raises(CornersError, match="wiring_fF or ota_lin.area_um2"):
         corners.read_run(run, "ota_lin")
 
 

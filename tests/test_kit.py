@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from layout import check, primitives
-from skyspiral import kit
+from skyspiral import kit, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kit"
@@ -208,3 +208,8 @@ def test_quantity(text, value):
 def test_garbled_quantity_fails(text):
     with pytest.raises(kit.KitError, match="not a quantity"):
         kit.quantity(text)
+
+
+def test_kit_is_the_specifications_and_the_makefiles():
+    assert kit.KIT == spec.kit()
+    assert f"KIT := {kit.KIT}\n" in (ROOT / "Makefile").read_text()

@@ -9,7 +9,7 @@ import pytest
 
 from skyspiral.bench import coldest_corner
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
-                               value_at_zero, zero_crossing)
+                               thermal_voltage, value_at_zero, zero_crossing)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -322,6 +322,9 @@ def refused(result):
     ("gap", "a step of 0.2 V"),
     ("milliamp", "exceeds idd"),
     ("steep_past", "above 1/UT"),
+    ("both_milliamp", "not within a factor of two"),
+    ("idd_low_past", "not within a factor of two"),
+    ("idd_high_past", "not within a factor of two"),
 ])
 def test_post_refuses_a_case(case, message, tmp_path):
     (tmp_path / "ota_lin_dc.txt").write_text((CASES / f"ota_lin_dc_{case}.txt").read_text())
@@ -330,12 +333,20 @@ def test_post_refuses_a_case(case, message, tmp_path):
     assert message in result.stderr
 
 
+@pytest.mark.parametrize("case, share", [("idd_low_inside", 0.51), ("idd_high_inside", 1.95)])
+def test_post_takes_idd_just_inside_the_bias_bound(case, share, tmp_path):
+    (tmp_path / "ota_lin_dc.txt").write_text((CASES / f"ota_lin_dc_{case}.txt").read_text())
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["idd_ua"] == pytest.approx(share * 8.0, rel=1e-3)
+
+
 def test_post_takes_gm_just_inside_the_bound(tmp_path):
     (tmp_path / "ota_lin_dc.txt").write_text((CASES / "ota_lin_dc_steep_inside.txt").read_text())
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    limit = 1.602176634e-19 / (1.380649e-23 * (coldest_corner() + 273.15))
+    limit = 1 / thermal_voltage(coldest_corner())
     assert printed["gm_us"] / printed["idd_ua"] == pytest.approx(0.99 * limit, rel=1e-3)
 
 

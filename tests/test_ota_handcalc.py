@@ -17,12 +17,20 @@ CELL = ROOT / "cells" / "ota_lin.spice"
 
 NMOS = "nsg13_lv_nmos"
 PMOS = "nsg13_lv_pmos"
-DEVICES = {
-    "xm1a": NMOS, "xm1b": NMOS, "xm2a": NMOS, "xm2b": NMOS,
-    "xt1a": NMOS, "xt1b": NMOS, "xt2a": NMOS, "xt2b": NMOS,
-    "xm3a": PMOS, "xm3b": PMOS, "xm4a": PMOS, "xm4b": PMOS,
-}
-SEGMENTS = [f"xr{index}" for index in range(1, 9)]
+SIZES = load(ROOT, "ota_lin")
+
+
+def units(name, key):
+    """Instance names of one device's units, as the netlister writes them (XM1A, XM1B, ...)."""
+    return tuple(f"{name}{chr(ord('a') + index)}" for index in range(count(SIZES, key)))
+
+
+PAIR1, PAIR2 = units("xm1", "pair_units"), units("xm2", "pair_units")
+TAIL1, TAIL2 = units("xt1", "tail_units"), units("xt2", "tail_units")
+DIODE, OUTPUT = units("xm3", "mirror_units"), units("xm4", "mirror_units")
+DEVICES = {**{name: NMOS for name in PAIR1 + PAIR2 + TAIL1 + TAIL2},
+           **{name: PMOS for name in DIODE + OUTPUT}}
+SEGMENTS = [f"xr{index}" for index in range(1, count(SIZES, "deg_segments") + 1)]
 VR = bias().vr
 TAIL = 1e-6 * bias().tail_current_ua
 
@@ -81,7 +89,7 @@ def simulate(folder):
     values = {}
     for match in re.finditer(r"^(\w+\.\w+) = (\S+)$", result.stdout, re.MULTILINE):
         values[match.group(1)] = float(match.group(2))
-    expected = 12 * 4 + 8 * 3 + 2
+    expected = len(DEVICES) * 4 + len(SEGMENTS) * 3 + 2
     assert len(values) == expected, f"{len(values)} of {expected} op values read\n{log}"
     return values, read_wrdata(folder / "slope.txt", ("v-sweep", "iout"))
 
@@ -99,16 +107,15 @@ class SmallSignal:
     """Conductances of the operating point, each side's two units summed."""
 
     def __init__(self, values):
-        pair1, pair2 = ("xm1a", "xm1b"), ("xm2a", "xm2b")
-        diode, output = ("xm3a", "xm3b"), ("xm4a", "xm4b")
+        pair1, pair2, diode, output = PAIR1, PAIR2, DIODE, OUTPUT
         self.gm1 = side(values, pair1, "gm")
         self.gm1_source = sum(side(values, pair1, name) for name in ("gm", "gmb", "gds"))
         self.gm2_source = sum(side(values, pair2, name) for name in ("gm", "gmb", "gds"))
         self.gds1 = side(values, pair1, "gds")
         self.diode = side(values, diode, "gm") + side(values, diode, "gds")
         self.mirror = side(values, output, "gm") / self.diode
-        self.tail1 = side(values, ("xt1a", "xt1b"), "gds")
-        self.tail2 = side(values, ("xt2a", "xt2b"), "gds")
+        self.tail1 = side(values, TAIL1, "gds")
+        self.tail2 = side(values, TAIL2, "gds")
         self.resistance = side(values, SEGMENTS, "r_dc")
 
 
@@ -160,7 +167,7 @@ def test_bias_matches_sizes():
 
 def test_tails_carry_the_bias(run):
     values, _ = run
-    for devices in (("xt1a", "xt1b"), ("xt2a", "xt2b")):
+    for devices in (TAIL1, TAIL2):
         assert side(values, devices, "ids") == pytest.approx(TAIL, rel=0.10)
 
 
@@ -194,8 +201,8 @@ def test_supply_current_is_the_mirror_current(run):
     # VDD feeds only the mirror, which carries the two tails plus the current that leaves
     # through OUT (ngspice counts it positive into the holding source)
     values, _ = run
-    mirror = side(values, ("xm3a", "xm3b", "xm4a", "xm4b"), "ids")
-    tails = side(values, ("xt1a", "xt1b", "xt2a", "xt2b"), "ids")
+    mirror = side(values, DIODE + OUTPUT, "ids")
+    tails = side(values, TAIL1 + TAIL2, "ids")
     assert values["cell.idd"] == pytest.approx(mirror, rel=1e-3)
     assert values["cell.idd"] - tails == pytest.approx(values["cell.iout"], rel=0.02)
     assert tails == pytest.approx(2 * TAIL, rel=0.05)
@@ -212,8 +219,12 @@ def test_offset_matches_current_over_gm(run):
 
 
 def test_pair_gm_over_id_as_written(run):
-    # design/sizes.toml (pair_reason) and doc/ota_lin.rst give the pair's gm/ID as about 21 at tt
+    # pair_reason in design/sizes.toml and doc/ota_lin.rst give the pair's gm/ID at tt
+    texts = {"pair_reason": SIZES["pair_reason"], "doc/ota_lin.rst": (ROOT / "doc" / "ota_lin.rst").read_text()}
     values, _ = run
-    for device in ("xm1a", "xm2a"):
-        ratio = values[f"{device}.gm"] / values[f"{device}.ids"]
-        assert 20.0 < ratio < 22.5, f"{device}: gm/ID {ratio:.2f}"
+    for where, text in texts.items():
+        written = re.findall(r"gm/ID about (\d+)", text)
+        assert len(written) == 1, f"{where} gives {len(written)} gm/ID figures"
+        for device in (PAIR1[0], PAIR2[0]):
+            ratio = values[f"{device}.gm"] / values[f"{device}.ids"]
+            assert abs(ratio - int(written[0])) < 1, f"{device}: gm/ID {ratio:.2f}, {where} writes {written[0]}"

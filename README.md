@@ -20,17 +20,30 @@ The main job, the ratio chain's targets and the proof, which also draws the map 
 
     make size
 
-The tests, which CI runs: pytest, the layout check, then the whole sign-off run on what was just built:
+The tests, which CI runs: pytest, the layout check, the whole sign-off run on what was just built, and the per-corner table of `doc/ota_lin_corners.rst` against that run:
 
     make test
 
-Other targets: `make tables` sweeps the gm/ID tables again; `make netlist` and `make layout` build into `build/`; `make cells` refreshes the committed netlists; `make bench-bias` writes the dc bench's include (VR, the tail bias and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/`, and `make benches` refreshes the committed `benches/ota_lin_bias.spi`; `make headroom` regenerates `doc/ota_lin_headroom.rst`; `make corners` regenerates `doc/ota_lin_corners.rst` after a sign-off run. `skyspiral size --system FILE` takes another system from a TOML file (see `doc/sizer.rst`).
+Other targets:
+
+| target | does |
+|---|---|
+| `make tables` | sweeps the gm/ID tables again |
+| `make netlist`, `make layout` | build the sized netlists and the layouts into `build/` |
+| `make cells` | refreshes the committed netlists |
+| `make bench-bias` | writes the dc bench's include (VR, the tail bias and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
+| `make benches` | refreshes the committed `benches/ota_lin_bias.spi` |
+| `make headroom` | regenerates `doc/ota_lin_headroom.rst` |
+| `make corners` | regenerates `doc/ota_lin_corners.rst` after a sign-off run |
+| `make timing` | times one extracted ota_lin transient on one core |
+
+`skyspiral size --system FILE` takes another system from a TOML file (see `doc/sizer.rst`).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges DRC, LVS, extraction, the specification over corners, rebuilt views and planted faults. `make test` ends with `signoff run signoff/chaos_core.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), and it exits 0 like a pass, so read the last line rather than the exit code. `SIGNOFF FAIL` exits 1.
 
-The specification's limits and the pending list are locked copies of `../shared/lock`, and the run compares them with it. The folder `../shared` must therefore sit beside the project's folder; without it the lock check is N/A, and the limits and the pending list are not compared with the locked copies. Each run empties `build/signoff/chaos_core/` and writes there `report.json`, the specification table `spec/table.md` and its values `spec/values.csv`, and the logs of every tool. `make corners` writes the per-corner table of ota_lin (`doc/ota_lin_corners.rst`) from that `values.csv`.
+The specification's limits are locked copies of `../shared/lock`, and the pending list may hold only rows of the locked list. The run compares both with it. The folder `../shared` must therefore sit beside the project's folder; without it the lock check is N/A, and the limits and the pending list are not compared with the locked copies. Each run empties `build/signoff/chaos_core/` and writes there `report.json`, the specification table `spec/table.md` and its values `spec/values.csv`, and the logs of every tool. `make corners` writes the per-corner table of ota_lin (`doc/ota_lin_corners.rst`) from that `values.csv`.
 
 ## Requirements
 
