@@ -95,7 +95,14 @@ def extracted_counts(path, cell):
     elements = [fields[0][0].upper() for fields in lines if fields[0][0].isalpha()]
     if not elements.count("X"):
         raise CornersError(f"{path}: no devices in {cell}")
-    return elements.count("X"), elements.count("R"), elements.count("C")
+    # the extraction ties each floating node to ground (node 0), which is not wiring
+    resistors = 0
+    for fields in lines:
+        if fields[0][0].upper() == "R":
+            if len(fields) < 4:
+                raise CornersError(f"{path}: resistor without a value: {' '.join(fields)}")
+            resistors += "0" not in fields[1:3]
+    return elements.count("X"), resistors, elements.count("C")
 
 
 def read_run(folder, cell):

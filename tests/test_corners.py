@@ -100,6 +100,13 @@ def test_empty_or_garbled_netlist_fails(run, text, message):
         corners.read_run(run, "ota_lin")
 
 
+def test_resistor_without_value_fails(run):
+    path = run / "netlists" / "ota_lin.spice"
+    path.write_text(path.read_text().replace("R1 OUT OUT__1 2.25", "R1 OUT OUT__1"))
+    with pytest.raises(CornersError, match="resistor without a value"):
+        corners.read_run(run, "ota_lin")
+
+
 def test_row_without_unit_in_specification_fails(run):
     rows = [dict(row) for row in SPECIFICATION["spec"]]
     for row in rows:
