@@ -1,4 +1,5 @@
 import os
+import tomllib
 from pathlib import Path
 
 
@@ -13,3 +14,15 @@ def write_beside(target, text):
         os.replace(partial, target)
     finally:
         partial.unlink(missing_ok=True)
+
+
+def read_toml(path, error):
+    """The tables of a TOML file, or error (an exception class) naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: not a TOML file ({problem})") from None

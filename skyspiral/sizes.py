@@ -1,8 +1,9 @@
 """The one loader of design/sizes.toml, for device sizes and the design point."""
 
-import tomllib
 from decimal import Decimal
 from pathlib import Path
+
+from skyspiral.files import read_toml
 
 SIZES = Path("design") / "sizes.toml"
 
@@ -13,15 +14,7 @@ class SizesError(ValueError):
 
 def read_table(path, name):
     """One table of a sizes file, such as [ota_lin] or [design_point]."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            sizes = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not a TOML file ({error})") from None
-    table = sizes.get(name)
+    table = read_toml(path, SizesError).get(name)
     if not isinstance(table, dict):
         raise SizesError(f"{path}: no table [{name}]")
     return table

@@ -1,7 +1,8 @@
 """The specification as signoff reads it: signoff/chaos_core.toml and the files it includes."""
 
-import tomllib
 from pathlib import Path
+
+from skyspiral.files import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff") / "chaos_core.toml"
@@ -20,13 +21,7 @@ def read(config=ROOT / CONFIG, root=ROOT):
         if path in seen:
             continue
         seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                data = tomllib.load(handle)
-        except FileNotFoundError:
-            raise SpecError(f"{path}: no such file") from None
-        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-            raise SpecError(f"{path}: not a TOML file ({error})") from None
+        data = read_toml(path, SpecError)
 
         # included paths are relative to the project's root, as signoff reads them
         include = data.get("include", [])

@@ -1,9 +1,9 @@
 """The normalised system (10.2.7) with binary hysteresis, its parameters and equilibria."""
 
 import math
-import tomllib
 from dataclasses import asdict, dataclass, fields
-from pathlib import Path
+
+from skyspiral.files import read_toml
 
 
 class ParameterError(ValueError):
@@ -80,14 +80,7 @@ def load(path):
 
     Keys that the file leaves out take the values of (10.3.25).
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ParameterError(f"{path}: not a TOML file ({error})") from None
+    data = read_toml(path, ParameterError)
     if set(data) != {"system"} or not isinstance(data["system"], dict):
         raise ParameterError(f"{path}: the file must hold one table, [system]")
     table = data["system"]
