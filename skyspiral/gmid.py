@@ -32,7 +32,7 @@ GENERATOR = "python3 -m skyspiral.gmid"
 
 # device and the sign of its terminal voltages
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
-LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
 WIDTH_UM = 5.0
 VDS_V = (0.2, 0.6)
 VGS_STOP_V = 1.2

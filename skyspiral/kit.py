@@ -116,3 +116,72 @@ def layer(name):
     if key not in table:
         raise KitError(f"the kit has no layer {name}")
     return table[key]
+
+
+# rppd, from the kit's ngspice models
+
+RESISTOR_CORNERS = Path("libs.tech") / "ngspice" / "models" / "cornerRES.lib"
+RESISTOR_MODELS = Path("libs.tech") / "ngspice" / "models" / "resistors_mod.lib"
+RPPD_PARAMETERS = ("rzspec", "tc1", "xw")
+
+
+def _model_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the kit's models ({error})") from None
+
+
+def _number(text, where):
+    try:
+        return float(text.strip().rstrip(";").split()[0])
+    except (ValueError, IndexError):
+        raise KitError(f"{where}: not a number: {text!r}") from None
+
+
+@functools.lru_cache(maxsize=None)
+def _rppd_sheet(path, section):
+    lines, inside = _model_lines(path), False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".LIB", section]:
+            inside = True
+        elif words[:1] == [".ENDL"]:
+            inside = False
+        elif inside and words[:2] == [".param", "rsh_rppd"]:
+            return _number(line.split("=", 1)[1], f"{path} [{section}] rsh_rppd")
+    raise KitError(f"{path}: no rsh_rppd in section {section}")
+
+
+def rppd_sheet(corner="typ"):
+    """Sheet resistance of rppd in ohm per square at a resistor corner (typ, bcs or wcs)."""
+    return _rppd_sheet(str(kit_root() / RESISTOR_CORNERS), f"res_{corner}")
+
+
+@functools.lru_cache(maxsize=None)
+def _rppd_model(path):
+    found, inside = {}, False
+    for line in _model_lines(path):
+        words = line.split()
+        if words[:2] == [".subckt", "rppd"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and "=" in line:
+            key, value = line.lstrip("+").split("=", 1)
+            if key.strip() in RPPD_PARAMETERS and key.strip() not in found:
+                found[key.strip()] = _number(value, f"{path} rppd {key.strip()}")
+    missing = set(RPPD_PARAMETERS) - set(found)
+    if missing:
+        raise KitError(f"{path}: rppd lacks {', '.join(sorted(missing))}")
+    return found
+
+
+def rppd_resistance(w_um, l_um, corner="typ", celsius=27.0):
+    """Resistance of one rppd body in ohm: the sheet over the drawn squares and the two heads,
+    with the body's first-order temperature coefficient. The width grows by xw twice, once in
+    the subcircuit's weff and once in the r3_cmc model."""
+    model = _rppd_model(str(kit_root() / RESISTOR_MODELS))
+    body = rppd_sheet(corner) * l_um / (w_um + 2 * model["xw"])
+    heads = 2 * model["rzspec"] / (w_um * 1e-6)
+    return body * (1 + model["tc1"] * (celsius - 27.0)) + heads

@@ -1,0 +1,342 @@
+"""Device sizes of the chaos core from the ratio chain, the gm/ID tables and the designer's choices.
+
+    python3 -m skyspiral.sizer -o design/sizes.toml [--check]
+"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from skyspiral import gmid, kit, spec
+from skyspiral.chain import ChainError, design_point, targets
+from skyspiral.files import read_toml, write_beside
+from skyspiral.sizes import SIZES, SizesError, count, number
+from skyspiral.system import System
+
+ROOT = Path(__file__).resolve().parents[1]
+CHOICES = Path("design") / "choices.toml"
+GENERATOR = "python3 -m skyspiral.sizer"
+
+# drawn sizes are rounded to this grid, in um
+GRID_UM = 0.01
+
+# table drain-source voltage of each role: the pair and tails sit near 0.2 V at the
+# low end of their span, the mirror diode at its own VSG
+TABLE_VDS = {"pair": 0.6, "tail": 0.2, "mirror": 0.6}
+MODELS = {"pair": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_pmos"}
+
+# bisection of the constant-gm tail current at a corner
+LAW_STEPS = 60
+
+
+class SizerError(ValueError):
+    """A choice, table or target from which no sizes follow."""
+
+
+@dataclass(frozen=True)
+class Device:
+    role: str
+    model: str
+    w: float
+    l: float
+    units: int
+    gm_id: float
+
+    @property
+    def width_side(self):
+        return self.w * self.units
+
+    @property
+    def area_side(self):
+        return self.w * self.l * self.units
+
+
+def choices(path=ROOT / CHOICES):
+    table = read_toml(path, SizerError).get("ota_lin")
+    if not isinstance(table, dict):
+        raise SizerError(f"{path}: no table [ota_lin]")
+    return table
+
+
+def density(table, length_um, gm_id, vds_v):
+    """ID/W in A/um at which a device of length L runs at the given gm/ID, from a gm/ID table.
+
+    The inverse of gmid.lookup: interpolated in log ID/W along each tabled length, and
+    between lengths in log L. A gm/ID that the table does not reach is an error."""
+    rows = table[np.isclose(table["vds_v"], vds_v, rtol=0, atol=1e-6)]
+    if rows.empty:
+        raise SizerError(f"VDS {vds_v} V is not tabled")
+    lengths = np.unique(rows["length_um"])
+    if not lengths.min() <= length_um <= lengths.max():
+        raise SizerError(f"L = {length_um:g} um lies outside the tabled {lengths.min():g} to {lengths.max():g} um")
+    shorter, longer = gmid.bracket(lengths, length_um)
+
+    def along(length):
+        curve = rows[rows["length_um"] == length].sort_values("vgs_v")
+        ratio = curve["gm_id_per_v"].to_numpy()
+        logs = np.log(curve["id_w_a_per_um"].to_numpy())
+        # above the peak gm/ID only falls with current
+        peak = int(np.argmax(ratio))
+        ratio, logs = ratio[peak:], logs[peak:]
+        if not ratio.min() <= gm_id <= ratio.max():
+            raise SizerError(f"gm/ID {gm_id:g} /V lies outside {ratio.min():.3g} to {ratio.max():.3g} /V "
+                             f"at L = {length:g} um")
+        return float(np.interp(gm_id, ratio[::-1], logs[::-1]))
+
+    if shorter == longer:
+        return math.exp(along(shorter))
+    share = math.log(length_um / shorter) / math.log(longer / shorter)
+    return math.exp((1 - share) * along(shorter) + share * along(longer))
+
+
+def on_grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 6)
+
+
+def size_device(role, table, length_um, gm_id, units, current):
+    """W of each unit of a device that carries current (A) a side at gm/ID."""
+    if not gm_id > 0:
+        raise SizerError(f"{role}: gm/ID must be positive, not {gm_id!r}")
+    width = current / density(table, length_um, gm_id, TABLE_VDS[role])
+    unit = on_grid(width / units)
+    low, high = kit.device_range(MODELS[role])["w"]
+    if not low <= unit <= high:
+        raise SizerError(f"{role}: a unit of {unit:g} um lies outside the kit's {low:g} to {high:g} um")
+    actual = gmid.lookup(table, length_um, current / (unit * units), TABLE_VDS[role])
+    return Device(role, MODELS[role], unit, length_um, units, actual)
+
+
+def segment_length(resistance, width_um, segments):
+    """Drawn length of each rppd segment for a total resistance at the typical corner."""
+    target = resistance / segments
+    heads = kit.rppd_resistance(width_um, 0.0)
+    per_um = kit.rppd_resistance(width_um, 1.0) - heads
+    if target <= heads:
+        raise SizerError(f"a segment of {target:.0f} ohm is below the {heads:.0f} ohm of its heads")
+    return on_grid((target - heads) / per_um)
+
+
+@dataclass(frozen=True)
+class OtaLin:
+    gm: float
+    current: float
+    pair: Device
+    tail: Device
+    mirror: Device
+    deg_w: float
+    deg_l: float
+    deg_segments: int
+    resistance: float
+    source_v: float
+
+
+def size_ota_lin(picks, point, folder=gmid.TABLES):
+    where = "choices [ota_lin] "
+    try:
+        gm = targets(System(), point).gm1
+        current = number(picks, "current_per_gm_v", where) * gm
+        nmos = gmid.load("sg13_lv_nmos", "tt", folder=folder)
+        pmos = gmid.load("sg13_lv_pmos", "tt", folder=folder)
+        pair = size_device("pair", nmos, number(picks, "pair_l", where), number(picks, "pair_gm_id", where),
+                           _even(picks, "pair_units"), current)
+        tail = size_device("tail", nmos, number(picks, "tail_l", where), number(picks, "tail_gm_id", where),
+                           _even(picks, "tail_units"), current)
+        mirror = size_device("mirror", pmos, number(picks, "mirror_l", where),
+                             number(picks, "mirror_gm_id", where), _even(picks, "mirror_units"), current)
+        deg_w = number(picks, "deg_w", where)
+        segments = count(picks, "deg_segments", where)
+        source_v = number(picks, "source_v", where)
+    except (SizesError, gmid.TableError) as error:
+        raise SizerError(str(error)) from None
+
+    # Gm = 2 / (R + 2/gm of one side)
+    gm_side = pair.gm_id * current
+    resistance = 2 / gm - 2 / gm_side
+    if resistance <= 0:
+        raise SizerError(f"the pair gives only {gm_side * 1e6:.2f} uS a side, under the {gm * 1e6:.2f} uS target")
+    deg_l = segment_length(resistance, deg_w, segments)
+    drawn = segments * kit.rppd_resistance(deg_w, deg_l)
+    return OtaLin(gm=gm, current=current, pair=pair, tail=tail, mirror=mirror, deg_w=deg_w, deg_l=deg_l,
+                  deg_segments=segments, resistance=drawn, source_v=source_v)
+
+
+def _even(picks, key):
+    value = count(picks, key, "choices [ota_lin] ")
+    if value % 2:
+        raise SizerError(f"choices [ota_lin] {key} = {value} is odd; the layout places units ABBA")
+    return value
+
+
+# predictions at the corners
+
+@dataclass(frozen=True)
+class CornerPrediction:
+    corner: str
+    resistance: float
+    current: float
+    gm_pair: float
+    gm: float
+    go: float
+
+
+def resistor_corner(row):
+    return row.get("res", "typ")
+
+
+def predict(cell, corners, folder=gmid.TABLES):
+    """corners: the [[corner]] rows of the specification."""
+    """gm, tail current and go at each corner, with the tails on a constant-gm law that
+    holds the pair's gm times R_deg at its tt value."""
+    held = cell.pair.gm_id * cell.current * cell.resistance
+    results = []
+    for row in corners:
+        name, celsius = row["name"], float(row["temp"])
+        resistance = cell.deg_segments * kit.rppd_resistance(cell.deg_w, cell.deg_l, resistor_corner(row), celsius)
+        nmos = gmid.load("sg13_lv_nmos", name, folder=folder)
+        pmos = gmid.load("sg13_lv_pmos", name, folder=folder)
+        want = held / resistance
+
+        def side_gm(current):
+            return current * gmid.lookup(nmos, cell.pair.l, current / cell.pair.width_side, TABLE_VDS["pair"])
+
+        low, high = cell.current / 8, cell.current * 8
+        for _ in range(LAW_STEPS):
+            middle = math.sqrt(low * high)
+            if side_gm(middle) < want:
+                low = middle
+            else:
+                high = middle
+        current = math.sqrt(low * high)
+        gm_pair = side_gm(current)
+        gm = 2 / (resistance + 2 / gm_pair)
+
+        def gds(table, device, vds):
+            # the tables hold a device of WIDTH_UM; gds scales with width at one current density
+            value = gmid.lookup(table, device.l, current / device.width_side, vds, "gds_s")
+            return value * device.width_side / gmid.WIDTH_UM
+
+        # mirror output plus the pair device, whose source sees R and the other side's 1/gm
+        go = gds(pmos, cell.mirror, 0.6) + 2 * gds(nmos, cell.pair, 0.2) / (2 + gm_pair * resistance)
+        results.append(CornerPrediction(name, resistance, current, gm_pair, gm, go))
+    return results
+
+
+# random offset
+
+@dataclass(frozen=True)
+class Offset:
+    pair_mv: float
+    tail_mv: float
+    mirror_mv: float
+
+    @property
+    def total_mv(self):
+        return math.sqrt(self.pair_mv ** 2 + self.tail_mv ** 2 + self.mirror_mv ** 2)
+
+
+def offset_sigma(cell, sigmas):
+    """Input-referred random offset at tt from a matched pair's sigma of delta VGS (pair) and of
+    delta I / I (tails and mirror); every current error is carried to the input by I/Gm.
+
+    sigmas is the mismatch module (current_sigma, vgs_sigma), passed in so that a test can
+    hold the sum to its parts."""
+    carry = cell.current / cell.gm
+    pair = sigmas.vgs_sigma(cell.pair.model, cell.pair.width_side, cell.pair.l, cell.pair.gm_id)
+    tail = sigmas.current_sigma(cell.tail.model, cell.tail.width_side, cell.tail.l, cell.tail.gm_id)
+    mirror = sigmas.current_sigma(cell.mirror.model, cell.mirror.width_side, cell.mirror.l, cell.mirror.gm_id)
+    return Offset(pair_mv=1e3 * pair, tail_mv=1e3 * carry * tail, mirror_mv=1e3 * carry * mirror)
+
+
+# sizes.toml
+
+def _toml(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    return repr(round(float(value), 6))
+
+
+def _table(name, pairs):
+    return [f"[{name}]"] + [f"{key} = {_toml(value)}" for key, value in pairs] + [""]
+
+
+def render(point, picks, cell, predictions, offset, source=CHOICES):
+    lines = [f"# generated by {GENERATOR} from {source} and the gm/ID and mismatch tables; do not edit",
+             "# Widths and lengths in um, currents in uA, resistances in ohm, conductances in uS.",
+             "# The netlister, the layout scripts and the bench include read the sizes from this file alone.",
+             ""]
+    lines += _table("design_point", [("u_v", point.unit), ("f0_mhz", point.f0 / 1e6),
+                                     ("c_pf", point.capacitance * 1e12), ("shift", point.shift)])
+    lines += _table("ota_lin", [
+        ("pair_w", cell.pair.w), ("pair_l", cell.pair.l), ("pair_units", cell.pair.units),
+        ("pair_reason", picks.get("pair_reason", "")),
+        ("tail_w", cell.tail.w), ("tail_l", cell.tail.l), ("tail_units", cell.tail.units),
+        ("tail_current_ua", round(cell.current * 1e6, 4)),
+        ("tail_reason", picks.get("tail_reason", "")),
+        ("tail_law", "constant gm: the tail current of each OTA holds the pair's gm times R_deg at its tt value, "
+                     "so that Gm follows 1/R of rppd like omega0 = g/C"),
+        ("mirror_w", cell.mirror.w), ("mirror_l", cell.mirror.l), ("mirror_units", cell.mirror.units),
+        ("mirror_reason", picks.get("mirror_reason", "")),
+        ("deg_w", cell.deg_w), ("deg_l", cell.deg_l), ("deg_segments", cell.deg_segments),
+        ("deg_ohm", round(cell.resistance)),
+        ("deg_reason", picks.get("deg_reason", "")),
+        ("topology", picks.get("topology", "")),
+        ("topology_reason", picks.get("topology_reason", "")),
+        ("current_reason", picks.get("current_reason", "")),
+    ])
+    lines += _table("vr", [("source_v", cell.source_v), ("source_reason", picks.get("source_reason", ""))])
+    lines += _table("ota_lin.target", [
+        ("gm_us", round(cell.gm * 1e6, 4)), ("pair_gm_id", round(cell.pair.gm_id, 3)),
+        ("tail_gm_id", round(cell.tail.gm_id, 3)), ("mirror_gm_id", round(cell.mirror.gm_id, 3)),
+        ("offset_sigma_mv", round(offset.total_mv, 3)), ("offset_pair_mv", round(offset.pair_mv, 3)),
+        ("offset_tail_mv", round(offset.tail_mv, 3)), ("offset_mirror_mv", round(offset.mirror_mv, 3)),
+    ])
+    for row in predictions:
+        lines += [f"[[ota_lin.corner]]", f"name = {_toml(row.corner)}",
+                  f"deg_ohm = {round(row.resistance)}", f"tail_current_ua = {_toml(row.current * 1e6)}",
+                  f"gm_pair_us = {_toml(row.gm_pair * 1e6)}", f"gm_us = {_toml(row.gm * 1e6)}",
+                  f"go_us = {_toml(row.go * 1e6)}", ""]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def build(choices_path=ROOT / CHOICES, config=ROOT / spec.CONFIG, folder=gmid.TABLES, sigmas=None):
+    try:
+        point = design_point(choices_path)
+    except ChainError as error:
+        raise SizerError(str(error)) from None
+    picks = choices(choices_path)
+    cell = size_ota_lin(picks, point, folder)
+    try:
+        corners = spec.read(config)["corner"]
+    except spec.SpecError as error:
+        raise SizerError(str(error)) from None
+    predictions = predict(cell, corners, folder)
+    if sigmas is None:
+        from skyspiral import mismatch as sigmas
+    offset = offset_sigma(cell, sigmas)
+    return render(point, picks, cell, predictions, offset)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("-o", "--output", default=str(ROOT / SIZES))
+    parser.add_argument("--choices", default=str(ROOT / CHOICES))
+    arguments = parser.parse_args(argv)
+    try:
+        text = build(Path(arguments.choices))
+    except (SizerError, SizesError, gmid.TableError, kit.KitError, spec.SpecError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_beside(arguments.output, text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
