@@ -1,5 +1,5 @@
-[design_point]
-vr_v = 0.6
+[vr]
+source_v = 0.3
 
 [ota_lin]
 tail_w = 4.0

@@ -1,7 +1,10 @@
-[design_point]
-vr_v = 0.55
+[vr]
+source_v = 0.25
 
 [ota_lin]
+pair_w = 5.0
+pair_l = 1.5
+pair_units = 4
 tail_w = 3.5
 tail_l = 5.0
 tail_units = 3
