@@ -31,8 +31,10 @@ DIODE, OUTPUT = units("xm3", "mirror_units"), units("xm4", "mirror_units")
 DEVICES = {**{name: NMOS for name in PAIR1 + PAIR2 + TAIL1 + TAIL2},
            **{name: PMOS for name in DIODE + OUTPUT}}
 SEGMENTS = [f"xr{index}" for index in range(1, count(SIZES, "deg_segments") + 1)]
-VR = bias().vr
 TAIL = 1e-6 * bias().tail_current_ua
+REPLICA = tuple(f"xpair{index}" for index in range(1, bias().pair_units + 1))
+PAIR_VGS = (PAIR1[0], PAIR2[0])
+NODES = ("vr", "xdut.s1", "xdut.s2")
 
 
 def kit_models():
@@ -54,10 +56,14 @@ def control_lines():
               for device, model in DEVICES.items() for name in ("ids", "gm", "gmb", "gds")]
     probes += [(device, f"@n.xdut.{device}.nr1[{name}]")
                for device in SEGMENTS for name in ("r_dc", "v", "ibody")]
+    probes += [(device, f"@n.xvr.{device}.{NMOS}[ids]") for device in REPLICA]
+    probes += [(device, f"@n.xdut.{device}.{NMOS}[vgs]") for device in PAIR_VGS]
     for device, probe in probes:
         name = probe.split("[")[1].rstrip("]")
         lines += [f"let probe = {probe}", f'echo "{device}.{name} = $&probe"']
-    lines += [f"dc vinp {VR - 0.02} {VR + 0.02} 1m",
+    for node in NODES:
+        lines += [f"let probe = v({node})", f'echo "node.{node.split(".")[-1]} = $&probe"']
+    lines += ["dc vinp -0.02 0.02 1m",
               "set wr_singlescale", "set wr_vecnames",
               "let iout = i(vout)",
               "wrdata slope.txt iout"]
@@ -89,7 +95,7 @@ def simulate(folder):
     values = {}
     for match in re.finditer(r"^(\w+\.\w+) = (\S+)$", result.stdout, re.MULTILINE):
         values[match.group(1)] = float(match.group(2))
-    expected = len(DEVICES) * 4 + len(SEGMENTS) * 3 + 2
+    expected = len(DEVICES) * 4 + len(SEGMENTS) * 3 + len(REPLICA) + len(PAIR_VGS) + len(NODES) + 2
     assert len(values) == expected, f"{len(values)} of {expected} op values read\n{log}"
     return values, read_wrdata(folder / "slope.txt", ("v-sweep", "iout"))
 
@@ -144,7 +150,7 @@ def nodal_gm(point):
 
 def dc_slope(table):
     vinp, iout = table["v-sweep"], table["iout"]
-    centre = int(np.argmin(np.abs(vinp - VR)))
+    centre = int(np.argmin(np.abs(vinp)))
     return (iout[centre + 1] - iout[centre - 1]) / (vinp[centre + 1] - vinp[centre - 1])
 
 
@@ -159,10 +165,18 @@ def test_bias_matches_sizes():
     for width, length in diodes:
         assert float(width) == number(sizes, "tail_w")
         assert float(length) == number(sizes, "tail_l")
-    current = re.search(r"^\.param vr=(\S+) itail=(\S+)u$", text, re.MULTILINE)
-    assert current and float(current.group(2)) == number(sizes, "tail_current_ua")
-    assert float(current.group(1)) == number(load(ROOT, "design_point"), "vr_v")
-    assert re.search(r"^xbias vbn vbias 0 ota_lin_bias$", "\n".join(bench_body()), re.MULTILINE)
+    current = re.search(r"^\.param itail=(\S+)u vsrc=(\S+)$", text, re.MULTILINE)
+    assert current and float(current.group(1)) == number(sizes, "tail_current_ua")
+    assert float(current.group(2)) == number(load(ROOT, "vr"), "source_v")
+    replica = re.findall(r"^xpair\d+ ref ref src vss sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$", text, re.MULTILINE)
+    assert len(replica) == count(sizes, "pair_units")
+    for width, length in replica:
+        assert float(width) == number(sizes, "pair_w")
+        assert float(length) == number(sizes, "pair_l")
+    # both stand-ins on the bias supply, so that i(vdd) is the cell's own
+    body = "\n".join(bench_body())
+    assert re.search(r"^xbias vbn vbias 0 ota_lin_bias$", body, re.MULTILINE)
+    assert re.search(r"^xvr vr vbias 0 ota_lin_vr$", body, re.MULTILINE)
 
 
 def test_tails_carry_the_bias(run):
@@ -212,8 +226,8 @@ def test_offset_matches_current_over_gm(run):
     # the systematic offset, read as the zero crossing and as Iout(0)/gm
     _, table = run
     vinp, iout = table["v-sweep"], table["iout"]
-    centre = int(np.argmin(np.abs(vinp - VR)))
-    offset = zero_crossing(vinp - VR, iout)
+    centre = int(np.argmin(np.abs(vinp)))
+    offset = zero_crossing(vinp, iout)
     assert offset == pytest.approx(-iout[centre] / dc_slope(table), rel=0.05)
     assert 1e-3 < abs(offset) < 20e-3
 
@@ -228,3 +242,16 @@ def test_pair_gm_over_id_as_written(run):
         for device in (PAIR1[0], PAIR2[0]):
             ratio = values[f"{device}.gm"] / values[f"{device}.ids"]
             assert abs(ratio - int(written[0])) < 1, f"{device}: gm/ID {ratio:.2f}, {where} writes {written[0]}"
+
+
+def test_vr_is_the_pair_vgs_above_the_source_level(run):
+    # the replica runs at the pair's current density, so at INP = INN = VR the cell's pair has
+    # nearly the replica's VGS and its sources sit near the source level
+    values, _ = run
+    level = number(load(ROOT, "vr"), "source_v")
+    for device in REPLICA:
+        assert values[f"{device}.ids"] == pytest.approx(TAIL / len(REPLICA), rel=1e-3)
+    for device in PAIR_VGS:
+        assert values["node.vr"] - level == pytest.approx(values[f"{device}.vgs"], abs=0.010)
+    for node in ("s1", "s2"):
+        assert values[f"node.{node}"] == pytest.approx(level, abs=0.010)

@@ -10,9 +10,10 @@
 vdd vdd 0 {vdd}
 vbias vb 0 {vdd}
 xb vbn vb 0 ota_lin_bias
-vinn inn 0 {vr}
-vinp inp 0 sin({vr} 0.1 2meg)
-vout out 0 {vr}
+xvr vr vb 0 ota_lin_vr
+vinn inn vr 0
+vinp inp vr sin(0 0.1 2meg)
+vout out vr 0
 xdut inp inn out vbn vdd 0 ota_lin
 
 .control
