@@ -15,7 +15,7 @@ from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_ra
 from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
-OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd")
+OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
 # split tails, one sink a side
 TAILS = 2
 
@@ -29,15 +29,22 @@ def run_folder():
 
 def ota_lin_dc():
     cell_bias, settings, linear_window = bias(), sweep(), window()
-    vr = cell_bias.vr
     table = read_wrdata(run_folder() / OTA_LIN_DC_FILE, OTA_LIN_DC_COLUMNS)
     vd, iout, idd = table["vd"], table["iout"], table["idd"]
+    vr, inn = table["v(vr)"], table["v(inn)"]
 
-    # the bench's own sweep
+    # the bench's own sweep, INN at the measured VR
     check_grid(vd, settings.span, settings.step)
-    inn = table["v-sweep"] - vd
-    if np.max(np.abs(inn - vr)) > 1e-3 * settings.step:
-        raise MeasureError(f"INN lies between {inn.min():g} and {inn.max():g} V, not at VR = {vr:g} V")
+    apart = np.abs(inn - vr)
+    worst = int(np.argmax(apart))
+    if apart[worst] > 1e-3 * settings.step:
+        raise MeasureError(f"INN = {inn[worst]:g} V is not at VR = {vr[worst]:g} V at vd = {vd[worst]:g} V")
+
+    # the replica's gate sits one VGS above its source
+    vr_centre = value_at_zero(vd, vr)
+    if vr_centre <= cell_bias.source_v:
+        raise MeasureError(f"VR = {vr_centre:.4g} V at vd = 0 is not above the replica's source "
+                           f"level of {cell_bias.source_v:g} V")
 
     # OUT sources only current drawn from VDD, though it can sink more than idd through the tails
     above = np.nonzero(iout > idd)[0]
@@ -55,6 +62,7 @@ def ota_lin_dc():
         "idd_ua": 1e6 * value_at_zero(vd, idd),
         "dev110_pct": 100 * gm_deviation(vd, iout, linear_window),
         "vos_mv": 1e3 * zero_crossing(vd, iout),
+        "vr_v": vr_centre,
     }
     if figures["idd_ua"] <= 0:
         raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not positive")

@@ -13,8 +13,8 @@ from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_ra
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-COLUMNS = ("v-sweep", "vd", "iout", "idd")
-FIGURES = ("range_mv", "range_pos_mv", "range_neg_mv", "gm_us", "idd_ua", "dev110_pct", "vos_mv")
+COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
+FIGURES = ("range_mv", "range_pos_mv", "range_neg_mv", "gm_us", "idd_ua", "dev110_pct", "vos_mv", "vr_v")
 
 GOOD = (CASES / "ota_lin_dc_good.txt").read_text()
 GM = 24e-6
@@ -201,8 +201,9 @@ def test_read_wrdata():
     table = read_wrdata(CASES / "ota_lin_dc_good.txt", COLUMNS)
     assert set(table) == set(COLUMNS)
     assert len(table["vd"]) == 501
-    assert table["v-sweep"][0] == pytest.approx(0.35)
+    assert table["v-sweep"][0] == pytest.approx(-0.25)
     assert table["vd"][-1] == pytest.approx(0.25)
+    assert table["v(vr)"][0] == pytest.approx(0.57)
 
 
 def test_read_wrdata_without_header(tmp_path):
@@ -228,13 +229,13 @@ def garble(text):
         "header only": (head, "no data"),
         "cut mid-line": (head + "".join(body[:300]) + body[300][:30], "not terminated"),
         "short line": (replace(200, " ".join(fields[:3]) + "\n"), "3 columns"),
-        "long line": (replace(200, " ".join(fields + ["1.0"]) + "\n"), "5 columns"),
-        "cut number": (replace(200, " ".join(fields[:3] + ["2.3e-"]) + "\n"), "not a number"),
+        "long line": (replace(200, " ".join(fields + ["1.0"]) + "\n"), "7 columns"),
+        "cut number": (replace(200, " ".join(fields[:3] + ["2.3e-"] + fields[4:]) + "\n"), "not a number"),
         "text": (replace(200, "Error: no such vector iout\n"), "columns"),
-        "word in a row": (replace(200, " ".join(fields[:3] + ["nan?"]) + "\n"), "not a number"),
-        "nan": (replace(200, " ".join(fields[:3] + ["nan"]) + "\n"), "non-finite"),
-        "other header": (" v-sweep vd i(vout) idd\n" + "".join(body), "header"),
-        "header short": (" v-sweep vd iout\n" + "".join(body), "header"),
+        "word in a row": (replace(200, " ".join(fields[:3] + ["nan?"] + fields[4:]) + "\n"), "not a number"),
+        "nan": (replace(200, " ".join(fields[:3] + ["nan"] + fields[4:]) + "\n"), "non-finite"),
+        "other header": (" v-sweep vd i(vout) idd v(vr) v(inn)\n" + "".join(body), "header"),
+        "header short": (" v-sweep vd iout idd v(vr)\n" + "".join(body), "header"),
     }
 
 
@@ -286,6 +287,7 @@ def test_post_prints_the_figures(tmp_path):
     assert printed["gm_us"] == pytest.approx(24, rel=1e-4)
     assert printed["idd_ua"] == pytest.approx(8.3, rel=1e-4)
     assert printed["dev110_pct"] == pytest.approx(10 * (109.5 / 130) ** 2, rel=1e-3)
+    assert printed["vr_v"] == pytest.approx(0.57, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["cut", "absent", "short"])
@@ -371,10 +373,10 @@ def test_post_takes_a_sink_above_idd(tmp_path):
     assert post(tmp_path).returncode == 0
 
 
-@pytest.mark.parametrize("shift, passes", [(0.4e-6, True), (1.2e-6, False), (0.05, False)])
+@pytest.mark.parametrize("shift, passes", [(0.4e-6, True), (1.2e-6, False), (-1.2e-6, False), (0.05, False)])
 def test_post_needs_inn_at_vr(shift, passes, tmp_path):
     table = good_table()
-    table["v-sweep"] += shift
+    table["v(inn)"][300] += shift
     (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
     result = post(tmp_path)
     if passes:
@@ -382,6 +384,34 @@ def test_post_needs_inn_at_vr(shift, passes, tmp_path):
     else:
         assert refused(result), result.stderr
         assert "not at VR" in result.stderr
+
+
+def test_post_follows_a_moving_vr(tmp_path):
+    # INN is checked against VR point by point, not against one level
+    table = good_table()
+    ramp = 1e-3 * np.arange(len(table["vd"]))
+    table["v(vr)"] += ramp
+    table["v(inn)"] += ramp
+    (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vr_v"] == pytest.approx(0.57 + 0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("level, passes", [(0.301, True), (0.299, False), (-0.57, False)])
+def test_post_needs_vr_above_the_source_level(level, passes, tmp_path):
+    # design/sizes.toml holds the replica's source at 0.30 V
+    table = good_table()
+    table["v(vr)"][:] = level
+    table["v(inn)"][:] = level
+    (tmp_path / "ota_lin_dc.txt").write_text(wrdata(table))
+    result = post(tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["vr_v"] == pytest.approx(level, rel=1e-6)
+    else:
+        assert refused(result), result.stderr
+        assert "not above the replica's source" in result.stderr
 
 
 def test_post_needs_signoff_dir():

@@ -1,6 +1,6 @@
-# Writes the ota_lin_dc_*.txt cases in ngspice wrdata form, on the bench's own grid and VR.
-# The good transfer's slope is 24 uS * (1 - 0.1 (vd/edge)^2), so it leaves the 10% band at
-# +150 mV and -130 mV. The supply current rises 1 nA per step from 8.05 uA.
+# Writes the ota_lin_dc_*.txt cases in ngspice wrdata form, on the bench's own grid, with VR
+# and INN at 0.57 V. The good transfer's slope is 24 uS * (1 - 0.1 (vd/edge)^2), so it leaves
+# the 10% band at +150 mV and -130 mV. The supply current rises 1 nA per step from 8.05 uA.
 #
 #   PYTHONPATH=$PWD python3 tests/cases/make_ota_lin_dc.py
 
@@ -13,6 +13,8 @@ from skyspiral.bench import bias, coldest_corner, sweep
 from skyspiral.measure import thermal_voltage
 
 GM = 24e-6
+VR = 0.57
+COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
 HERE = Path(__file__).resolve().parent
 STEEP_IMAX = 7.5e-6
 
@@ -23,7 +25,8 @@ def table():
     edge = np.where(vd > 0, 0.15, 0.13)
     iout = 1e-7 + GM * (vd - 0.1 * vd**3 / (3 * edge**2))
     idd = 8.05e-6 + 1e-9 * np.arange(len(vd))
-    return np.column_stack([vd + bias().vr, vd, iout, idd])
+    vr = np.full_like(vd, VR)
+    return np.column_stack([vd, vd, iout, idd, vr, vr])
 
 
 def steep(rows, share):
@@ -46,12 +49,12 @@ def scaled(rows, share):
     rows = rows.copy()
     centre = int(np.argmin(np.abs(rows[:, 1])))
     factor = share * 2e-6 * bias().tail_current_ua / rows[centre, 3]
-    rows[:, 2:] *= factor
+    rows[:, 2:4] *= factor
     return rows
 
 
 def text(rows):
-    header = "".join(f" {name:<16}" for name in ("v-sweep", "vd", "iout", "idd")) + " \n"
+    header = "".join(f" {name:<16}" for name in COLUMNS) + " \n"
     body = "".join("".join(f" {value:.9e}" for value in row) + " \n" for row in rows)
     return header + body
 
@@ -76,7 +79,7 @@ def main():
     (HERE / "ota_lin_dc_steep_inside.txt").write_text(text(steep(rows, 0.99)))
     (HERE / "ota_lin_dc_steep_past.txt").write_text(text(steep(rows, 1.01)))
     both = rows.copy()
-    both[:, 2:] *= 1e3
+    both[:, 2:4] *= 1e3
     (HERE / "ota_lin_dc_both_milliamp.txt").write_text(text(both))
     for name, share in (("low_past", 0.49), ("low_inside", 0.51), ("high_inside", 1.95), ("high_past", 2.05)):
         (HERE / f"ota_lin_dc_idd_{name}.txt").write_text(text(scaled(rows, share)))
