@@ -9,7 +9,7 @@ import pytest
 
 from conftest import tree_copy
 from skyspiral import headroom
-from skyspiral.bench import bias, sweep, window
+from skyspiral.bench import sweep, window
 from skyspiral.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,11 +78,19 @@ def test_make_headroom_without_pdk_root_keeps_the_document(tmp_path):
 def test_garbled_ngspice_output_fails(monkeypatch, folder):
     monkeypatch.setattr(headroom, "run_ngspice", lambda text, where: "node s1 0.3\ndev XM1A 0.2\n")
     with pytest.raises(headroom.HeadroomError):
-        headroom.operating_point(NETLIST, HOT, 0.49, bias().vr, folder)
+        headroom.operating_point(NETLIST, HOT, -0.11, 0.0, folder)
+
+
+def test_output_without_vr_fails(monkeypatch, folder):
+    devices = "".join(f"dev {name} 0.3 0.15\n" for name, _, _ in headroom.DEVICES)
+    monkeypatch.setattr(headroom, "run_ngspice",
+                        lambda text, where: "node s1 0.3\nnode s2 0.3\nnode d1 0.7\nnode s3 0.5\n" + devices)
+    with pytest.raises(headroom.HeadroomError, match="4 nodes"):
+        headroom.operating_point(NETLIST, HOT, -0.11, 0.0, folder)
 
 
 def sweep_text(vd, iout, header=" v-sweep vd iout\n"):
-    rows = "".join(f" {v + bias().vr:.10e} {v:.10e} {i:.10e}\n" for v, i in zip(vd, iout))
+    rows = "".join(f" {v:.10e} {v:.10e} {i:.10e}\n" for v, i in zip(vd, iout))
     return header + rows
 
 
@@ -123,22 +131,30 @@ def test_garbled_output_sweep_fails(monkeypatch, tmp_path):
 
     monkeypatch.setattr(headroom, "run_ngspice", fake_run)
     with pytest.raises(MeasureError, match="runs from"):
-        headroom.output_conductance(NETLIST, HOT, bias().vr - 0.1, tmp_path)
+        headroom.output_conductance(NETLIST, HOT, -0.1, tmp_path)
 
 
 # ngspice runs
 
 def test_device_voltages_agree_with_nodes(folder):
-    vr = bias().vr
-    nodes, devices = headroom.operating_point(NETLIST, HOT, vr - window(), vr, folder)
+    nodes, devices = headroom.operating_point(NETLIST, HOT, -window(), 0.0, folder)
     assert devices["XM1A"][0] == pytest.approx(nodes["d1"] - nodes["s1"], abs=1e-3)
     assert devices["XT1A"][0] == pytest.approx(nodes["s1"], abs=1e-3)
     assert devices["XM3A"][0] == pytest.approx(1.08 - nodes["d1"], abs=1e-3)
-    assert devices["XM4A"][0] == pytest.approx(1.08 - vr, abs=1e-3)
+    assert devices["XM4A"][0] == pytest.approx(1.08 - nodes["vr"], abs=1e-3)
+    assert devices["XM2A"][0] == pytest.approx(nodes["vr"] - nodes["s2"], abs=1e-3)
+
+
+def test_offsets_are_taken_from_vr(folder):
+    # OUT 100 mV below VR adds exactly 100 mV to the mirror output's VSD
+    _, centre = headroom.operating_point(NETLIST, HOT, 0.0, 0.0, folder)
+    nodes, low = headroom.operating_point(NETLIST, HOT, 0.0, -0.1, folder)
+    assert 0.3 < nodes["vr"] < 0.9
+    assert abs(low["XM4A"][0]) == pytest.approx(abs(centre["XM4A"][0]) + 0.1, abs=1e-6)
 
 
 def test_output_conductance_agrees_with_ac(folder):
-    vout = bias().vr - 0.1
+    vout = -0.1
     conductance = headroom.output_conductance(NETLIST, HOT, vout, folder)
 
     # second simulation: small-signal admittance at 1 kHz
