@@ -37,6 +37,7 @@ CELLS = {
         Column("ota_lin_gm_deviation", "largest gm deviation within the linear-range limit", 2),
         Column("ota_lin_supply_current", "supply current", 2),
         Column("ota_lin_offset", "systematic offset", 2),
+        Column("ota_lin_vr", "VR from the testbench replica", 3),
     ],
 }
 

@@ -38,10 +38,11 @@ def test_table_holds_every_corner_in_order(run):
     rows = [line for line in text.splitlines() if line.startswith("   * - ")][1:]
     # the corners in the order that the limits file writes them
     assert [line.split("- ")[1] for line in rows] == ["tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold"]
-    # gm at tt, then the linear range at ff_cold, from the fixture
-    assert "     - 23.95\n" in text
-    assert "     - 184.9\n" in text
-    assert "     - -11.35\n" in text
+    # gm at tt, the linear range and offset at ff_cold and VR at sf_hot, from the fixture
+    assert "     - 23.94\n" in text
+    assert "     - 182.7\n" in text
+    assert "     - -12.13\n" in text
+    assert "     - 0.525\n" in text
 
 
 def test_missing_row_at_one_corner_fails(run):
@@ -53,19 +54,19 @@ def test_missing_row_at_one_corner_fails(run):
 
 
 def test_schematic_values_fail(run):
-    edit_values(run, "ota_lin_gm,tt,23.9478,uS,layout", "ota_lin_gm,tt,23.9478,uS,schematic")
+    edit_values(run, "ota_lin_gm,tt,23.9429,uS,layout", "ota_lin_gm,tt,23.9429,uS,schematic")
     with pytest.raises(CornersError, match="schematic netlist"):
         corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
 
 
 def test_wrong_unit_fails(run):
-    edit_values(run, "ota_lin_gm,tt,23.9478,uS", "ota_lin_gm,tt,23.9478,mS")
+    edit_values(run, "ota_lin_gm,tt,23.9429,uS", "ota_lin_gm,tt,23.9429,mS")
     with pytest.raises(CornersError, match="'mS'"):
         corners.render(corners.read_run(run, "ota_lin"), "ota_lin", SPECIFICATION)
 
 
 def test_garbled_value_fails(run):
-    edit_values(run, "ota_lin_gm,tt,23.9478", "ota_lin_gm,tt,23.94x8")
+    edit_values(run, "ota_lin_gm,tt,23.9429", "ota_lin_gm,tt,23.94x9")
     with pytest.raises(CornersError, match="not a number"):
         corners.read_run(run, "ota_lin")
 
@@ -126,7 +127,7 @@ def test_check_passes_on_equal_and_fails_on_changed_figure(run, tmp_path):
     output = tmp_path / "table.rst"
     assert corners.main(["ota_lin", "-o", str(output), "--run", str(run)]) == 0
     assert corners.main(["ota_lin", "-o", str(output), "--run", str(run), "--check"]) == 0
-    edit_values(run, "ota_lin_supply_current,tt,8.28071", "ota_lin_supply_current,tt,8.29071")
+    edit_values(run, "ota_lin_supply_current,tt,8.22117", "ota_lin_supply_current,tt,8.23117")
     assert corners.main(["ota_lin", "-o", str(output), "--run", str(run), "--check"]) == 1
 
 
