@@ -185,16 +185,17 @@ def report(netlist, name, folder):
     out.append("Corner crossings\n~~~~~~~~~~~~~~~~\n\n")
     out.append(".. list-table::\n   :header-rows: 1\n\n"
                "   * - condition\n     - centre gm\n     - linear range\n"
-               "     - smallest VDS - VDSAT\n")
+               "     - smallest VDS - VDSAT\n     - VR\n     - lowest source node\n")
     for condition in CROSSINGS:
         result = gm_range(netlist, condition, folder)
-        margins = []
+        margins, sources = [], []
         for vin in (-span, span):
-            margins += [abs(vds) - vdsat
-                        for vds, vdsat in operating_point(netlist, condition, vin, 0.0,
-                                                          folder)[1].values()]
+            nodes, devices = operating_point(netlist, condition, vin, 0.0, folder)
+            margins += [abs(vds) - vdsat for vds, vdsat in devices.values()]
+            sources += [nodes["s1"], nodes["s2"]]
         out.append(f"   * - {condition[0]}\n     - {result.gm_centre * 1e6:.2f} uS\n"
-                   f"     - {result.range * 1e3:.0f} mV\n     - {min(margins) * 1e3:.0f} mV\n")
+                   f"     - {result.range * 1e3:.0f} mV\n     - {min(margins) * 1e3:.0f} mV\n"
+                   f"     - {nodes['vr']:.3f} V\n     - {min(sources):.3f} V\n")
     return "".join(out)
 
 
