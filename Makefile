@@ -25,7 +25,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym design/sizes.toml skyspiral/netlist
 cells: netlist
 	for c in $(CELLS); do cp build/cells/$$c.spice cells/$$c.spice; done
 
-# the dc bench's include: VR, the tail bias and the sweep, from design/sizes.toml and benches/benches.toml
+# the ota_lin benches' include: the tail bias, the VR replica and the sweep, from design/sizes.toml and benches/benches.toml
 bench-bias: build/benches/ota_lin_bias.spi
 
 build/benches/ota_lin_bias.spi: design/sizes.toml benches/benches.toml skyspiral/bench.py skyspiral/sizes.py

@@ -6,7 +6,9 @@ Every figure is measured on the netlist under test, extracted with RC parasitics
 ota (ota_lin)
 -------------
 
-``benches/ota_lin_dc.sp`` holds OUT and INN at VR with voltage sources and sweeps INP about VR. VBN comes from testbench diodes, one for each tail unit and of the tail's own size, fed by an ideal current source on a supply of its own, so the printed supply current belongs to the cell alone. VR, the tail current and the sweep are not written in the deck. ``make bench-bias`` generates them into ``benches/ota_lin_bias.spi``, which the deck includes, from ``design/sizes.toml`` (VR, the tail current and the tail unit) and ``benches/benches.toml`` (the sweep's span and step). The sign-off run rebuilds the include and fails when the committed copy differs. ``skyspiral.post ota_lin_dc`` reads the same two files and the limit of ``ota_lin_linear_range``, and refuses a table whose points are not the bench's own grid, whose INN is not at VR, or whose currents are not in amperes (an output current above the supply current, or gm over the supply current at or above 1/UT at the coldest corner). It takes the slope of the output current and prints:
+``benches/ota_lin_dc.sp`` holds OUT and INN at VR with voltage sources and sweeps INP about VR. VR is made as the bias cell will make it, by a testbench stand-in (the ``ota_lin_vr`` subcircuit). The tail current flows through one side of the input pair, ``pair_units`` diode-connected devices of the pair's own size with their bodies on VSS, into a source held at V_S, and a unity VCVS in place of the bias cell's class-AB buffer copies the replica's gate to VR. The replica runs at the pair's current density, so the pair's source nodes sit near V_S with the inputs at VR at every corner and temperature. At tt (1.2 V, 27 C) on the schematic netlist they sat at 0.305 V (INP side) and 0.301 V (INN side) with V_S = 0.30 V (``tests/test_ota_handcalc.py``).
+
+VBN comes from testbench diodes, one for each tail unit and of the tail's own size, fed by an ideal current source. Both stand-ins draw from a supply of their own, so the printed supply current belongs to the cell alone. The tail current, V_S and the sweep are not written in the deck. ``make bench-bias`` generates them into ``benches/ota_lin_bias.spi``, which the deck includes, from ``design/sizes.toml`` (the tail current, the tail and pair units, and ``source_v`` of ``[vr]``) and ``benches/benches.toml`` (the sweep's span and step). The sign-off run rebuilds the include and fails when the committed copy differs. The deck writes VR and INN as measured, and ``skyspiral.post ota_lin_dc`` reads them together with the same two files and the limit of ``ota_lin_linear_range``. It refuses a table whose points are not the bench's own grid, whose INN is not at the measured VR at every point, whose VR is not above V_S, or whose currents are not in amperes (an output current above the supply current, or gm over the supply current at or above 1/UT at the coldest corner). It takes the slope of the output current and prints:
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +27,10 @@ ota (ota_lin)
      - the cell's supply current at INP = INN
    * - ``ota.vos_mv``
      - the systematic input offset, INP - INN at zero output current
+   * - ``ota.vr_v``
+     - VR at INP = INN, from the testbench replica
+
+In the sign-off run with V_S = 0.30 V, VR was lowest at sf_hot and highest at fs_cold, as the corner table in ``doc/ota_lin_corners.rst`` gives, because the pair's VGS at the tail current falls with temperature and is smaller with the faster NMOS.
 
 Benches of the core and the comparator
 --------------------------------------

@@ -31,7 +31,7 @@ Other targets:
 | `make tables` | sweeps the gm/ID tables again |
 | `make netlist`, `make layout` | build the sized netlists and the layouts into `build/` |
 | `make cells` | refreshes the committed netlists |
-| `make bench-bias` | writes the dc bench's include (VR, the tail bias and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
+| `make bench-bias` | writes the ota_lin benches' include (the tail bias, the VR replica and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
 | `make benches` | refreshes the committed `benches/ota_lin_bias.spi` |
 | `make headroom` | regenerates `doc/ota_lin_headroom.rst` |
 | `make corners` | regenerates `doc/ota_lin_corners.rst` after a sign-off run |
