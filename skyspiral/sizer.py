@@ -342,14 +342,14 @@ def render(point, picks, cell, predictions, offset, branches, gm6_share, source=
         ("current_reason", picks.get("current_reason", "")),
     ])
     lines += _table("vr", [("source_v", cell.source_v), ("source_reason", picks.get("source_reason", ""))])
-    lines += _table("ota_lin.target", [
+    lines += _table("ota_lin_target", [
         ("gm_us", round(cell.gm * 1e6, 4)), ("pair_gm_id", round(cell.pair.gm_id, 3)),
         ("tail_gm_id", round(cell.tail.gm_id, 3)), ("mirror_gm_id", round(cell.mirror.gm_id, 3)),
         ("offset_sigma_mv", round(offset.total_mv, 3)), ("offset_pair_mv", round(offset.pair_mv, 3)),
         ("offset_tail_mv", round(offset.tail_mv, 3)), ("offset_mirror_mv", round(offset.mirror_mv, 3)),
     ])
     for row in predictions:
-        lines += [f"[[ota_lin.corner]]", f"name = {_toml(row.corner)}",
+        lines += [f"[[ota_lin_corner]]", f"name = {_toml(row.corner)}",
                   f"deg_ohm = {round(row.resistance)}", f"tail_current_ua = {_toml(row.current * 1e6)}",
                   f"gm_pair_us = {_toml(row.gm_pair * 1e6)}", f"gm_us = {_toml(row.gm * 1e6)}",
                   f"go_us = {_toml(row.go * 1e6)}", ""]

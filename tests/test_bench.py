@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,8 +17,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 # the project's own files
 
 def test_facts_of_the_project():
-    assert bias() == bench.Bias(tail_current_ua=4.0, tail_w=4.0, tail_l=4.0, tail_units=2,
-                                pair_w=7.0, pair_l=2.0, pair_units=2, source_v=0.30)
+    # against the file read without the loader
+    with open(ROOT / "design" / "sizes.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    cell = sizes["ota_lin"]
+    assert bias() == bench.Bias(tail_current_ua=cell["tail_current_ua"], tail_w=cell["tail_w"],
+                                tail_l=cell["tail_l"], tail_units=cell["tail_units"], pair_w=cell["pair_w"],
+                                pair_l=cell["pair_l"], pair_units=cell["pair_units"],
+                                source_v=sizes["vr"]["source_v"])
     assert sweep() == bench.Sweep(span=0.25, step=0.001)
     assert window() == pytest.approx(0.110)
     assert coldest_corner() == -40

@@ -28,7 +28,8 @@ def test_design_point_hand_calculation():
 
 
 def test_design_point_against_the_plan():
-    found = targets(System(), design_point(ROOT / "design" / "sizes.toml"))
+    # the plan's table is written at 1.9 MHz, 2 pF and U = 0.16 V
+    found = targets(System(), DesignPoint(f0=1.9e6, capacitance=2e-12, unit=0.16, shift=-0.2))
     for value, plan, digit in ((found.gm1, 23.9e-6, 0.1e-6), (-found.gm6, 9.6e-6, 0.1e-6),
                                (found.f2_step, 3.82e-6, 0.01e-6), (found.f1_step, 5.16e-6, 0.01e-6),
                                (found.width, 0.048, 0.001), (found.shift_cx1, 0.76e-6, 0.01e-6),

@@ -1,10 +1,13 @@
+import math
 from pathlib import Path
 
 import pytest
 
 from skyspiral import cli, proof
+from skyspiral.chain import design_point
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_size_prints_targets_verdicts_and_the_document(tmp_path, capsys):
@@ -15,10 +18,20 @@ def test_size_prints_targets_verdicts_and_the_document(tmp_path, capsys):
                   "continuous: yes",
                   "0.0398  0.1435  0.5175  0.03941  yes",
                   "chaotic (continuous, Li and Yorke, exponent above 0): yes",
-                  "F1 step, into V2                   5.157 uA",
-                  "gm6                                -9.55 uS   -8.45 uS                       -8.33 uA/V",
-                  "shift current into Cx2             0.306 uA"):
+                  "-8.45 uS                       -8.33 uA/V"):
         assert words in out
+
+    # the sized figures follow the design point of design/sizes.toml, eq. (10.5.36)
+    point = design_point(ROOT / "design" / "sizes.toml")
+    g = 2 * math.pi * point.f0 * point.capacitance
+    for label, value, unit in (("F1 step, into V2", 1.35 * g * point.unit, 1e-6),
+                               ("gm6", -0.4 * g, 1e-6),
+                               ("shift current into Cx2", 2 * 0.2 * 0.2 * g * point.unit, 1e-6)):
+        line = next(line for line in out.splitlines() if line.strip().startswith(label + " "))
+        printed = line.split()[len(label.split())]
+        # to the last digit printed
+        digits = len(printed.split(".")[1]) if "." in printed else 0
+        assert float(printed) == pytest.approx(value / unit, abs=0.51 * 10 ** -digits)
     assert plot.stat().st_size > 10_000
 
 

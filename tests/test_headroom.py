@@ -9,6 +9,7 @@ import pytest
 
 from conftest import tree_copy
 from skyspiral import headroom
+from skyspiral.sizes import load
 from skyspiral.bench import sweep, window
 from skyspiral.measure import MeasureError
 
@@ -169,5 +170,7 @@ def test_output_conductance_agrees_with_ac(folder):
 
 def test_gm_range_on_the_sweep(folder):
     found = headroom.gm_range(NETLIST, HOT, folder)
-    assert 15e-6 < found.gm_centre < 30e-6
+    # within a quarter of the sizer's target, which it meets at tt, 27 C
+    target = 1e-6 * load(ROOT, "ota_lin_target")["gm_us"]
+    assert 0.75 * target < found.gm_centre < 1.25 * target
     assert found.range > window()

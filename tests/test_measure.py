@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from skyspiral.bench import coldest_corner
+from skyspiral.bench import bias, coldest_corner
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
                                thermal_voltage, value_at_zero, zero_crossing)
 
@@ -340,7 +340,8 @@ def test_post_takes_idd_just_inside_the_bias_bound(case, share, tmp_path):
     (tmp_path / "ota_lin_dc.txt").write_text((CASES / f"ota_lin_dc_{case}.txt").read_text())
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["idd_ua"] == pytest.approx(share * 8.0, rel=1e-3)
+    # both tails' bias from design/sizes.toml, as the case generator takes it
+    assert figures(result.stdout)["idd_ua"] == pytest.approx(share * 2 * bias().tail_current_ua, rel=1e-3)
 
 
 def test_post_takes_gm_just_inside_the_bound(tmp_path):

@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from conftest import ROOT, tree_copy
+from skyspiral.sizes import load
 
 COMMITTED = ROOT / "cells" / "ota_lin.spice"
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -71,7 +72,8 @@ def test_netlist_form(tmp_path):
     assert lines[1] == ".subckt ota_lin INP INN OUT VBN VDD VSS"
     assert lines[-1] == ".ends"
     devices = lines[2:-1]
-    assert len(devices) == 20
+    cell = load(ROOT, "ota_lin")
+    assert len(devices) == 2 * (cell["pair_units"] + cell["tail_units"] + cell["mirror_units"]) + cell["deg_segments"]
     for line in devices:
         assert re.fullmatch(r"X\w+ \w+ \w+ \w+ \w+ sg13_lv_[np]mos w=[\d.]+u l=[\d.]+u ng=1 m=1", line) \
             or re.fullmatch(r"XR\d \w+ \w+ VSS rppd w=[\d.]+u l=[\d.]+u m=1 b=0", line), line
@@ -180,7 +182,8 @@ def test_units_follow_sizes(tree):
     lines = output.read_text().splitlines()[2:-1]
     names = [line.split()[0] for line in lines]
     assert names[:6] == ["XM1A", "XM1B", "XM1C", "XM2A", "XM2B", "XM2C"]
-    assert sum(name.startswith(("XT", "XM3", "XM4")) for name in names) == 8
+    cell = load(ROOT, "ota_lin")
+    assert sum(name.startswith(("XT", "XM3", "XM4")) for name in names) == 2 * (cell["tail_units"] + cell["mirror_units"])
     chain = [line.split()[:3] for line in lines if line.startswith("XR")]
     assert chain == [["XR1", "S1", "R1"], ["XR2", "R1", "R2"], ["XR3", "R2", "R3"],
                      ["XR4", "R3", "R4"], ["XR5", "R4", "S2"]]

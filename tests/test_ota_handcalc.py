@@ -233,15 +233,15 @@ def test_offset_matches_current_over_gm(run):
 
 
 def test_pair_gm_over_id_as_written(run):
-    # pair_reason in design/sizes.toml and doc/ota_lin.rst give the pair's gm/ID at tt
-    texts = {"pair_reason": SIZES["pair_reason"], "doc/ota_lin.rst": (ROOT / "doc" / "ota_lin.rst").read_text()}
+    # the sizer's target in design/sizes.toml and doc/ota_lin.rst give the pair's gm/ID at tt
+    written = {"[ota_lin_target] pair_gm_id": [load(ROOT, "ota_lin_target")["pair_gm_id"]],
+               "doc/ota_lin.rst": re.findall(r"gm/ID about (\d+)", (ROOT / "doc" / "ota_lin.rst").read_text())}
     values, _ = run
-    for where, text in texts.items():
-        written = re.findall(r"gm/ID about (\d+)", text)
-        assert len(written) == 1, f"{where} gives {len(written)} gm/ID figures"
+    for where, figures in written.items():
+        assert len(figures) == 1, f"{where} gives {len(figures)} gm/ID figures"
         for device in (PAIR1[0], PAIR2[0]):
             ratio = values[f"{device}.gm"] / values[f"{device}.ids"]
-            assert abs(ratio - int(written[0])) < 1, f"{device}: gm/ID {ratio:.2f}, {where} writes {written[0]}"
+            assert abs(ratio - float(figures[0])) < 1, f"{device}: gm/ID {ratio:.2f}, {where} writes {figures[0]}"
 
 
 def test_vr_is_the_pair_vgs_above_the_source_level(run):
