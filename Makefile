@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
+.PHONY: all size sizes sizes-build tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
 
 all: netlist layout
 
@@ -14,6 +14,17 @@ size:
 # gm/ID tables of the kit's devices at every corner, committed under tables/
 tables:
 	$(PYTHON) -m skyspiral.gmid
+
+# device sizes from the designer's choices and the tables; the sign-off run holds the
+# committed design/sizes.toml equal to the built one
+sizes-build: build/design/sizes.toml
+
+build/design/sizes.toml: design/choices.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/gmid.py skyspiral/kit.py
+	$(PYTHON) -m skyspiral.sizer -o $@
+
+# refresh the committed sizes
+sizes: sizes-build
+	cp build/design/sizes.toml design/sizes.toml
 
 # schematic netlists, sized from design/sizes.toml
 netlist: $(CELLS:%=build/cells/%.spice)
@@ -54,7 +65,7 @@ test: pytest check-layout signoff corners-check
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
 
-signoff: netlist layout bench-bias
+signoff: sizes-build netlist layout bench-bias
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv

@@ -122,44 +122,44 @@ A map given as points, as the map bench will measure it, is interpolated by ``Po
 Ratio chain
 -----------
 
-With g = omega0 C and node voltages V = VR + U x, eq. (10.5.36), (10.5.37) and the shift of (10.6.41) give the following targets, in the signs of (10.5.35). The design point is read from the ``[design_point]`` table of ``design/sizes.toml``.
+With g = omega0 C and node voltages V = VR + U x, eq. (10.5.36), (10.5.37) and the shift of (10.6.41) give the following targets, in the signs of (10.5.35). The design point is read from the ``[design_point]`` table of ``design/sizes.toml``, which the device sizer copies from the designer's choices (``design/choices.toml``), and the figures below were printed by ``make size`` on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
 
    * - quantity
      - expression
-     - at f0 = 1.9 MHz, C = 2 pF, U = 0.16 V, s = -0.2
+     - at f0 = 1.9 MHz, C = 1.5 pF, U = 0.14 V, s = -0.2
    * - gm1
      - g
-     - 23.88 uS
+     - 17.91 uS
    * - gm2
      - -g
-     - -23.88 uS
+     - -17.91 uS
    * - gm6
      - 2 sigma g
-     - -9.55 uS
+     - -7.16 uS
    * - F2 step, into V1
      - -a1 g U
-     - 3.820 uA
+     - 2.507 uA
    * - F1 step, into V2
      - -a2 g U
-     - 5.157 uA
+     - 3.384 uA
    * - X_U - X_L
      - (xu - xl) U
-     - 48.0 mV
+     - 42.0 mV
    * - shift current into Cx1
      - -s g U
-     - 0.764 uA
+     - 0.501 uA
    * - shift current into Cx2
      - 2 sigma s g U
-     - 0.306 uA
+     - 0.201 uA
    * - V2_eq - VR
      - s U
-     - -32.0 mV
+     - -28.0 mV
    * - V2 span of the attractor
      - x2 range of the free run times U
-     - 200 mV
+     - 175 mV
 
 gm6 here is the bare 2 sigma g of the chain. The node conductances and the OTAs' phase at f0 that the nominal gm6 must also carry (design review R16 and R29) are the device sizer's part.
 
