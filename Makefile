@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
+.PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
 
 all: netlist layout
 
@@ -53,6 +53,11 @@ test: pytest check-layout signoff corners-check
 
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
+
+# G6 range, trim step and X_L offset budget from the Python map with delays and lead,
+# into doc/trim_reach.rst and design/trim.toml (about 2 minutes on 3 workers)
+trim-reach:
+	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 
 signoff: netlist layout bench-bias
 	signoff run $(CONFIG)
