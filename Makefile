@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
+.PHONY: all size sizes sizes-build tables netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom timing clean
 
 all: netlist layout
 
@@ -42,9 +42,16 @@ bench-bias: build/benches/ota_lin_bias.spi
 build/benches/ota_lin_bias.spi: design/sizes.toml benches/benches.toml skyspiral/bench.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.bench -o $@
 
-# refresh the committed include
-benches: bench-bias
+# the ac bench's include: f0 and the OUT offset, from design/choices.toml and benches/benches.toml
+bench-ac: build/benches/ota_lin_ac.spi
+
+build/benches/ota_lin_ac.spi: design/choices.toml benches/benches.toml skyspiral/admittance.py skyspiral/chain.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.admittance include -o $@
+
+# refresh the committed includes
+benches: bench-bias bench-ac
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
+	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
 
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
@@ -65,7 +72,7 @@ test: pytest check-layout signoff corners-check
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
 
-signoff: sizes-build netlist layout bench-bias
+signoff: sizes-build netlist layout bench-bias bench-ac
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from skyspiral import admittance
 from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
                                thermal_voltage, value_at_zero, zero_crossing)
@@ -90,7 +91,12 @@ def ota_lin_dc():
     return figures
 
 
-BENCHES = {"ota_lin_dc": ota_lin_dc}
+def ota_lin_ac():
+    measurement = admittance.read_run(run_folder(), admittance.levels(), admittance.single())
+    return admittance.figures(measurement)
+
+
+BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac}
 
 
 def main(argv=None):
