@@ -6,9 +6,9 @@
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
 
-* VR and tail bias
-xvr vr vdd 0 ota_lin_vr
+* tail bias and VR
 xbias vbn vbias 0 ota_lin_bias
+xvr vr vbias 0 ota_lin_vr
 
 * every pin held relative to VR, so each source's current is the current out of its pin
 vinp inp vr 0 ac 0

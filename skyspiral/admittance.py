@@ -32,7 +32,6 @@ from skyspiral.sizes import SizesError, number, count, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ota_lin_ac.sp"
-BIAS = ROOT / "benches" / "ota_lin_bias.spi"
 CHOICES = ROOT / "design" / "choices.toml"
 SETTINGS = ROOT / "benches" / "benches.toml"
 INCLUDE = "ota_lin_ac.spi"
@@ -303,7 +302,7 @@ def corner_lines(corner):
             f".param vdd={corner['vdd']}"]
 
 
-def deck(netlist, corner, folder, bias=BIAS, source=DECK):
+def deck(netlist, corner, folder, source=DECK):
     """The ac deck for one corner, its includes by absolute path and its parameters from the run's
     own include in folder."""
     source = Path(source)
@@ -315,8 +314,6 @@ def deck(netlist, corner, folder, bias=BIAS, source=DECK):
             name = fields[1].strip().strip('"')
             if name == INCLUDE:
                 line = f"{fields[0]} {Path(folder).resolve() / INCLUDE}"
-            elif name == BIAS.name:
-                line = f"{fields[0]} {Path(bias).resolve()}"
             else:
                 line = f"{fields[0]} {(source.parent / name).resolve()}"
         body.append(line)
@@ -363,7 +360,7 @@ def prepare(folder):
     shutil.copy(spiceinit, folder)
 
 
-def measure(netlist, corner, folder, sweep=None, offset=None, bias=BIAS):
+def measure(netlist, corner, folder, sweep=None, offset=None):
     """One ngspice session in folder: an operating point and the three driven pins at each
     level, over sweep (f0 alone unless given)."""
     check_netlist(netlist)
@@ -372,7 +369,7 @@ def measure(netlist, corner, folder, sweep=None, offset=None, bias=BIAS):
     offset = swing() if offset is None else rounded(offset)
     prepare(folder)
     (Path(folder) / INCLUDE).write_text(include(sweep, offset))
-    run_ngspice(deck(netlist, corner, folder, bias), folder)
+    run_ngspice(deck(netlist, corner, folder), folder)
     return read_run(folder, tuple(side * offset for side in SIDES), sweep)
 
 

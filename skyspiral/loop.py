@@ -1,6 +1,6 @@
 """sigma_eff and omega0 of the two-integrator loop of (10.5.35) from complex admittances.
 
-    python3 -m skyspiral.loop [--netlist cells/ota_lin.spice] [--corner tt] [--sigma -0.22] [--gm6-us 9.6]
+    python3 -m skyspiral.loop [--netlist cells/ota_lin.spice] [--corner tt] [--sigma -0.22] [--gm6-us 9.6] [--cx-pf 1.4]
 
 With admittances at s = j omega the node equations of (10.5.35) become
 
@@ -208,6 +208,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--sigma", type=float, help="target sigma_eff; [g6] sigma_eff_centre of design/trim.toml when left out")
     parser.add_argument("--gm6-us", type=float, help="also print the spiral at this gm6")
+    parser.add_argument("--cx-pf", type=float,
+                        help="Cx1 = Cx2 as drawn; by default C less the ota_lin pins on each node at this corner")
     arguments = parser.parse_args(argv)
 
     try:
@@ -220,7 +222,7 @@ def main(argv=None):
             measurement = admittance.measure(arguments.netlist, corners[arguments.corner], Path(name),
                                              sweep=admittance.band())
         centre = measurement.at(point.f0)
-        c1, c2 = drawn(point.capacitance, centre)
+        c1, c2 = drawn(point.capacitance, centre) if arguments.cx_pf is None else (arguments.cx_pf * 1e-12,) * 2
 
         def matrix_at(frequency, gm6):
             return ota_lin_nodes(measurement.at(frequency), gm6)

@@ -16,7 +16,6 @@ from skyspiral.measure import MeasureError, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "admittance"
 NETLIST = ROOT / "cells" / "ota_lin.spice"
-BIAS = CASES / "ota_lin_bias.spi"
 
 sys.path.insert(0, str(CASES))
 import make_cases  # noqa: E402
@@ -163,12 +162,9 @@ def test_measure_at_an_unknown_corner_fails(capsys):
     assert "no corner nokit" in capsys.readouterr().err
 
 
-def test_ngspice_error_stops_the_run(monkeypatch, tmp_path):
-    def failing(text, folder):
-        raise AdmittanceError("ngspice failed: Error: unknown subckt: ota_lin")
-    monkeypatch.setattr(admittance, "run_ngspice", failing)
+def test_ngspice_error_stops_the_run(tmp_path):
     with pytest.raises(AdmittanceError, match="unknown subckt"):
-        admittance.measure(NETLIST, spec.corners()["tt"], tmp_path, bias=BIAS)
+        admittance.run_ngspice("* unknown cell\nx1 a b nokit_cell\n.control\nop\n.endc\n.end\n", tmp_path)
 
 
 # second simulations at tt
@@ -177,8 +173,6 @@ def corner_deck(control, replace=None):
     """The ac deck's elements at tt with another control block."""
     lines = []
     for line in elements(admittance.DECK):
-        if line.split()[:2] == [".include", str((admittance.DECK.parent / admittance.BIAS.name).resolve())]:
-            line = f".include {Path(BIAS).resolve()}"
         if replace and line.split()[:1] == [replace[0]]:
             line = replace[1]
         lines.append(line)
@@ -197,7 +191,7 @@ def run(folder, text):
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("admittance")
-    return admittance.measure(NETLIST, spec.corners()["tt"], folder, bias=BIAS), folder
+    return admittance.measure(NETLIST, spec.corners()["tt"], folder), folder
 
 
 def test_go_against_a_dc_slope(tt_run):
@@ -210,7 +204,7 @@ def test_go_against_a_dc_slope(tt_run):
     go_dc = -np.polyfit(table["v-sweep"], table["iout"], 1)[0]
     go_ac = measurement.at(admittance.single().start).y22.real
     assert go_dc > 0
-    assert go_ac == pytest.approx(go_dc, rel=0.05)
+    assert go_ac == pytest.approx(go_dc, rel=0.03)
     centre = measurement.at(admittance.single().start)
     assert centre.out_current == pytest.approx(-float(np.interp(0.0, table["v-sweep"], table["iout"])), rel=1e-3)
 

@@ -177,3 +177,11 @@ def test_command_without_a_target_fails_in_one_line(monkeypatch, tmp_path, capsy
     assert loop.main([]) == 1
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and "trim.toml: no such file" in lines[0]
+
+
+def test_command_at_tt(capsys):
+    assert loop.main(["--corner", "tt", "--sigma", "-0.22", "--gm6-us", "8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3
+    assert lines[1].startswith("gm6 ") and "for sigma_eff -0.22" in lines[1]
+    assert lines[2].startswith("gm6 8 uS: sigma_eff ")
