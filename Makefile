@@ -42,10 +42,10 @@ bench-bias: build/benches/ota_lin_bias.spi
 build/benches/ota_lin_bias.spi: design/sizes.toml benches/benches.toml skyspiral/bench.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.bench -o $@
 
-# the ac bench's include: f0 and the OUT offset, from design/choices.toml and benches/benches.toml
+# the ac bench's include: f0 and the OUT offset, from design/choices.toml and the attractor's x2 range
 bench-ac: build/benches/ota_lin_ac.spi
 
-build/benches/ota_lin_ac.spi: design/choices.toml benches/benches.toml skyspiral/admittance.py skyspiral/chain.py skyspiral/sizes.py
+build/benches/ota_lin_ac.spi: design/choices.toml skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.admittance include -o $@
 
 # refresh the committed includes

@@ -55,7 +55,7 @@ The loop's sigma_eff and omega0 depend on the complex admittances of the OTAs at
      - dI(INP)/dV(INP), dI(INN)/dV(INN)
      - imaginary part over omega is the pin capacitance
 
-The swing is 0.63 U. With the shift of (10.6.41), x2 on the attractor runs from -0.63 to 0.61, as the integration in the architecture's section "From the equations to currents" gives, and the larger excursion is applied on both sides. The value 0.63 is kept as ``x2_peak`` in ``[ota_lin_ac]`` of ``benches/benches.toml``, and f0 and U are read from ``[design_point]`` of ``design/choices.toml``. ``make bench-ac`` writes f0 and the swing into ``benches/ota_lin_ac.spi``, which the deck includes, and the sign-off run rebuilds it and fails when the committed copy differs. At U = 0.14 V the swing is 88.2 mV.
+The swing is the largest excursion of x2 on the attractor, times U. Before the shift of (10.6.41) x2 runs from -0.43 to 0.81 (``X2_RANGE`` in ``skyspiral/headroom.py``, the attractor box of the architecture's table, which the headroom document also uses), and the shift s = -0.2 moves it to -0.63 to 0.61, so the larger excursion, 0.63 U, is applied on both sides. f0, U and s are read from ``[design_point]`` of ``design/choices.toml``. ``make bench-ac`` writes f0 and the swing into ``benches/ota_lin_ac.spi``, which the deck includes, and the sign-off run rebuilds it and fails when the committed copy differs. At U = 0.14 V the swing is 88.2 mV.
 
 ``skyspiral.post ota_lin_ac`` refuses a run in which a level or a frequency is not the bench's own, OUT did not sit at its level, or a file is cut, garbled or short of rows, with one line on stderr and a non-zero exit. It prints:
 
@@ -77,7 +77,7 @@ The swing is 0.63 U. With the shift of (10.6.41), x2 on the attractor runs from 
 
 The row ``ota_lin_go_spread`` holds the spread to 2%, the budget for the spread of G_nodes that the G6 trim must absorb (R20). The nominal part of G_nodes is absorbed in gm6. The spread is largest at VR - swing, where the input device on the output side has the least drain-source voltage.
 
-The sign-off run ``signoff run -j 3 signoff/chaos_core.toml`` (signoff 1.6c) on the extracted ota_lin of the hand-calculated sizes, with the VR replica, gave the following at f0 = 1.9 MHz.
+The sign-off run ``signoff run -j 3 signoff/chaos_core.toml`` (signoff 1.6c) on the extracted ota_lin of the sizer's sizes (pair 2 x 2.98/10 um, mirror 4 x 8.01/4 um), with the VR replica, gave the following at f0 = 1.9 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -89,39 +89,39 @@ The sign-off run ``signoff run -j 3 signoff/chaos_core.toml`` (signoff 1.6c) on 
      - phase_deg (deg)
      - cin_ff (fF)
    * - tt
-     - 0.21
-     - 1.075
-     - 23.87
-     - -3.84
-     - 61.2
+     - 0.16
+     - 0.495
+     - 16.27
+     - -18.6
+     - 204.0
    * - ss_hot
-     - 1.72
-     - 1.099
-     - 19.79
-     - -4.58
-     - 64.4
+     - 0.22
+     - 0.470
+     - 12.64
+     - -21.9
+     - 210.8
    * - ff_cold
-     - 0.20
-     - 1.078
-     - 28.16
-     - -3.37
-     - 59.7
+     - 0.18
+     - 0.536
+     - 19.89
+     - -16.4
+     - 201.9
    * - sf_hot
-     - 3.89
-     - 1.169
-     - 21.24
-     - -4.56
-     - 65.0
+     - 0.37
+     - 0.483
+     - 13.21
+     - -21.8
+     - 215.2
    * - fs_cold
-     - 0.20
-     - 1.006
-     - 25.92
-     - -3.34
-     - 59.0
+     - 0.17
+     - 0.511
+     - 18.83
+     - -16.3
+     - 196.6
 
-At sf_hot Re Y22 rose from 1.17 uS at VR to 2.00 uS at VR - 88 mV, which fails the row. The same run gave 2.46 mV for ``ota_lin_offset_sigma`` against 1.2 mV. Both rows are listed in ``signoff/pending``.
+The same run gave 1.07 mV for ``ota_lin_offset_sigma`` against 1.2 mV.
 
-Each kind of figure was compared with a second simulation at tt on the schematic netlist (``tests/test_admittance.py``). Re Y22 agreed within 0.7% with the slope of the DC output current over OUT = VR +/- 4 mV, and Y21 and Y11 agreed within 0.1% in magnitude and 0.001 degree in phase with a projection of the currents of a 2 mV sine on INP over four periods of a transient.
+Each kind of figure was compared with a second simulation at tt on the schematic netlist (``tests/test_admittance.py``). At 1 kHz Re Y22 agreed within 0.01% with the slope of the DC output current over OUT = VR +/- 4 mV (0.456 uS). At f0 it was 7.7% higher (0.491 uS). Y21, Y11 and Y22 at f0 agreed within 0.01% in magnitude and 0.001 degree in phase with a projection of the currents over four periods of a transient with a 2 mV sine on INP or OUT.
 
 The loop
 ~~~~~~~~
@@ -132,7 +132,7 @@ The admittances are taken at Im(s) and continued to s with their slope over freq
 
 G6 (ota_g6) is not drawn yet. It is modelled as a transadmittance of magnitude gm6 from V2 onto V2 with the phase of ota_lin's Y21, which makes it a negative conductance, and an output admittance of ota_lin's Y22 scaled by gm6 / abs(Y21). Its input pin is not counted. The command finds by bisection the gm6 that puts sigma_eff at the target, which is ``sigma_eff_centre`` of ``[g6]`` in ``design/trim.toml`` or the value of ``--sigma``, and fails with one line when neither is given.
 
-On the schematic netlist of the hand-calculated sizes with the VR replica, ``python3 -m skyspiral.loop --corner tt --sigma -0.22 --gm6-us 0`` gave gm6 = 9.53 uS for sigma_eff = -0.22, at f0 = 2.43 MHz with Cx1 = Cx2 = 1.406 pF. Without G6 sigma_eff was -0.037, so at f0 the lag of the two OTAs more than cancels their output conductance. The 2.43 MHz follows from a gm of 23.9 uS, sized for the earlier C of 2 pF, against the g of 17.9 uS that 1.5 pF needs at 1.9 MHz.
+On the schematic netlist of the sizer's sizes with the VR replica, ``python3 -m skyspiral.loop --corner tt --sigma -0.22 --gm6-us 0`` gave gm6 = 0.35 uS for sigma_eff = -0.22, at f0 = 1.65 MHz with Cx1 = Cx2 = 1.271 pF. Without G6 sigma_eff was already -0.212, so at f0 the lag of the two OTAs far outweighs their output conductance. At ff_cold sigma_eff without G6 was -0.223, below the target, so no gm6 of the model reaches -0.22 there, and at ss_hot f0 was 1.31 MHz.
 
 The closed forms behind the tests follow from (10.5.35) with real admittances and gm1 > 0 > gm2. With nothing else on the nodes, (s C1)(s C2 + gm6) - gm1 gm2 = 0 gives omega0 = sqrt(gm1 abs(gm2) / (C1 C2)) and sigma_eff = gm6 / (2 sqrt(gm1 abs(gm2) C2 / C1)), negative for the negative gm6. An output conductance go on both nodes of a loop with C1 = C2 = C and gm1 = -gm2 = g gives sigma_eff = (gm6 + 2 go) / (2 sqrt(g^2 + go (gm6 + go))), a rise of about go/g. A lag phi on both gm1 and gm2 without G6 gives sigma_eff = -sin(phi), so a lag makes the spiral grow faster.
 

@@ -166,14 +166,17 @@ def gm6_for(sigma, matrix_at, c1, c2, frequency, start):
     if not -1 < sigma < 0:
         raise LoopError(f"sigma_eff = {sigma:g} must lie between -1 and 0")
 
+    def settle(gm6):
+        return spiral(lambda f: matrix_at(f, gm6), c1, c2, frequency).sigma
+
     def above(gm6):
         try:
-            return spiral(lambda f: matrix_at(f, gm6), c1, c2, frequency).sigma > sigma
+            return settle(gm6) > sigma
         except NoSpiral:
             return False
 
     if not above(0.0):
-        raise LoopError(f"sigma_eff is at or below {sigma:g} already without G6")
+        raise LoopError(f"sigma_eff is {settle(0.0):.4f} without G6, already at or below {sigma:g}")
     low, high = 0.0, start
     for _ in range(GM6_STEPS):
         if not above(high):

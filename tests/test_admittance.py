@@ -202,10 +202,16 @@ def test_go_against_a_dc_slope(tt_run):
     table = read_wrdata(folder / "slope.txt", ("v-sweep", "iout"))
     # i(vout) flows out of OUT
     go_dc = -np.polyfit(table["v-sweep"], table["iout"], 1)[0]
-    go_ac = measurement.at(admittance.single().start).y22.real
     assert go_dc > 0
-    assert go_ac == pytest.approx(go_dc, rel=0.03)
+
+    # the same deck at 1 kHz, where Y22 is the DC slope
+    (folder / "low").mkdir(exist_ok=True)
+    low = admittance.measure(NETLIST, spec.corners()["tt"], folder / "low", sweep=Band(1e3, 1e3, 1))
+    assert low.at(1e3).y22.real == pytest.approx(go_dc, rel=0.01)
+
+    # at f0 the real part moves with frequency, but far less than by a factor of two
     centre = measurement.at(admittance.single().start)
+    assert centre.y22.real == pytest.approx(go_dc, rel=0.25)
     assert centre.out_current == pytest.approx(-float(np.interp(0.0, table["v-sweep"], table["iout"])), rel=1e-3)
 
 
@@ -219,21 +225,32 @@ def project(folder, name, frequency, periods):
     return 2 * np.mean(sampled * np.exp(-2j * math.pi * frequency * grid))
 
 
-def test_y21_and_input_capacitance_against_a_transient(tt_run):
-    measurement, folder = tt_run
-    f0 = admittance.single().start
-    amplitude, periods = 2e-3, 4
-    period = 1 / f0
+def sine_run(folder, source, frequency, amplitude):
+    """Currents out of every pin, as complex amplitudes, with a sine on one source."""
+    period = 1 / frequency
+    held = {"vinp": "vinp inp vr", "vinn": "vinn inn vr", "vout": "vout out vr"}[source]
     run(folder, corner_deck(
         ["set wr_singlescale", f"tran {period / 400} {8 * period} 0 {period / 400}",
-         "wrdata out.txt i(vout)", "wrdata in.txt i(vinp)"],
-        replace=("vinp", f"vinp inp vr dc 0 sin(0 {amplitude} {f0})")))
+         "wrdata out.txt i(vout)", f"wrdata in.txt i({source})"],
+        replace=(source, f"{held} dc 0 sin(0 {amplitude} {frequency})")))
+    return project(folder, "out.txt", frequency, 4), project(folder, "in.txt", frequency, 4)
+
+
+def test_admittances_against_a_transient(tt_run):
+    measurement, folder = tt_run
+    f0, amplitude = admittance.single().start, 2e-3
+    centre = measurement.at(f0)
     # a sine of amplitude A is A exp(j(wt - pi/2)) in the projection, and each source's current
     # flows out of its pin
     drive = amplitude * np.exp(-0.5j * math.pi)
-    y21 = -project(folder, "out.txt", f0, periods) / drive
-    y11 = -project(folder, "in.txt", f0, periods) / drive
-    centre = measurement.at(f0)
+
+    out, into = sine_run(folder, "vinp", f0, amplitude)
+    y21, y11 = -out / drive, -into / drive
     assert abs(y21) == pytest.approx(abs(centre.y21), rel=0.01)
     assert math.degrees(np.angle(y21 / centre.y21)) == pytest.approx(0.0, abs=0.3)
     assert y11.imag == pytest.approx(centre.input("inp").imag, rel=0.03)
+
+    out, _ = sine_run(folder, "vout", f0, amplitude)
+    y22 = -out / drive
+    assert y22.real == pytest.approx(centre.y22.real, rel=0.02)
+    assert y22.imag == pytest.approx(centre.y22.imag, rel=0.02)

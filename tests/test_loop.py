@@ -145,7 +145,7 @@ def test_gm6_for_a_sigma_matches_the_closed_form():
 def test_gm6_for_a_sigma_out_of_reach_fails():
     with pytest.raises(LoopError, match="between -1 and 0"):
         loop.gm6_for(0.1, lambda f, gm6: loop.nodes(G, -G, -gm6), C, C, F0, G)
-    with pytest.raises(LoopError, match="without G6"):
+    with pytest.raises(LoopError, match="sigma_eff is -0.1500 without G6"):
         loop.gm6_for(-0.1, lambda f, gm6: loop.nodes(G, -G, -0.3 * G - gm6), C, C, F0, G)
 
 
@@ -180,8 +180,8 @@ def test_command_without_a_target_fails_in_one_line(monkeypatch, tmp_path, capsy
 
 
 def test_command_at_tt(capsys):
-    assert loop.main(["--corner", "tt", "--sigma", "-0.22", "--gm6-us", "8"]) == 0
+    assert loop.main(["--corner", "tt", "--sigma", "-0.5", "--gm6-us", "8"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3
-    assert lines[1].startswith("gm6 ") and "for sigma_eff -0.22" in lines[1]
+    assert lines[1].startswith("gm6 ") and "for sigma_eff -0.5" in lines[1]
     assert lines[2].startswith("gm6 8 uS: sigma_eff ")

@@ -32,7 +32,7 @@ Other targets:
 | `make netlist`, `make layout` | build the sized netlists and the layouts into `build/` |
 | `make cells` | refreshes the committed netlists |
 | `make bench-bias` | writes the ota_lin benches' include (the tail bias, the VR replica and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
-| `make bench-ac` | writes the ac bench's include (f0 and the OUT offset, from `design/choices.toml` and `benches/benches.toml`) into `build/benches/` |
+| `make bench-ac` | writes the ac bench's include (f0 and the OUT offset, from `design/choices.toml` and the attractor's x2 range) into `build/benches/` |
 | `make benches` | refreshes the committed `benches/ota_lin_bias.spi` and `benches/ota_lin_ac.spi` |
 | `make headroom` | regenerates `doc/ota_lin_headroom.rst` |
 | `make corners` | regenerates `doc/ota_lin_corners.rst` after a sign-off run |
