@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
+.PHONY: all size sizes sizes-build tables netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
 
 all: netlist layout
 
@@ -42,9 +42,16 @@ bench-bias: build/benches/ota_lin_bias.spi
 build/benches/ota_lin_bias.spi: design/sizes.toml benches/benches.toml skyspiral/bench.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.bench -o $@
 
-# refresh the committed include
-benches: bench-bias
+# the ac bench's include: f0 and the OUT offset, from design/choices.toml and the attractor's x2 range
+bench-ac: build/benches/ota_lin_ac.spi
+
+build/benches/ota_lin_ac.spi: design/choices.toml skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.admittance include -o $@
+
+# refresh the committed includes
+benches: bench-bias bench-ac
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
+	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
 
 # layouts
 layout: $(CELLS:%=build/gds/%.gds)
@@ -70,7 +77,7 @@ headroom:
 trim-reach:
 	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 
-signoff: sizes-build netlist layout bench-bias
+signoff: sizes-build netlist layout bench-bias bench-ac
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv
