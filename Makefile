@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size tables netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
+.PHONY: all size tables mismatch netlist cells bench-bias benches layout check-layout pytest test signoff corners corners-check headroom timing clean
 
 all: netlist layout
 
@@ -14,6 +14,10 @@ size:
 # gm/ID tables of the kit's devices at every corner, committed under tables/
 tables:
 	$(PYTHON) -m skyspiral.gmid
+
+# mismatch tables of the lv MOS devices and rppd at tt, committed under tables/
+mismatch:
+	$(PYTHON) -m skyspiral.mismatch
 
 # schematic netlists, sized from design/sizes.toml
 netlist: $(CELLS:%=build/cells/%.spice)

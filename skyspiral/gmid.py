@@ -82,7 +82,7 @@ def kit_file(kit, name):
     return path
 
 
-def kit_version(kit=None):
+def kit_version(kit=None, files=MODEL_FILES):
     changelog = kit_file(kit, "CHANGELOG.md").read_text()
     release = re.search(r"^## (\[.+?\].*)$", changelog, re.MULTILINE)
     corner_lib = kit_file(kit, MODEL_FILES[0]).read_text(errors="replace")
@@ -91,7 +91,7 @@ def kit_version(kit=None):
     if not (release and model and revision):
         raise TableError("the kit's CHANGELOG.md or cornerMOSlv.lib header has no release, model or revision")
     digest = hashlib.sha256()
-    for name in MODEL_FILES:
+    for name in files:
         digest.update(kit_file(kit, name).read_bytes())
     return (f"CHANGELOG {release.group(1).strip()}, lv MOS {model.group(1)} revision {revision.group(1)}, "
             f"model files sha256 {digest.hexdigest()[:12]}")
@@ -241,12 +241,16 @@ def header(device, corner, version, kit, frame):
     return "\n".join(lines) + "\n"
 
 
+def table_text(head, columns, frame):
+    """Header lines, the column names and one row a line, with six significant digits."""
+    body = "".join(",".join(f"{value:.6g}" for value in row) + "\n"
+                   for row in frame[list(columns)].itertuples(index=False))
+    return head + ",".join(columns) + "\n" + body
+
+
 def write_table(path, device, corner, version, kit, frame):
     frame = frame.sort_values(["length_um", "vds_v", "vgs_v"])
-    body = "".join(",".join(f"{value:.6g}" for value in row) + "\n"
-                   for row in frame[list(COLUMNS)].itertuples(index=False))
-    text = header(device, corner, version, kit, frame) + ",".join(COLUMNS) + "\n" + body
-    write_beside(path, text)
+    write_beside(path, table_text(header(device, corner, version, kit, frame), COLUMNS, frame))
 
 
 def write_tables(out, jobs, kit=None):
@@ -301,9 +305,14 @@ def load(device, corner, kit=None, folder=TABLES):
     if corner not in known:
         raise TableError(f"unknown corner {corner!r}, the corners are {', '.join(known)}")
 
-    path = Path(folder) / f"{device}_{corner}.csv"
+    return read_table(Path(folder) / f"{device}_{corner}.csv", COLUMNS,
+                      {"kit": kit, "device": device, "corner": corner}, GENERATOR)
+
+
+def read_table(path, columns, expected, generator):
+    """A generated table: its header pairs, checked against expected, and its rows of numbers."""
     if not path.is_file():
-        raise TableError(f"no table {path}, make it with {GENERATOR}")
+        raise TableError(f"no table {path}, make it with {generator}")
     text = path.read_text()
     if not text.strip():
         raise TableError(f"table {path} is empty")
@@ -319,18 +328,18 @@ def load(device, corner, kit=None, folder=TABLES):
         key, _, value = lines[number][1:].partition(":")
         meta[key.strip()] = value.strip()
         number += 1
-    for key, value in (("kit", kit), ("device", device), ("corner", corner)):
+    for key, value in expected.items():
         if meta.get(key) != value:
             raise TableError(f"table {path} is for {key} {meta.get(key)!r}, not {value!r}")
-    if number >= len(lines) or tuple(lines[number].split(",")) != COLUMNS:
-        raise TableError(f"table {path} line {number + 1}: the column names are not {','.join(COLUMNS)}")
+    if number >= len(lines) or tuple(lines[number].split(",")) != columns:
+        raise TableError(f"table {path} line {number + 1}: the column names are not {','.join(columns)}")
 
     # rows
     rows = []
     for number, line in enumerate(lines[number + 1:], start=number + 2):
         fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"table {path} line {number}: {len(fields)} fields, not {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise TableError(f"table {path} line {number}: {len(fields)} fields, not {len(columns)}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -341,7 +350,7 @@ def load(device, corner, kit=None, folder=TABLES):
     if str(len(rows)) != meta.get("rows"):
         raise TableError(f"table {path} holds {len(rows)} rows, its header says {meta.get('rows')}")
 
-    frame = pd.DataFrame(rows, columns=list(COLUMNS))
+    frame = pd.DataFrame(rows, columns=list(columns))
     frame.attrs.update(meta, generated=lines[0][2:], path=str(path))
     return frame
 
