@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
 
 all: netlist layout
 
@@ -15,11 +15,15 @@ size:
 tables:
 	$(PYTHON) -m skyspiral.gmid
 
+# mismatch tables of the lv MOS devices and rppd at tt, committed under tables/
+mismatch:
+	$(PYTHON) -m skyspiral.mismatch
+
 # device sizes from the designer's choices and the tables; the sign-off run holds the
 # committed design/sizes.toml equal to the built one
 sizes-build: build/design/sizes.toml
 
-build/design/sizes.toml: design/choices.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/gmid.py skyspiral/kit.py
+build/design/sizes.toml: design/choices.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
 	$(PYTHON) -m skyspiral.sizer -o $@
 
 # refresh the committed sizes
