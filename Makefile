@@ -3,7 +3,7 @@ CELLS := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach timing clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing clean
 
 all: netlist layout
 
@@ -75,6 +75,11 @@ test: pytest check-layout signoff corners-check
 
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
+
+# gm, go, pins, sigma_eff, omega0 and gm6 of the sized core at every corner from AC runs,
+# with the core's supply current by branch
+budget:
+	$(PYTHON) -m skyspiral.budget -o doc/ota_lin_budget.rst --toml design/budget.toml
 
 # G6 range, trim step and X_L offset budget from the Python map with delays and lead,
 # into doc/trim_reach.rst and design/trim.toml (about 2 minutes on 3 workers)

@@ -165,6 +165,19 @@ gm6 here is the bare 2 sigma g of the chain. The node conductances and the OTAs'
 
 The document's values are printed beside these for comparison only, and nothing is sized from them. At the document's own point (g = 21.13 uA/V, U = H+ = 1.243 V, C = 21 nF, so f0 = 160.1 Hz) the chain gives gm6 = -8.45 uA/V, steps of 26.26 and 35.46 uA and X_U = 0.3729 V, against the document's -8.33 uA/V, 26.30 and 35.90 uA and 0.373 V. The differences (1.5%, 0.1%, 1.2% and 0.03%) are the rounding of the document's own gm6/gm1 = 0.394 and F1/F2 = 1.365 against 0.4 and 1.35. The sign of gm6 is read from (10.5.40), where +8.33 uA/V V2 stands for -gm6 V2 of (10.5.35). A flipped sign of sigma or of a2 in the chain fails the tests (planted in ``tests/cases/planted/chain_sigma_sign.patch`` and ``chain_a2_sign.patch``).
 
+Device sizing
+-------------
+
+``python3 -m skyspiral.sizer -o design/sizes.toml`` (``make sizes``) turns the targets above into device sizes of ota_lin and writes ``design/sizes.toml``, which the netlister, the layout script and the bench includes read. The sign-off run rebuilds the file and fails when the committed copy differs. The designer's choices, each with its reason, are kept in ``design/choices.toml``: the design point, the topology, the ratio I/Gm, and for the pair, the tails and the mirror a gm/ID, a length and a unit count.
+
+For each device the sizer finds in the tt gm/ID table the current density at which a device of the chosen length runs at the chosen gm/ID (the inverse of ``gmid.lookup``), and divides the side's current by it for the width, split into units and rounded to 10 nm. A unit outside the kit's width range, a gm/ID that the table does not reach and an odd unit count are errors that name the key. The degeneration is what is left of 2/Gm after 2/gm of one side, drawn as equal rppd segments whose length follows from the kit's own rppd model (sheet resistance by corner from ``cornerRES.lib``, width grown by twice xw, heads of rzspec/w, and the body's tc1), which a test holds to an ngspice operating point within 0.3%.
+
+The tails follow a constant-gm law that holds the pair's gm times R_deg at its tt value, so that Gm follows 1/R of rppd as omega0 = g/C does (``tail_law``). The sizer predicts at each corner of the specification the tail current that this law asks for, the pair's gm, Gm and the output conductance from the tables, in the ``[[ota_lin_corner]]`` tables. Under the law the tail current runs from 0.70 (fs_cold) to 1.61 (sf_hot) times its tt value. The sign-off benches still hold the tail current fixed at its tt value, because the bias cell that makes the law is not drawn.
+
+The random offset is predicted from the kit's mismatch tables (``doc/mismatch.rst``): the pair's sigma of delta VGS, and the tails' and mirror's sigma of delta I/I carried to the input by I/Gm, each for one unit and divided by the root of the unit count, added as a root sum. ``[ota_lin_target]`` holds the sum and its three parts.
+
+The figures that the AC runs give (gm and phase at f0, the output conductance and its spread over the output swing, the pin capacitances, sigma_eff and omega0 of the loop and the gm6 that puts sigma_eff at the trim-reach study's centre) come from ``make budget`` on the sized schematic, together with the supply current of the whole core by branch. They are tabled in ``doc/ota_lin.rst`` (Loop budget), and the gm6 target at code 8 is written to ``design/budget.toml``.
+
 Run time
 --------
 

@@ -31,7 +31,7 @@ CORNER = "tt"
 # MOS grid, with the device and the sign of its terminal voltages
 MOS = gmid.DEVICES
 WIDTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
 GM_ID_PER_V = (6.0, 10.0, 14.0, 18.0, 22.0)
 VDS_V = 0.3
 VGS_STOP_V = 1.2

@@ -1,0 +1,59 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from skyspiral import budget, loop, sizer, spec
+from skyspiral.budget import BudgetError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    row = spec.corners()["tt"]
+    return budget.corner_budget(budget.NETLIST, row, -0.2)
+
+
+def test_gm6_puts_the_loop_at_the_target(typical):
+    assert typical.centred.sigma == pytest.approx(-0.2, abs=1e-4)
+    # G6 adds growth, so the bare loop grows less
+    assert typical.bare.sigma > typical.centred.sigma
+    assert 0 < typical.gm6 < typical.gm
+
+
+def test_gm6_by_hand_without_phase(typical):
+    # second calculation: with real admittances and equal capacitors, sigma_eff = (gm6 + 2 go) / (2 g)
+    # less the bare loop's own growth; the AC loop's gm6 lies within a quarter of it
+    g = typical.gm
+    hand = 2 * g * (typical.bare.sigma - typical.centred.sigma)
+    assert typical.gm6 == pytest.approx(hand, rel=0.25)
+
+
+def test_other_corners_follow_g1(typical):
+    row = spec.corners()["ss_hot"]
+    other = budget.corner_budget(budget.NETLIST, row, -0.2, reference=typical)
+    assert other.gm6 / other.gm == pytest.approx(typical.gm6 / typical.gm, rel=1e-9)
+
+
+def test_no_typical_corner_fails():
+    with pytest.raises(BudgetError, match="no corner tt"):
+        budget.run(config=CASES / "spec" / "corners_cold_first.toml", target=-0.2)
+
+
+def test_target_outside_the_loop_fails(typical):
+    # a target the bare loop already passes cannot be reached by adding G6
+    with pytest.raises(loop.LoopError, match="already at or below"):
+        budget.corner_budget(budget.NETLIST, spec.corners()["tt"], typical.bare.sigma / 2)
+
+
+def test_command_fails_with_one_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "skyspiral.budget", "--netlist", str(tmp_path / "none.spice"),
+                             "-o", str(tmp_path / "b.rst"), "--toml", str(tmp_path / "b.toml")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "b.rst").exists()
