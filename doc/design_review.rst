@@ -120,22 +120,22 @@ The first cell and the revised plan
      - With OUT and INN held at 0.6 V the drains of ota_lin's input pair sit 171 mV apart at tt. The systematic offset is -7.6 mV at tt, -3.6 to -11.4 mV over the corners and moves by about -39 mV per volt of VDD, against 1.6 mV allowed between X_L and V1_eq.
      - serious
      - The systematic part of X_L - V1_eq is held under 1 mV at every corner and at 1.08 and 1.32 V, either by OTAs whose own offset is that small or by a threshold reference that follows G1's offset. The topology is chosen when ota_lin is resized from the device sizer.
-     - Measured and not yet fixed. The stretch row ``ota_lin_offset`` prints the offset of the extracted ota_lin at the five corners (table in ``doc/ota_lin.rst``, Figures). The resized ota_lin and the X_L - V1_eq row of the hysteresis bench (``hyst_xl_offset_abs``) are not built yet.
+     - Partly built. The resized ota_lin keeps a systematic offset (stretch row ``ota_lin_offset``, -7.1 to +1.1 mV at the five corners on the extracted netlist), and ``make headroom`` tables it at the five MOS corners, three temperatures and both supply ends (-11.8 to +5.1 mV). The hysteresis cell will take X_L from a replica of G1 at its own equilibrium; the same run shows that a replica held at VR instead of V2_eq would miss 0.80 to 1.06 mV. The row ``hyst_xl_offset_abs`` comes with the hysteresis cell.
    * - R15
      - Over 200 mismatch samples at tt the random offset of ota_lin has a sigma of 2.38 mV. I/Gm = 167 mV multiplies every fractional current error, so the split tails (about 1.7 mV) and the mirror (about 1.3 mV) outweigh the pair (about 1.0 mV), and only about half of the samples stay within 1.6 mV.
      - serious
      - Tails and mirrors are sized for a random offset of 1.2 mV per OTA and 1.5 mV for X_L - V1_eq, and the G6 trim nulls about +/-4.5 mV of X_L offset.
-     - Not built yet. The project has no mismatch run of ota_lin. The 40-sample rows ``ota_lin_offset_sigma`` and ``hyst_xl_offset_sigma`` come with the device sizer and the hysteresis cell. Pending: ``chaos_core:spec:chaotic_yield``.
+     - Measured and not met. The row ``ota_lin_offset_sigma`` (40 mismatch samples at tt on the extracted netlist) gives 1.87 mV against 1.2 mV, and the sizer predicts 1.76 mV from the kit's mismatch table (pair 0.90, tails 0.89, mirror 1.23 mV). A sizing at 1.07 mV lagged 18.6 deg at f0, which takes the G6 trim's room (``doc/ota_lin.rst``, Sizing). Pending: ``chaos_core:spec:ota_lin_offset_sigma``.
    * - R16
      - The output conductance of G1 and G2 (1.1 to 2.1 uS, 4.5 to 9% of g) loads both capacitor nodes and moves sigma from -0.20 to about -0.14 at ss_hot, where the top G6 code reaches only -0.194.
      - serious
      - The nominal gm6 is 2 abs(sigma) g plus the node conductances, and the trim absorbs only their spread. The dc bench measures the trace and determinant of the core's Jacobian.
-     - Partly measured. ``doc/ota_lin_headroom.rst`` gives the output conductance of ota_lin at 1.08 V, 125 C and -40 C over a 100 mV output swing (1.1 to 2.9 uS, schematic netlist). ``skyspiral.chain`` does not yet add the node conductances to gm6. Pending: ``chaos_core:spec:sizer_accuracy`` and ``chaos_core:spec:gm_flatness``.
+     - Built for ota_lin. ``make budget`` takes the output admittance of ota_lin at f0 into the loop's sigma_eff and sets gm6 so that sigma_eff sits at the trim-reach study's centre (``design/budget.toml``); the row ``ota_lin_go_spread`` (at most 2% of gm over the output swing, ac bench on the extracted netlist) is met at every corner with 0.31% at most. The core's dc bench is not built. Pending: ``chaos_core:spec:sizer_accuracy`` and ``chaos_core:spec:gm_flatness``.
    * - R17
      - With a fixed tail current ss_hot gives 1.437 MHz before parasitics and 1.377 MHz with ota_lin's own pin capacitance, under the 1.4 MHz end of the frequency row.
      - serious
      - C at the design point counts the pin and wiring capacitance of the extracted netlists, and gm tracks 1/R through the degeneration and the bias cell.
-     - Not built yet (bias cell and transient bench). The sign-off run prints the wiring capacitance of the extracted ota_lin as ``ota_lin.wiring_fF``. Pending: ``chaos_core:spec:spiral_frequency``.
+     - Partly built. C counts the pin capacitance: ``make budget`` draws Cx1 and Cx2 as C less the ota_lin pins on each node at each corner (the INP pin is 130 to 143 fF on the extracted netlist, stretch row ``ota_lin_cin``). With the tail held at its tt value f0 falls to 1.396 MHz at ss_hot, under the 1.4 MHz row, and the constant-gm tail law of the sizer is to lift it; the bias cell and the transient bench are not built. Pending: ``chaos_core:spec:spiral_frequency``.
    * - R18
      - With VR at VDD - VSG an NMOS reset switch has 149 kohm at tt, 1.08 V and 125 C and 3.2 Mohm at sf, 1.08 V and -40 C, so the 0.76 uA shift current lifts the node far from VR during reset.
      - serious
@@ -145,12 +145,12 @@ The first cell and the revised plan
      - A replica VR (VDD - VSG of a copy of the mirror diode) leaves the diode-side input device at VDS = VGS - 110 mV. At 1.08 V and 125 C its VDS is 0.126 V against a VDSAT of 0.167 V at tt, and the gm deviation within +/-110 mV grows from 2.1% to 9.5%.
      - serious
      - No replica is taken as fixed. The resized ota_lin must show offset, linear range at 1.08 V and 125 C at every transistor corner, and source headroom together.
-     - Today's ota_lin has no replica. Its headroom at 1.08 V and the corner crossings are tabled in ``doc/ota_lin_headroom.rst`` (``make headroom``, schematic netlist), and the row ``ota_lin_linear_range`` is met at the five corners on the extracted netlist. The resized topology is not built yet.
+     - Built. VR comes from a replica of one pair side on a source level, and ``make headroom`` shows every device of the resized ota_lin saturated over the input span and the output swing at every transistor corner at 1.08 V and both temperatures, with at least 15.2 mV, and a linear range of at least 144 mV. The row ``ota_lin_linear_range`` is met at the five corners on the extracted netlist (143 mV at ff_cold at least).
    * - R20
      - At 1.08 V and 125 C the output conductance at OUT = VR - 100 mV is 7.4 to 11.2% of gm, and raising VGS to cut it drops the source node to 0.162 V at ss, wcs and -40 C, under the 0.2 V rule. A 2% budget on go and the source rule cannot both hold.
      - serious
      - The 2% budget applies to the spread of the node conductances over corners and span, and the nominal part is absorbed in gm6.
-     - Not built yet (dc bench, trim-reach study and the row ``ota_lin_go_spread``).
+     - Built for ota_lin. The row ``ota_lin_go_spread`` holds the spread of Re Y22 at f0 over the output swing under 2% of gm (0.16 to 0.31%), and ``make budget`` absorbs the nominal output conductance in gm6. The spread over the corners (0.70 to 0.80 uS at f0) is tabled in ``doc/ota_lin_budget.rst``.
    * - R21
      - The first G6 range did not cover its own budgets. With a 0.5 ns delay the null moves to -0.217, an X_L offset of -4.5 mV then needs -0.273, past the -0.26 end, and nothing is left for the spread of the node conductances.
      - moderate
@@ -170,7 +170,7 @@ The first cell and the revised plan
      - No sizing of the first ota_lin topology holds offset, linear range and headroom together at 1.08 V. Long devices with a replica VR gave an offset under 0.25 mV and a random sigma of 1.0 mV, but the tails fell 58 mV into triode at ss, 1.08 V and -40 C (gm deviation 16%), and the INN-side pair device fell 31 mV out of saturation at ff, 1.08 V and 125 C.
      - serious
      - The 1 mV budget applies to X_L - V1_eq, so a threshold reference that tracks G1 may replace a zero-offset OTA. U may drop to 0.13 or 0.14 V (v2_swing needs at least 0.121 V), tails and mirrors may run in weak inversion, and C may be smaller.
-     - Not built yet (device sizer and the resized ota_lin). The ota_lin rows at every transistor corner and the headroom runs at 1.08 V and both temperatures will show it, with ``hyst_xl_offset_abs``.
+     - Built with the trade shown. The sizer chose split tails, VR from a pair replica, a pair in moderate inversion and U = 0.14 V; ``make headroom`` and the sign-off run show range, saturation and source headroom at every transistor corner at 1.08 V, while the random offset row is not met (R15) and the systematic offset is left to a tracking reference (R14).
 
 The lead compensation
 ---------------------
@@ -208,7 +208,7 @@ The lead compensation
      - The DC Jacobian misleads at f0. The dc bench predicted sigma = -0.2 at gm6 = 12.07 uS, but the held-low transient gave -0.257 there and -0.2 at about 9.3 uS, because the excess phase of the OTAs at 1.8 MHz cancels much of their output conductance.
      - serious
      - sigma_eff and omega0 come from the complex transadmittances at f0 (an AC run) and are checked against a held-low transient. The nominal gm6 is set from them.
-     - Not built yet (AC figures of the dc bench and the held-low loop). The rule is written into the dc bench's description in ``doc/benches.rst``.
+     - Built for ota_lin. The ac bench and ``make budget`` take sigma_eff and omega0 from the complex admittances at f0 (``skyspiral.loop``, with the admittances continued off the j omega axis), and gm6 is set from them. The held-low transient that checks them comes with ota_g6.
    * - R30
      - With an ideal 22 ns lead and a fixed tail the null at tt was sigma_eff = -0.20, but at ss, 1.08 V and 125 C the delay rose to 19 to 23.5 ns, f0 fell to 1.47 MHz and the null moved to -0.32 to -0.35.
      - serious
@@ -218,4 +218,4 @@ The lead compensation
      - With every time tracking the null stays in range (sigma_eff -0.212 at tt, -0.247 at ss, -0.204 at ff), but a hysteresis on a constant-gm bias stopped latching at ss through the IR drop on its rppd loads, the up delay times omega0 was still 15% high at ss, and at ff the free run at the null may sit in a periodic window.
      - moderate
      - The hysteresis and the step currents run on a V/R reference and the OTA tails on constant-gm. The chaotic verdict of each sample, not the null alone, decides the yield.
-     - Not built yet (bias cell and the Monte Carlo of the trimmed core). Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.
+     - Partly built. The sizer writes the constant-gm law of the OTA tails into ``design/sizes.toml`` (``tail_law``) with the predicted tail current at each corner, and ``make budget`` predicts the core's supply current by branch with the law of each (39.7 uA at tt and 54.2 uA at sf_hot with the branches not drawn yet at the plan's estimates). The bias cell and the Monte Carlo of the trimmed core are not built. Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.
