@@ -135,7 +135,7 @@ The first cell and the revised plan
      - With a fixed tail current ss_hot gives 1.437 MHz before parasitics and 1.377 MHz with ota_lin's own pin capacitance, under the 1.4 MHz end of the frequency row.
      - serious
      - C at the design point counts the pin and wiring capacitance of the extracted netlists, and gm tracks 1/R through the degeneration and the bias cell.
-     - Partly built. C counts the pin capacitance: ``make budget`` draws Cx1 and Cx2 as C less the ota_lin pins on each node at each corner (the INP pin is 130 to 143 fF on the extracted netlist, stretch row ``ota_lin_cin``). With the tail held at its tt value f0 falls to 1.396 MHz at ss_hot, under the 1.4 MHz row, and the constant-gm tail law of the sizer is to lift it; the bias cell and the transient bench are not built. Pending: ``chaos_core:spec:spiral_frequency``.
+     - Partly built. C counts the pin capacitance: ``make budget`` draws Cx1 and Cx2 as C less the pins and wiring of the extracted ota_lin on each node at each corner (the INP pin is 130 to 143 fF on the extracted netlist, stretch row ``ota_lin_cin``). With the tail held at its tt value f0 falls to 1.391 MHz at ss_hot, under the 1.4 MHz row, and the constant-gm tail law of the sizer is to lift it; the bias cell and the transient bench are not built. Pending: ``chaos_core:spec:spiral_frequency``.
    * - R18
      - With VR at VDD - VSG an NMOS reset switch has 149 kohm at tt, 1.08 V and 125 C and 3.2 Mohm at sf, 1.08 V and -40 C, so the 0.76 uA shift current lifts the node far from VR during reset.
      - serious
@@ -218,4 +218,4 @@ The lead compensation
      - With every time tracking the null stays in range (sigma_eff -0.212 at tt, -0.247 at ss, -0.204 at ff), but a hysteresis on a constant-gm bias stopped latching at ss through the IR drop on its rppd loads, the up delay times omega0 was still 15% high at ss, and at ff the free run at the null may sit in a periodic window.
      - moderate
      - The hysteresis and the step currents run on a V/R reference and the OTA tails on constant-gm. The chaotic verdict of each sample, not the null alone, decides the yield.
-     - Partly built. The sizer writes the constant-gm law of the OTA tails into ``design/sizes.toml`` (``tail_law``) with the predicted tail current at each corner, and ``make budget`` predicts the core's supply current by branch with the law of each (39.7 uA at tt and 54.2 uA at sf_hot with the branches not drawn yet at the plan's estimates). The bias cell and the Monte Carlo of the trimmed core are not built. Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.
+     - Partly built. The sizer writes the constant-gm law of the OTA tails into ``design/sizes.toml`` (``tail_law``) with the predicted tail current at each corner, and ``make budget`` predicts the core's supply current by branch with the law of each (39.7 uA at tt and 54.3 uA at sf_hot with the branches not drawn yet at the plan's estimates). The bias cell and the Monte Carlo of the trimmed core are not built. Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.

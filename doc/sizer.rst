@@ -176,7 +176,7 @@ The tails follow a constant-gm law that holds the pair's gm times R_deg at its t
 
 The random offset is predicted from the kit's mismatch tables (``doc/mismatch.rst``): the pair's sigma of delta VGS, and the tails' and mirror's sigma of delta I/I carried to the input by I/Gm, each for one unit and divided by the root of the unit count, added as a root sum. ``[ota_lin_target]`` holds the sum and its three parts.
 
-The figures that the AC runs give (gm and phase at f0, the output conductance and its spread over the output swing, the pin capacitances, sigma_eff and omega0 of the loop and the gm6 that puts sigma_eff at the trim-reach study's centre) come from ``make budget`` on the sized schematic, together with the supply current of the whole core by branch. They are tabled in ``doc/ota_lin.rst`` (Loop budget), and the gm6 target at code 8 is written to ``design/budget.toml``.
+The figures that the AC runs give (gm and phase at f0, the output conductance and its spread over the output swing, the pin capacitances, sigma_eff and omega0 of the loop and the gm6 that puts sigma_eff at the trim-reach study's centre) come from ``make budget`` on the extracted ota_lin of the last sign-off run, together with the supply current of the whole core by branch. They are tabled in ``doc/ota_lin.rst`` (Loop budget), and the gm6 target at code 8 is written to ``design/budget.toml``.
 
 Run time
 --------

@@ -32,7 +32,7 @@ Other targets:
 | `make mismatch` | runs the mismatch tables of the lv MOS devices and rppd again |
 | `make sizes` | runs the device sizer on `design/choices.toml` and the tables and refreshes the committed `design/sizes.toml` (the sign-off run fails when they differ) |
 | `make trim-reach` | runs the trim-reach study (G6 range, step and X_L offset budget) into `doc/trim_reach.rst` and `design/trim.toml`, about 2 minutes on 3 workers |
-| `make budget` | runs the AC budget of the sized core at every corner (gm, phase, go, pins, sigma_eff, omega0, gm6 and the supply by branch) into `doc/ota_lin_budget.rst` and `design/budget.toml` |
+| `make budget` | after a sign-off run, runs the AC budget of the sized core on the extracted ota_lin at every corner (gm, phase, go, pins, sigma_eff, omega0, gm6 and the supply by branch) into `doc/ota_lin_budget.rst` and `design/budget.toml` |
 | `make netlist`, `make layout` | build the sized netlists and the layouts into `build/` |
 | `make cells` | refreshes the committed netlists |
 | `make bench-bias` | writes the ota_lin benches' include (the tail bias, the VR replica and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
