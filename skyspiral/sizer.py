@@ -50,10 +50,6 @@ class Device:
     def width_side(self):
         return self.w * self.units
 
-    @property
-    def area_side(self):
-        return self.w * self.l * self.units
-
 
 def choices(path=ROOT / CHOICES):
     table = read_toml(path, SizerError).get("ota_lin")
@@ -219,8 +215,11 @@ def predict(cell, corners, folder=gmid.TABLES):
             value = gmid.lookup(table, device.l, current / device.width_side, vds, "gds_s")
             return value * device.width_side / gmid.WIDTH_UM
 
-        # mirror output plus the pair device, whose source sees R and the other side's 1/gm
-        go = gds(pmos, cell.mirror, 0.6) + 2 * gds(nmos, cell.pair, 0.2) / (2 + gm_pair * resistance)
+        # with OUT at VR the INN-side pair device works at VDS = its own VGS, saturated at every
+        # corner in the headroom run, so the 0.6 V table is the nearer one; its source sees R and
+        # the other side's 1/gm
+        pair_gds = gds(nmos, cell.pair, 0.6)
+        go = gds(pmos, cell.mirror, 0.6) + 2 * pair_gds / (2 + gm_pair * resistance)
         results.append(CornerPrediction(name, resistance, current, gm_pair, gm, go))
     return results
 

@@ -141,3 +141,13 @@ def test_supply_by_hand_at_tt(cell):
     shift = branches["shift currents"].currents
     assert (shift["ss_hot"] < shift["tt"]) == (predictions[1].resistance > predictions[0].resistance)
     assert branches["bias core and start-up"].currents["ss_hot"] > branches["bias core and start-up"].currents["tt"]
+
+
+def test_predicted_go_against_an_ac_run(cell, tmp_path):
+    # second simulation: Re Y22 of the sized schematic at f0, tt, with the tt tail current, which
+    # reads about 8% above its value at 1 kHz; the table prediction must land within 30% of it
+    from skyspiral import admittance
+    measured = admittance.measure(ROOT / "cells" / "ota_lin.spice", spec.corners()["tt"], tmp_path)
+    go = measured.at(admittance.point().f0).y22.real
+    predicted = next(row for row in sizer.predict(cell, spec.read()["corner"]) if row.corner == "tt").go
+    assert predicted == pytest.approx(go, rel=0.30)
