@@ -151,3 +151,13 @@ def test_predicted_go_against_an_ac_run(cell, tmp_path):
     go = measured.at(admittance.point().f0).y22.real
     predicted = next(row for row in sizer.predict(cell, spec.read()["corner"]) if row.corner == "tt").go
     assert predicted == pytest.approx(go, rel=0.30)
+
+
+def test_offset_from_the_table_against_the_kit_parameters(cell):
+    # hand calculation from the kit's own Pelgrom parameters against the swept mismatch tables
+    from skyspiral import mismatch
+    table = sizer.offset_sigma(cell, mismatch)
+    hand = sizer.offset_sigma(cell, Pelgrom)
+    assert table.total_mv == pytest.approx(hand.total_mv, rel=0.15)
+    for part in ("pair_mv", "tail_mv", "mirror_mv"):
+        assert getattr(table, part) == pytest.approx(getattr(hand, part), rel=0.25), part
