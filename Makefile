@@ -65,8 +65,8 @@ test: pytest check-layout signoff corners-check
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
 
-# G6 range, trim step and X_L offset budget from the Python map with delays and lead,
-# into doc/trim_reach.rst and design/trim.toml (about 2 minutes on 3 workers)
+# lead, G6 range, trim step and X_L offset budget from the Python map with delays and lead,
+# into doc/trim_reach.rst and design/trim.toml (about 12 minutes on 3 workers)
 trim-reach:
 	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 

@@ -49,6 +49,7 @@ class Corner:
     rising_ns: tuple
     falling_ns: tuple
     source: str
+    note: str | None = None
 
 
 @dataclass(frozen=True)
@@ -69,7 +70,7 @@ class Facts:
     a2: float
     a2_error: float
     gamma: float
-    lead_ns: float
+    probe_lead_ns: float
     residual_ns: float
     corners: tuple
     margin: float
@@ -77,6 +78,9 @@ class Facts:
     code_centre: int
     fault_jump: float
     lead_sweep_ns: tuple
+    chatter: float
+    delay_ratio: float
+    delay_corner: str
     plan: dict
     checks: tuple
     sources: dict
@@ -154,9 +158,9 @@ def load(facts_path=FACTS, choices_path=CHOICES):
     gamma = _number(nodes, "gamma", f"{path} [nodes]", positive=True)
     sources["nodes"] = _text(nodes, "source", f"{path} [nodes]")
 
-    lead = _table(data, "lead", path)
-    lead_ns = _number(lead, "c_ns", f"{path} [lead]", positive=True)
-    sources["lead"] = _text(lead, "source", f"{path} [lead]")
+    probe = _table(data, "probe_lead", path)
+    probe_lead_ns = _number(probe, "c_ns", f"{path} [probe_lead]", positive=True)
+    sources["probe_lead"] = _text(probe, "source", f"{path} [probe_lead]")
 
     residual = _table(data, "residual", path)
     residual_ns = _number(residual, "delay_ns", f"{path} [residual]", positive=True)
@@ -175,8 +179,20 @@ def load(facts_path=FACTS, choices_path=CHOICES):
     sources["fault"] = _text(fault, "source", f"{path} [fault]")
 
     sweep = _table(data, "lead_sweep", path)
-    lead_sweep_ns = _numbers(sweep, "c_ns", f"{path} [lead_sweep]", positive=True)
+    first = _number(sweep, "first_ns", f"{path} [lead_sweep]", positive=True)
+    step = _number(sweep, "step_ns", f"{path} [lead_sweep]", positive=True)
+    count = _count(sweep, "count", f"{path} [lead_sweep]")
+    lead_sweep_ns = tuple(round(first + index * step, 9) for index in range(count))
     sources["lead_sweep"] = _text(sweep, "source", f"{path} [lead_sweep]")
+
+    chatter_table = _table(data, "chatter", path)
+    chatter = _number(chatter_table, "c_omega0", f"{path} [chatter]", positive=True)
+    sources["chatter"] = _text(chatter_table, "source", f"{path} [chatter]")
+
+    rule = _table(data, "lead_rule", path)
+    delay_ratio = _number(rule, "delay_ratio", f"{path} [lead_rule]", positive=True)
+    delay_corner = _text(rule, "corner", f"{path} [lead_rule]")
+    sources["lead_rule"] = _text(rule, "source", f"{path} [lead_rule]")
 
     table = _table(data, "plan", path)
     plan = {key: _number(table, key, f"{path} [plan]")
@@ -185,11 +201,30 @@ def load(facts_path=FACTS, choices_path=CHOICES):
     sources["plan"] = _text(table, "source", f"{path} [plan]")
 
     facts = Facts(unit=point.unit, f0=point.f0, offsets_mv=tuple(sorted(offsets)), a2=a2, a2_error=a2_error,
-                  gamma=gamma, lead_ns=lead_ns, residual_ns=residual_ns, corners=(), margin=margin,
+                  gamma=gamma, probe_lead_ns=probe_lead_ns, residual_ns=residual_ns, corners=(), margin=margin,
                   codes=codes, code_centre=code_centre, fault_jump=fault_jump, lead_sweep_ns=lead_sweep_ns,
-                  plan=plan, checks=(), sources=sources)
+                  chatter=chatter, delay_ratio=delay_ratio, delay_corner=delay_corner, plan=plan, checks=(),
+                  sources=sources)
+    if all(chatters(facts, lead_ns) for lead_ns in lead_sweep_ns):
+        raise StudyError(f"{path} [lead_sweep]: every lead from {lead_sweep_ns[0]:g} to {lead_sweep_ns[-1]:g} ns "
+                         f"has c omega0 over the chatter bound of {chatter:g}")
     facts = replace(facts, corners=_corners(data, path, facts))
+    if delay_corner not in {corner.name for corner in facts.corners}:
+        raise StudyError(f"{path} [lead_rule]: corner {delay_corner!r} is no [[corner]] of the file")
     return replace(facts, checks=_checks(data, path, facts))
+
+
+def lead_of(facts, lead_ns):
+    """c omega0 of a lead given in ns at the design f0.
+
+    The rppd lead and the cap_cmim Cx1 make c omega0 a resistor ratio, so every
+    corner takes this value whatever its own f0.
+    """
+    return lead_ns * 1e-9 * facts.omega0
+
+
+def chatters(facts, lead_ns):
+    return lead_of(facts, lead_ns) > facts.chatter
 
 
 def _corners(data, path, facts):
@@ -203,24 +238,26 @@ def _corners(data, path, facts):
         if name in corners:
             raise StudyError(f"{where}: the name is used twice")
         source = _text(entry, "source", where)
+        note = _text(entry, "note", where) if "note" in entry else None
         if "base" in entry:
             base = corners.get(entry["base"])
             if base is None:
                 raise StudyError(f"{where}: base {entry['base']!r} is no corner listed above it")
             scale = _number(entry, "rising_scale", where, positive=True)
             corners[name] = replace(base, name=name, rising=tuple(scale * value for value in base.rising),
-                                    rising_ns=tuple(scale * value for value in base.rising_ns), source=source)
+                                    rising_ns=tuple(scale * value for value in base.rising_ns), source=source,
+                                    note=note)
             continue
         omega0 = facts.omega0 * _number(entry, "f0_ratio", where, positive=True)
         rising_ns = _numbers(entry, "rising_ns", where, positive=True)
         falling_ns = _numbers(entry, "falling_ns", where, positive=True)
         corners[name] = Corner(name=name, omega0=omega0, rising=tuple(value * 1e-9 * omega0 for value in rising_ns),
                                falling=tuple(value * 1e-9 * omega0 for value in falling_ns),
-                               rising_ns=rising_ns, falling_ns=falling_ns, source=source)
+                               rising_ns=rising_ns, falling_ns=falling_ns, source=source, note=note)
     return tuple(corners.values())
 
 
-CHECK_KEYS = {"name", "rising_ns", "falling_ns", "lead_ns", "lead_ratio", "f0_mhz", "u_v", "xl_mv",
+CHECK_KEYS = {"name", "rising_ns", "falling_ns", "probe_lead", "lead_ratio", "f0_mhz", "u_v", "xl_mv",
               "plan", "source", "shift_from", "jump_at"}
 
 
@@ -247,12 +284,17 @@ def _checks(data, path, facts):
         if shift_from is not None and shift_from not in {check.name for check in checks}:
             raise StudyError(f"{where}: shift_from {shift_from!r} is no check listed above it")
         jump_at = _number(entry, "jump_at", where) if "jump_at" in entry else None
+        probe_lead = entry.get("probe_lead", False)
+        if not isinstance(probe_lead, bool):
+            raise StudyError(f"{where}: probe_lead must be true or false, not {probe_lead!r}")
+        if probe_lead and "lead_ratio" in entry:
+            raise StudyError(f"{where}: probe_lead and lead_ratio exclude each other")
         cases = []
         for up, down in product(rising, falling):
             if "lead_ratio" in entry:
                 lead_ns = _number(entry, "lead_ratio", where) * up
             else:
-                lead_ns = _number(entry, "lead_ns", where) if "lead_ns" in entry else 0.0
+                lead_ns = facts.probe_lead_ns if probe_lead else 0.0
             try:
                 circuit = Circuit(delay_up=up * 1e-9 * omega0, delay_down=down * 1e-9 * omega0,
                                   lead=lead_ns * 1e-9 * omega0, offset=offset * 1e-3 / unit)
@@ -293,9 +335,12 @@ def group_name(corner, up_ns, down_ns):
     return f"{corner.name} {up_ns:g}/{down_ns:g}"
 
 
-def corner_cases(facts, corner, lead_ns=None, role="range"):
-    """Every case of one corner: the base, one factor at a time, and the extremes together."""
-    lead_ns = facts.lead_ns if lead_ns is None else lead_ns
+def corner_cases(facts, corner, lead_ns):
+    """Every case of one corner at one lead: the base, one factor at a time, and the extremes together.
+
+    The delays are normalised at the corner's own f0 and the lead at the design f0.
+    """
+    lead = lead_of(facts, lead_ns)
     cases = []
     for (up, up_ns), (down, down_ns) in product(zip(corner.rising, corner.rising_ns),
                                                 zip(corner.falling, corner.falling_ns)):
@@ -303,17 +348,12 @@ def corner_cases(facts, corner, lead_ns=None, role="range"):
 
         def case(label, offset_mv=0.0, a2_percent=0.0, gammas=(0.0, 0.0), residual_ns=0.0, direct=False):
             residual = residual_ns * 1e-9 * corner.omega0
-            circuit = Circuit(delay_up=up + residual, delay_down=down + residual,
-                              lead=lead_ns * 1e-9 * facts.omega0, gamma1=gammas[0], gamma2=gammas[1],
-                              offset=offset_mv * 1e-3 / facts.unit)
+            circuit = Circuit(delay_up=up + residual, delay_down=down + residual, lead=lead, gamma1=gammas[0],
+                              gamma2=gammas[1], offset=offset_mv * 1e-3 / facts.unit)
             system = System(a2=facts.a2 * (1 + a2_percent / 100))
-            return Case(group=group, label=label, system=system, circuit=circuit, role=role,
+            return Case(group=group, label=label, system=system, circuit=circuit, role="range",
                         offset_mv=offset_mv, a2_percent=a2_percent, gamma1=gammas[0], gamma2=gammas[1],
                         residual_ns=residual_ns, lead_ns=lead_ns, direct=direct)
-
-        if role == "lead":
-            cases.append(case(f"c {lead_ns:g} ns"))
-            continue
 
         # the base and one factor at a time
         cases.append(case("base", direct=True))
@@ -345,16 +385,23 @@ def ideal_cases(facts):
                  role="ideal", offset_mv=offset_mv) for offset_mv in (0.0, -1.0, 1.0)]
 
 
-def all_cases(facts):
-    cases = ideal_cases(facts)
-    for corner in facts.corners:
-        cases += corner_cases(facts, corner)
-    for corner in facts.corners:
-        for lead_ns in facts.lead_sweep_ns:
-            cases += corner_cases(facts, corner, lead_ns=lead_ns, role="lead")
-    for check in facts.checks:
-        cases += list(check.cases)
-    return cases
+def base_labels(facts):
+    return ("base", f"residual {-facts.residual_ns:+g} ns", f"residual {facts.residual_ns:+g} ns")
+
+
+def base_cases(facts, lead_ns):
+    """The cases of the lead sweep: no offset, nominal a2 and node conductances, with and without the
+    residual delay, in every delay combination of every corner."""
+    labels = base_labels(facts)
+    return [case for corner in facts.corners for case in corner_cases(facts, corner, lead_ns) if case.label in labels]
+
+
+def range_cases(facts, lead_ns):
+    return [case for corner in facts.corners for case in corner_cases(facts, corner, lead_ns)]
+
+
+def common_cases(facts):
+    return ideal_cases(facts) + [case for check in facts.checks for case in check.cases]
 
 
 # one case
@@ -413,7 +460,7 @@ def sampled_map(delay_map, found, count=SAMPLES):
 
 
 def solve(case):
-    """Null, period three and exponent of one case; the null alone for the lead sweep and the checks."""
+    """Null, period three and exponent of one case; the null alone for the checks."""
     try:
         sigma, found = null(case.system, case.circuit, case.name)
     except NullError as error:
@@ -421,7 +468,7 @@ def solve(case):
     jump_at = None
     if case.jump_at is not None:
         jump_at = break_at(case.system, case.circuit, case.jump_at).jump
-    if case.role in ("lead", "check"):
+    if case.role == "check":
         return Result(case=case, sigma=sigma, sigma_eff=sigma_eff(sigma, case.circuit), p_sep=found.p_sep,
                       top=found.left, jump_at=jump_at)
 
@@ -604,23 +651,111 @@ def budget_of(budgets):
                   positive_limited=budgets[positive[1]].positive_limited)
 
 
+# the choice of the lead
+
+@dataclass(frozen=True)
+class LeadScore:
+    """The base cases of the sweep at one lead."""
+
+    lead_ns: float
+    c_omega0: float
+    chatters: bool
+    cases: int
+    nulled: int
+    good: int
+    low: float | None
+    high: float | None
+    spread: float | None
+
+
+def score_lead(facts, lead_ns, results):
+    """Counts and nulls of the base cases at one lead; spread is the largest distance of a null from the
+    plan's centre."""
+    nulls = [result.sigma for result in results if result.nulled]
+    return LeadScore(lead_ns=lead_ns, c_omega0=lead_of(facts, lead_ns), chatters=chatters(facts, lead_ns),
+                     cases=len(results), nulled=len(nulls), good=sum(1 for result in results if result.chaotic),
+                     low=min(nulls) if nulls else None, high=max(nulls) if nulls else None,
+                     spread=max(abs(value - facts.plan["centre"]) for value in nulls) if nulls else None)
+
+
+def choose_lead(scores):
+    """The lead at or under the chatter bound with the most base cases nulled and chaotic; of leads with
+    as many, the one whose farthest null lies closest to the plan's centre, and then the shorter."""
+    allowed = [score for score in scores if not score.chatters and score.nulled]
+    if not allowed:
+        raise StudyError("no lead of the sweep at or under the chatter bound nulls a base case")
+    return min(allowed, key=lambda score: (-score.good, score.spread, score.lead_ns))
+
+
+@dataclass(frozen=True)
+class Follows:
+    """The edge at the rule's corner whose ratio of the lead to its mean delay lies nearest the plan's ratio."""
+
+    edge: str
+    delay_ns: tuple
+    ratios: dict
+
+
+def follows(facts, lead_ns):
+    corner = next(corner for corner in facts.corners if corner.name == facts.delay_corner)
+    lead = lead_of(facts, lead_ns)
+    ratios = {"rising": lead / float(np.mean(corner.rising)), "falling": lead / float(np.mean(corner.falling))}
+    edge = min(ratios, key=lambda name: (abs(ratios[name] - facts.delay_ratio), name))
+    return Follows(edge=edge, delay_ns=corner.rising_ns if edge == "rising" else corner.falling_ns, ratios=ratios)
+
+
 # the run
 
 def run(facts, workers=WORKERS, progress=True):
-    cases = all_cases(facts)
+    """The lead sweep, the choice, and the full case set at the chosen lead and at the probe's."""
     context = multiprocessing.get_context("fork")
+    solved = {}
     with context.Pool(workers) as pool:
-        results = list(tqdm(pool.imap(solve, cases, chunksize=1), total=len(cases), desc="nulls",
-                            unit="case", file=sys.stderr, disable=None if progress else True, leave=False))
-        trim = trim_from(results, facts)
-        ranged = [result for result in results if result.case.role == "range"]
-        jumps = pool.map(doubled, [(result.case, trim.code(0)) for result in ranged])
-    return Study(facts=facts, results=results, trim=trim, doubled=dict(zip((result.case for result in ranged), jumps)))
+
+        def solve_all(cases, stage):
+            new = [case for case in dict.fromkeys(cases) if case not in solved]
+            found = tqdm(pool.imap(solve, new, chunksize=1), total=len(new), desc=stage, unit="case",
+                         file=sys.stderr, disable=None if progress else True, leave=False)
+            solved.update(zip(new, found))
+            return [solved[case] for case in cases]
+
+        # the probe's full run goes with the sweep to keep every worker busy
+        sweep_cases = {lead_ns: base_cases(facts, lead_ns) for lead_ns in facts.lead_sweep_ns}
+        solve_all(common_cases(facts) + [case for cases in sweep_cases.values() for case in cases]
+                  + range_cases(facts, facts.probe_lead_ns), "sweep")
+        scores = [score_lead(facts, lead_ns, [solved[case] for case in cases]) for lead_ns, cases in sweep_cases.items()]
+        chosen = choose_lead(scores)
+        solve_all(range_cases(facts, chosen.lead_ns), "chosen lead")
+
+        studies = {}
+        common = [solved[case] for case in common_cases(facts)]
+        for lead_ns in dict.fromkeys((chosen.lead_ns, facts.probe_lead_ns)):
+            ranged = [solved[case] for case in range_cases(facts, lead_ns)]
+            trim = trim_from(ranged, facts)
+            jumps = pool.map(doubled, [(result.case, trim.code(0)) for result in ranged])
+            studies[lead_ns] = Study(facts=facts, lead_ns=lead_ns, results=common + ranged, trim=trim,
+                                     doubled=dict(zip((result.case for result in ranged), jumps)))
+    return Outcome(facts=facts, scores=tuple(scores), chosen=chosen, study=studies[chosen.lead_ns],
+                   probe=studies[facts.probe_lead_ns])
+
+
+@dataclass(frozen=True)
+class Outcome:
+    facts: Facts
+    scores: tuple
+    chosen: LeadScore
+    study: "Study"
+    probe: "Study"
+
+    @property
+    def follows(self):
+        return follows(self.facts, self.chosen.lead_ns)
 
 
 @dataclass
 class Study:
     facts: Facts
+    lead_ns: float
     results: list
     trim: Trim
     doubled: dict
@@ -710,61 +845,29 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def lead_results(study, lead_ns, corner):
-    """The base case of every delay combination of a corner at one lead."""
-    if lead_ns == study.facts.lead_ns:
-        return [group.base for group in study.groups if group.corner.name == corner.name]
-    return [result for result in study.results if result.case.role == "lead"
-            and result.case.lead_ns == lead_ns and result.case.group.startswith(corner.name + " ")]
+def sweep_text(facts):
+    leads = facts.lead_sweep_ns
+    if len(leads) == 1:
+        return f"{leads[0]:g} ns"
+    return f"{leads[0]:g} to {leads[-1]:g} ns in steps of {leads[1] - leads[0]:g} ns, {len(leads)} leads"
 
 
-def lead_spans(study):
-    """(lead, nulls over every corner, count not nulled) for each lead of the sweep and the study's own."""
-    spans = []
-    for lead_ns in sorted(set(study.facts.lead_sweep_ns) | {study.facts.lead_ns}):
-        results = [result for corner in study.facts.corners for result in lead_results(study, lead_ns, corner)]
-        values = [result.sigma for result in results if result.nulled]
-        spans.append((lead_ns, values, len(results) - len(values)))
-    return spans
-
-
-def document(study, facts_path, choices_path):
+def summary(study):
+    """(figure, value) rows of the full run at one lead."""
     facts, trim, budget = study.facts, study.trim, study.budget
-    plan = facts.plan
-    ranged = study.ranged
-    nulled = [result for result in ranged if result.nulled]
+    nulled = [result for result in study.ranged if result.nulled]
     lowest = min(nulled, key=lambda result: result.sigma)
     highest = max(nulled, key=lambda result: result.sigma)
-    ideal = study.ideal
-    fault_sigma = 2 * trim.code(0)
     offset_slopes = study.shifts("offset_slope")
     a2_shifts = study.shifts("a2_shift")
     residual_shifts = study.shifts("residual_shift")
     residual_units = [group.residual_shift / (1e-9 * group.corner.omega0) for group in study.groups
                       if group.residual_shift is not None]
-
-    out = [f".. generated by {GENERATOR} from {facts_path} and {choices_path}; do not edit", ""]
-    out += heading("Trim-reach study", "=")
-    out += [
-        "The G6 trim sets sigma, the growth of both spirals, so that the signed jump of the break method is "
-        "zero at X_sep. This study finds that null with the Python return map for every case of X_L offset, "
-        "F1/F2 ratio error, node conductance spread and switching delay with the lead compensation, and sets "
-        f"from the nulls the G6 range, the step of its {facts.codes}-code trim and the X_L offset budget. "
-        f"The design point is U = {facts.unit:g} V and f0 = {facts.f0 / 1e6:g} MHz, read from {choices_path}. "
-        f"The same figures are written to {TRIM}, which the sizer reads.",
-        "",
-        "The delays are those that the transistor-level probes measured (design review R30 and R31). "
-        f"The study is run again with `make trim-reach` once the hysteresis bench has measured the delays "
-        f"of the real hysteresis cell against slope and corner, after {facts_path} has been updated.",
-        "",
-    ]
-
-    # result
-    out += heading("Result", "-")
-    rows = [
+    return [
+        ("lead c", f"{study.lead_ns:g} ns, c omega0 {lead_of(facts, study.lead_ns):.4f}"),
         ("most negative null", f"{fixed(lowest.sigma)} ({lowest.case.name})"),
         ("least negative null", f"{fixed(highest.sigma)} ({highest.case.name})"),
-        ("G6 range with a margin of " + f"{facts.margin:g}", f"{fixed(trim.low)} to {fixed(trim.high)}"),
+        (f"G6 range with a margin of {facts.margin:g}", f"{fixed(trim.low)} to {fixed(trim.high)}"),
         ("code 0, least gm6", fixed(trim.code(0))),
         (f"code {trim.code_centre}, centre", fixed(trim.centre)),
         (f"code {trim.codes - 1}, most gm6", fixed(trim.code(trim.codes - 1))),
@@ -772,25 +875,117 @@ def document(study, facts_path, choices_path):
         ("X_L offset budget", budget.text()),
         ("null shift per mV of X_L offset", f"{fixed(study.ideal_slope)} without delay and lead, "
          + (f"{span(offset_slopes)} over the corners" if offset_slopes else "none over the corners")),
-        (f"null shift per 1% of a2", span(a2_shifts) if a2_shifts else "-"),
+        ("null shift per 1% of a2", span(a2_shifts) if a2_shifts else "-"),
         ("null shift per ns of residual delay",
          f"{span(residual_shifts)} (per unit of normalised time: {span(residual_units, 2)})"
          if residual_shifts else "-"),
-        ("sigma of a doubled G6 at code 0", fixed(fault_sigma)),
+        ("sigma of a doubled G6 at code 0", fixed(2 * trim.code(0))),
         ("jump left by a doubled G6 at code 0, worst case",
          f"{percent(study.fault_worst[0])} ({study.fault_worst[1].case.name})" if study.fault_worst else "-"),
-        ("cases of the corners", str(len(ranged))),
+        ("cases of the corners", str(len(study.ranged))),
         ("not nulled", str(len(study.not_nulled))),
         ("nulled but not chaotic", str(len(study.not_chaotic))),
         ("doubled G6 not caught", str(len(study.fault_escapes) + len(study.fault_missing))),
     ]
-    out += list_table(("figure", "value"), rows)
+
+
+def document(outcome, facts_path, choices_path):
+    facts, study, chosen = outcome.facts, outcome.study, outcome.chosen
+    trim, budget, plan = study.trim, study.budget, facts.plan
+    ranged = study.ranged
+    ideal = study.ideal
+    fault_sigma = 2 * trim.code(0)
+    a2_shifts = study.shifts("a2_shift")
+    residual_shifts = study.shifts("residual_shift")
+    edge = outcome.follows
+    sweep_top = SCAN_TOP - (SCAN_COUNT - 1) * SCAN_STEP
+    design_mhz = f"{facts.f0 / 1e6:g} MHz"
+
+    out = [f".. generated by {GENERATOR} from {facts_path} and {choices_path}; do not edit", ""]
+    out += heading("Trim-reach study", "=")
+    out += [
+        "The G6 trim sets sigma, the growth of both spirals, so that the signed jump of the break method is "
+        "zero at X_sep. This study finds that null with the Python return map for every case of X_L offset, "
+        "F1/F2 ratio error, node conductance spread and switching delay with the lead compensation. It "
+        "chooses the lead c, and sets from the nulls at that lead the G6 range, the step of its "
+        f"{facts.codes}-code trim and the X_L offset budget. The design point is U = {facts.unit:g} V and "
+        f"f0 = {design_mhz}, read from {choices_path}. The same figures and the lead are written to {TRIM}, "
+        "which the sizer reads.",
+        "",
+        "The delays are those that the transistor-level probes measured (design review R30 and R31). The "
+        "lead is therefore the study's recommendation, and the hysteresis cell's issue sets it again once "
+        "the hysteresis bench has measured the delays of the real cell against slope and corner. The "
+        f"study is then run again with `make trim-reach` after {facts_path} has been updated.",
+        "",
+    ]
+
+    # lead
+    out += heading("Lead", "-")
+    out += [
+        "The lead resistor is rppd like the degeneration and Cx1 is cap_cmim, so c omega0 is a resistor "
+        "ratio that holds over the corners (design review R30, and within 0.4% over tt, ss and ff in R31). "
+        f"Every corner therefore takes the lead at the c omega0 that it has at the design f0 of {design_mhz}, "
+        "whatever the corner's own f0, while the delays of a corner are normalised at its own f0. A lead "
+        f"is given in ns at {design_mhz}.",
+        "",
+    ]
+    for corner in facts.corners:
+        if corner.note:
+            out += [f"The {corner.name} corner runs at {corner.omega0 / facts.omega0:.2f} of the design f0. "
+                    + corner.note, ""]
+    out += [
+        f"Each lead of the sweep ({sweep_text(facts)}) is run on the base cases of every delay combination of "
+        "every corner. These have no X_L offset and a nominal a2 and node conductance, and are taken without and "
+        f"with the residual delay of +/-{facts.residual_ns:g} ns ({chosen.cases} cases per lead). A lead whose "
+        f"c omega0 exceeds {facts.chatter:g} is never chosen, to avoid chatter. Of the other leads, the one "
+        "with the most base cases nulled and chaotic is chosen. Among leads with as many, the one whose "
+        f"farthest base null lies closest to the plan's centre of {plan['centre']:+g} is chosen, and then "
+        "the shorter lead.",
+        "",
+    ]
+    rows = []
+    for score in outcome.scores:
+        notes = []
+        if score is chosen:
+            notes.append("chosen")
+        if score.lead_ns == facts.probe_lead_ns:
+            notes.append("probe's lead")
+        if score.chatters:
+            notes.append("over the chatter bound")
+        rows.append((f"{score.lead_ns:g} ns", f"{score.c_omega0:.4f}", f"{score.good} of {score.cases}",
+                     str(score.cases - score.nulled),
+                     f"{fixed(score.low)} to {fixed(score.high)}" if score.nulled else "none",
+                     f"{score.spread:.4f}" if score.spread is not None else "-", ", ".join(notes) or "-"))
+    out += list_table(("c", "c omega0", "nulled and chaotic", "not nulled", "base nulls",
+                       f"farthest from {plan['centre']:+g}", "note"), rows)
+    ratios = edge.ratios
+    out += [
+        f"The lead of {chosen.lead_ns:g} ns (c omega0 {chosen.c_omega0:.4f}) is chosen, with {chosen.good} of "
+        f"its {chosen.cases} base cases nulled and chaotic. At {facts.delay_corner} it is "
+        f"{ratios['rising']:.2f} times the mean rising delay and {ratios['falling']:.2f} times the mean falling "
+        f"delay, so it follows the {edge.edge} delay "
+        f"({' and '.join(f'{value:g}' for value in edge.delay_ns)} ns) nearest the plan's ratio of "
+        f"{facts.delay_ratio:g}.",
+        "",
+    ]
+
+    # result
+    out += heading("Result", "-")
+    studies = list({id(item): item for item in (study, outcome.probe)}.values())
+    headers = [f"c = {item.lead_ns:g} ns ("
+               + ", ".join(name for name, held in (("chosen", item is study),
+                                                  ("probe's lead", item.lead_ns == facts.probe_lead_ns)) if held)
+               + ")" for item in studies]
+    columns = [summary(item) for item in studies]
+    rows = [(figure, *(column[index][1] for column in columns)) for index, (figure, _) in enumerate(columns[0])]
+    out += list_table(("figure", *headers), rows)
     out += [
         "sigma is the G6 setting, that is sigma_eff at the nominal node conductance, which gm6 absorbs. "
         "A case with node conductances off nominal runs at sigma_eff = sigma + (gamma1 + gamma2)/2, and both "
         "are listed with the cases. Code 0 has the least tail current and so the least negative sigma. "
-        f"Every code lies {trim.lsb:.4f} below the one before it, and code {trim.code_centre} sits at "
-        f"{fixed(trim.centre)}.",
+        f"At the chosen lead every code lies {trim.lsb:.4f} below the one before it, and code "
+        f"{trim.code_centre} sits at {fixed(trim.centre)}. The probe's lead is run in full for comparison only, "
+        "and the rest of this document covers the chosen lead.",
         "",
     ]
 
@@ -804,8 +999,8 @@ def document(study, facts_path, choices_path):
     if study.not_nulled:
         paragraphs.append(
             f"{len(study.not_nulled)} of the {len(ranged)} cases have no null between sigma {SCAN_TOP:g} and "
-            f"{SCAN_TOP - (SCAN_COUNT - 1) * SCAN_STEP:.2f}, so no G6 setting reaches them. They are marked "
-            "in the tables and the range above does not cover them.")
+            f"{sweep_top:.2f}, so no G6 setting reaches them. They are listed below, are marked in the tables "
+            "of the cases, and the range above does not cover them.")
     if study.not_chaotic:
         paragraphs.append(
             f"{len(study.not_chaotic)} nulled cases are not chaotic by the project's rule (a point with "
@@ -852,23 +1047,20 @@ def document(study, facts_path, choices_path):
                 f"same delays and lead puts the null at {span(values, 3) if values else 'no sigma'}"
                 + (f", and {missing} of its {len(results)} delay combinations have no null" if missing else "")
                 + ".")
-    lead = facts.lead_ns * 1e-9 * facts.omega0
+    lead = lead_of(facts, study.lead_ns)
     early = max(lead - min(corner.falling) for corner in facts.corners) / (1e-9 * facts.omega0)
     if early > 0:
         paragraphs.append(
-            f"The falling delays lie under the lead, by up to {early:.1f} ns at {facts.f0 / 1e6:g} MHz. The lead "
-            "moves each switch earlier by about c and the delay holds it back, so the switch to low comes early "
-            "and the null moves up towards 0, as design review R26 found for unequal delays. One c cannot "
-            "match both edges, and the falling edge counts for more here.")
-    leads = lead_spans(study)
-    usable = [(lead_ns, values) for lead_ns, values, missing in leads if values and not missing]
-    if usable:
-        lead_ns, values = min(usable, key=lambda item: abs(0.5 * (min(item[1]) + max(item[1])) - plan["centre"]))
-        paragraphs.append(
-            f"Of the leads in the lead sweep, c = {lead_ns:g} ns puts the base nulls of every corner closest to the "
-            f"plan's centre, from {fixed(min(values))} to {fixed(max(values))}, before offsets and the other errors.")
+            f"At the chosen lead the falling delays lie under c by up to {early:.1f} ns at {design_mhz}. The "
+            "lead moves each switch earlier by about c and the delay holds it back, so the switch to low comes "
+            "early and the null moves up towards 0, as design review R26 found for unequal delays. One c cannot "
+            "match both edges.")
     for paragraph in paragraphs:
         out += [paragraph, ""]
+    if study.not_nulled:
+        out += ["Cases not nulled at the chosen lead:", ""]
+        out += list_table(("case", "reason"), [(result.case.name, status(result).split(": ", 1)[-1])
+                                               for result in study.not_nulled])
 
     # model
     out += heading("Model", "-")
@@ -930,13 +1122,17 @@ def document(study, facts_path, choices_path):
          facts.sources["offset"]),
         ("a2", f"{facts.a2:g}, and +/-{facts.a2_error:g}%", facts.sources["ratio"]),
         ("gamma1, gamma2", f"0, and +/-{facts.gamma:g} each (units of g)", facts.sources["nodes"]),
-        ("lead c", f"{facts.lead_ns:g} ns, {facts.lead_ns * 1e-9 * facts.omega0:.4f} in normalised time "
-         "at every corner", facts.sources["lead"]),
+        ("lead sweep", f"{sweep_text(facts)}, c omega0 {lead_of(facts, facts.lead_sweep_ns[0]):.4f} to "
+         f"{lead_of(facts, facts.lead_sweep_ns[-1]):.4f} at every corner", facts.sources["lead_sweep"]),
+        ("chatter bound", f"c omega0 at most {facts.chatter:g}", facts.sources["chatter"]),
+        ("lead rule", f"c about {facts.delay_ratio:g} times the delay, named at {facts.delay_corner}",
+         facts.sources["lead_rule"]),
+        ("probe's lead", f"{facts.probe_lead_ns:g} ns, c omega0 {lead_of(facts, facts.probe_lead_ns):.4f}",
+         facts.sources["probe_lead"]),
         ("residual delay", f"+/-{facts.residual_ns:g} ns on both delays", facts.sources["residual"]),
         ("trim", f"{facts.codes} codes, code {facts.code_centre} at the centre, margin {facts.margin:g}",
          facts.sources["trim"]),
         ("doubled G6 must jump by", f"-{100 * facts.fault_jump:g}% or more", facts.sources["fault"]),
-        ("lead sweep", ", ".join(f"{value:g}" for value in facts.lead_sweep_ns) + " ns", facts.sources["lead_sweep"]),
     ]
     out += list_table(("fact", "value", "source"), rows)
     out += ["Delays of each corner, in ns and in normalised time (in parentheses). Every corner takes each "
@@ -967,24 +1163,10 @@ def document(study, facts_path, choices_path):
         rows.append((check.name, model, check.plan, check.source))
     out += list_table(("check", "model", "plan", "source"), rows)
 
-    # lead sweep
-    out += heading("Lead sweep", "-")
-    out += ["Nulls over every delay combination of each corner, without offset or other error, for other "
-            "values of the lead c.", ""]
-    rows = []
-    for lead_ns in sorted(set(facts.lead_sweep_ns) | {facts.lead_ns}):
-        row = [f"{lead_ns:g} ns"]
-        for corner in facts.corners:
-            results = lead_results(study, lead_ns, corner)
-            values = [result.sigma for result in results if result.nulled]
-            missing = len(results) - len(values)
-            row.append((span(values) if values else "none") + (f", {missing} not nulled" if missing else ""))
-        rows.append(tuple(row))
-    out += list_table(("c", *(corner.name for corner in facts.corners)), rows)
-
     # corners
     out += heading("Corners", "-")
-    out += ["One row for each rising and falling delay of each corner (rising/falling in ns). The shifts are "
+    out += [f"At the chosen lead of {study.lead_ns:g} ns, one row for each rising and falling delay of each "
+            "corner (rising/falling in ns). The shifts are "
             "taken from the one-factor cases, per mV of X_L offset (least squares over the offsets that were "
             "nulled), per 1% of a2 and per ns of residual delay.", ""]
     rows = []
@@ -1020,8 +1202,9 @@ def document(study, facts_path, choices_path):
     return "\n".join(out).rstrip() + "\n"
 
 
-def trim_file(study, facts_path, choices_path):
-    facts, trim, budget = study.facts, study.trim, study.budget
+def trim_file(outcome, facts_path, choices_path):
+    facts, study, chosen, edge = outcome.facts, outcome.study, outcome.chosen, outcome.follows
+    trim, budget = study.trim, study.budget
     a2_shifts = study.shifts("a2_shift")
     residual_shifts = study.shifts("residual_shift")
 
@@ -1035,6 +1218,19 @@ def trim_file(study, facts_path, choices_path):
         "[design_point]",
         f"u_v = {facts.unit:g}",
         f"f0_mhz = {facts.f0 / 1e6:g}",
+        "",
+        "# the study's recommendation from the probes' delays; the hysteresis cell's issue sets c again",
+        "# once the hysteresis bench has measured the delays",
+        "[lead]",
+        f"c_ns = {chosen.lead_ns:g}",
+        f"c_omega0 = {value(chosen.c_omega0)}",
+        f'follows = "{edge.edge}"',
+        f'follows_corner = "{facts.delay_corner}"',
+        f"follows_delay_ns = [{', '.join(f'{delay:g}' for delay in edge.delay_ns)}]",
+        f"c_over_rising = {value(edge.ratios['rising'])}",
+        f"c_over_falling = {value(edge.ratios['falling'])}",
+        f"base_cases = {chosen.cases}",
+        f"base_cases_nulled_and_chaotic = {chosen.good}",
         "",
         "[g6]",
         f"sigma_eff_low = {value(trim.low)}",
@@ -1085,15 +1281,18 @@ def main(argv=None):
     start = time.monotonic()
     try:
         facts = load(arguments.facts, arguments.choices)
-        study = run(facts, arguments.workers)
+        outcome = run(facts, arguments.workers)
     except (StudyError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    write_beside(arguments.output, document(study, arguments.facts, arguments.choices))
-    write_beside(arguments.trim, trim_file(study, arguments.facts, arguments.choices))
+    write_beside(arguments.output, document(outcome, arguments.facts, arguments.choices))
+    write_beside(arguments.trim, trim_file(outcome, arguments.facts, arguments.choices))
     wall = time.monotonic() - start
 
+    study, chosen = outcome.study, outcome.chosen
     trim = study.trim
+    print(f"lead {chosen.lead_ns:g} ns (c omega0 {chosen.c_omega0:.4f}): {chosen.good} of {chosen.cases} base "
+          f"cases nulled and chaotic, follows the {outcome.follows.edge} delay")
     print(f"G6 range {trim.low:+.4f} to {trim.high:+.4f}, code {trim.code_centre} at {trim.centre:+.4f}, "
           f"LSB {trim.lsb:.4f}")
     print(f"X_L offset budget {study.budget.text()}")
@@ -1101,6 +1300,9 @@ def main(argv=None):
         print(f"doubled G6 at code 0: sigma {2 * trim.code(0):+.4f}, worst jump {100 * study.fault_worst[0]:+.1f}%")
     print(f"{len(study.ranged)} cases: {len(study.not_nulled)} not nulled, {len(study.not_chaotic)} not chaotic, "
           f"{len(study.fault_escapes) + len(study.fault_missing)} with the doubled G6 not caught")
+    probe = outcome.probe
+    print(f"probe's lead {probe.lead_ns:g} ns: G6 range {probe.trim.low:+.4f} to {probe.trim.high:+.4f}, "
+          f"{len(probe.not_nulled)} not nulled, {len(probe.not_chaotic)} not chaotic")
     print(f"written {arguments.output} and {arguments.trim}; wall time {wall:.0f} s on {arguments.workers} workers")
     return 0 if study.healthy else 1
 

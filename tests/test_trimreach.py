@@ -1,6 +1,7 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -230,6 +231,85 @@ def test_budget_takes_the_least_reach_on_each_side(order):
     assert budget.both == 2.0
 
 
+# the lead
+
+def score(lead_ns, good, spread, chatters=False):
+    return trimreach.LeadScore(lead_ns=lead_ns, c_omega0=normalised(lead_ns), chatters=chatters, cases=36,
+                               nulled=36, good=good, low=-0.22 - spread, high=-0.22, spread=spread)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_most_chaotic_cases_in_both_orders(order):
+    scores = [score(16.0, 30, 0.05), score(20.0, 35, 0.2)][::order]
+    assert trimreach.choose_lead(scores).lead_ns == 20.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_centres_the_nulls_in_both_orders(order):
+    scores = [score(17.0, 30, 0.104), score(18.0, 30, 0.12), score(16.0, 29, 0.01)][::order]
+    assert trimreach.choose_lead(scores).lead_ns == 17.0
+
+
+def small_facts(name="small.toml"):
+    return trimreach.load(CASES / name, CHOICES)
+
+
+def test_lead_just_past_the_chatter_bound_is_never_chosen():
+    # 0.25 / (2 pi 1.9 MHz) is 20.942 ns
+    facts = small_facts()
+    assert trimreach.lead_of(facts, 20.94) == pytest.approx(0.24998, abs=1e-5)
+    assert trimreach.lead_of(facts, 20.95) == pytest.approx(0.25011, abs=1e-5)
+    assert not trimreach.chatters(facts, 20.94) and trimreach.chatters(facts, 20.95)
+    for order in (1, -1):
+        scores = [score(20.94, 30, 0.1), score(20.95, 36, 0.0, chatters=True)][::order]
+        assert trimreach.choose_lead(scores).lead_ns == 20.94
+    with pytest.raises(trimreach.StudyError, match="no lead of the sweep"):
+        trimreach.choose_lead([score(20.95, 36, 0.0, chatters=True)])
+
+
+def test_score_of_a_lead():
+    facts = small_facts()
+    chaotic = type("LiYorke", (), {"holds": True})()
+    results = [trimreach.Result(case=fake(-0.1).case, sigma=-0.1, li_yorke=chaotic, lyapunov=0.5),
+               trimreach.Result(case=fake(-0.3).case, sigma=-0.3, li_yorke=chaotic, lyapunov=-0.1),
+               fake(None)]
+    found = trimreach.score_lead(facts, 11.0, results)
+    assert (found.cases, found.nulled, found.good) == (3, 2, 1)
+    assert (found.low, found.high) == (-0.3, -0.1)
+    assert found.spread == pytest.approx(0.12)
+    assert found.c_omega0 == pytest.approx(normalised(11.0)) and not found.chatters
+
+
+def test_tracked_lead_is_normalised_at_the_design_f0():
+    facts = small_facts("tracking.toml")
+    tt, slow = facts.corners
+    assert slow.omega0 == pytest.approx(0.81 * OMEGA0)
+    cases = {corner.name: trimreach.corner_cases(facts, corner, 11.0) for corner in facts.corners}
+    for case in cases["tt"] + cases["slow"]:
+        assert case.circuit.lead == pytest.approx(11e-9 * OMEGA0, rel=1e-12)
+
+    # the delays stay at each corner's own f0
+    base = {name: next(case for case in found if case.label == "base") for name, found in cases.items()}
+    assert base["tt"].circuit.delay_up == pytest.approx(10e-9 * OMEGA0, rel=1e-12)
+    assert base["slow"].circuit.delay_up == pytest.approx(12e-9 * 0.81 * OMEGA0, rel=1e-12)
+    residual = next(case for case in cases["slow"] if case.label == "residual +0.5 ns")
+    assert residual.circuit.delay_up == pytest.approx(12.5e-9 * 0.81 * OMEGA0, rel=1e-12)
+    assert len(trimreach.base_cases(facts, 11.0)) == 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_followed_delay_in_both_orders(order):
+    facts = small_facts()
+    delays = [(10.0, normalised(10.0)), (20.0, normalised(20.0))][::order]
+    (rising_ns, rising), (falling_ns, falling) = delays
+    corner = trimreach.Corner(name="tt", omega0=OMEGA0, rising=(rising,), falling=(falling,),
+                              rising_ns=(rising_ns,), falling_ns=(falling_ns,), source="test")
+    found = trimreach.follows(replace(facts, corners=(corner,)), 11.0)
+    assert found.edge == ("rising" if rising_ns == 10.0 else "falling")
+    assert found.delay_ns == (10.0,)
+    assert sorted(found.ratios.values()) == pytest.approx([0.55, 1.1])
+
+
 # input files
 
 @pytest.mark.parametrize("name, message", [
@@ -238,6 +318,9 @@ def test_budget_takes_the_least_reach_on_each_side(order):
     ("text_delay.toml", "rising_ns"),
     ("no_corner.toml", r"no \[\[corner\]\] tables"),
     ("negative_delay.toml", "falling_ns must be positive"),
+    ("chatter.toml", r"every lead from 20\.95 to 20\.95 ns has c omega0 over the chatter bound of 0\.25"),
+    ("no_leads.toml", r"\[lead_sweep\]: count must be a positive integer"),
+    ("rule_corner.toml", r"\[lead_rule\]: corner 'slow' is no \[\[corner\]\]"),
 ])
 def test_bad_facts_fail_in_one_line(name, message, tmp_path, capsys):
     output = tmp_path / "trim_reach.rst"
@@ -278,6 +361,10 @@ def test_short_study_end_to_end(tmp_path, capsys):
     assert g6["lsb"] == pytest.approx((g6["sigma_eff_high"] - g6["sigma_eff_low"]) / 15, rel=1e-4)
     assert {"budget_mv", "null_shift_per_mv"} <= set(table["offset"])
     assert table["cases"]["count"] == 27
+    lead = table["lead"]
+    assert lead["c_ns"] in (11, 12) and lead["c_omega0"] == pytest.approx(normalised(lead["c_ns"]), rel=1e-5)
+    assert lead["follows"] in ("rising", "falling") and lead["follows_delay_ns"] == [10]
+    assert "Lead" in text and "c = 11 ns" in text
     # the ideal slope at U = 0.14 V is the plan's 0.0135 per mV at 0.13 V scaled by 0.13/0.14
     assert table["offset"]["null_shift_per_mv_ideal"] == pytest.approx(0.0135 * 0.13 / 0.14, rel=0.05)
     assert "wall time" in capsys.readouterr().out

@@ -13,9 +13,24 @@ source = "Current Based VLSI Degree-Two Chaos Generator, eq. (10.3.25); 1% on th
 gamma = 0.02
 source = "spread of G_nodes of 2% of g, architecture, From the equations to currents (design review R20)"
 
-[lead]
+[probe_lead]
 c_ns = 11.0
 source = "a short test lead, 1.1 times the delay"
+
+[lead_sweep]
+first_ns = 11.0
+step_ns = 1.0
+count = 2
+source = "two short test leads"
+
+[chatter]
+c_omega0 = 0.25
+source = "the bound of the design, architecture, Circuit"
+
+[lead_rule]
+delay_ratio = 1.1
+corner = "tt"
+source = "c about 1.1 times the measured delay, design review R23"
 
 [residual]
 delay_ns = 0.5
@@ -37,10 +52,6 @@ source = "4-bit binary G6 tail trim with code 8 nominal, architecture, Benches; 
 [fault]
 doubled_g6_jump = 0.05
 source = "planted fault G6 width doubled: the jump must stay above 5% of X_max at the lowest code, architecture, Benches"
-
-[lead_sweep]
-c_ns = [12.0]
-source = "other leads for comparison; c must stay under about 20 ns at 1.9 MHz to avoid chatter, architecture, Circuit"
 
 [plan]
 range_low = -0.30
