@@ -81,8 +81,8 @@ headroom:
 budget:
 	$(PYTHON) -m skyspiral.budget --netlist build/signoff/chaos_core/netlists/ota_lin.spice -o doc/ota_lin_budget.rst --toml design/budget.toml
 
-# G6 range, trim step and X_L offset budget from the Python map with delays and lead,
-# into doc/trim_reach.rst and design/trim.toml (about 2 minutes on 3 workers)
+# lead, G6 range, trim step and X_L offset budget from the Python map with delays and lead,
+# into doc/trim_reach.rst and design/trim.toml (about 12 minutes on 3 workers)
 trim-reach:
 	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 
