@@ -155,7 +155,7 @@ The first cell and the revised plan
      - The first G6 range did not cover its own budgets. With a 0.5 ns delay the null moves to -0.217, an X_L offset of -4.5 mV then needs -0.273, past the -0.26 end, and nothing is left for the spread of the node conductances.
      - moderate
      - The G6 range is sigma_eff -0.14 to -0.30 with code 8 at -0.22. The doubled-G6 fault still lands at about -0.28, with a jump of 8.6 to 10.7% and the calibration on code 0.
-     - Not built yet (trim-reach study, ota_g6 and its range rows). Pending: ``skyspiral:calibration:trims`` and ``skyspiral:fault:g6_width_doubled``.
+     - Run and not met. The trim-reach study (``doc/trim_reach.rst``, ``make trim-reach``, 2026-12-23) with the probes' delays and its chosen lead of 20 ns needs sigma_eff from -0.0003 to -0.384, with code 8 at -0.205 and an LSB of 0.026; 52 of 396 cases have no null and 92 nulled cases are not chaotic, and a doubled G6 at code 0 leaves a jump of up to +73.5%, so it is not caught. ``design/trim.toml`` carries these figures to ota_g6. The study is run again on the hysteresis cell's measured delays. Pending: ``skyspiral:calibration:trims`` and ``skyspiral:fault:g6_width_doubled``.
    * - R22
      - A PMOS mirror of 8/2 um units switched through its gate by a 5 uA input step at tt reaches half its output 14.5 ns after the step, thirty times the 0.5 ns budget. Left on and steered by 1/0.13 um switches, it takes 0.12 ns.
      - serious
@@ -165,7 +165,7 @@ The first cell and the revised plan
      - A regenerative G3/G4 pair at 7 to 8 uA switches 19 to 26 ns after the threshold at 0.6 mV/ns and 38 to 56 ns at 0.05 mV/ns (tt, ss, ff). Integrating (10.2.7) with a pure delay of 20 ns gives a jump of +82% of X_max at sigma = -0.2 and a null at -0.58.
      - serious
      - The delay is compensated by a lead resistor in series with Cx1, and the hysteresis senses V1T above it, with c = R Cx1 about 1.1 times the measured delay. The hysteresis is sized for 10 ns or less, and c omega0 stays under 0.3 to avoid chatter.
-     - Not built yet. ``skyspiral.returnmap`` has neither a delay nor a lead term. The trim-reach study, the hysteresis bench and the map rows will cover it.
+     - Partly built. ``skyspiral.delaymap`` integrates (10.2.7) with rising and falling delays and the lead term, and its tests give back the plan's figures (a 20 ns delay alone: null -0.575, jump +82.0% at sigma -0.2; c of 1.0, 1.1 and 1.2 times 20 ns: -0.277, -0.230, -0.178). The hysteresis bench and the map rows are not built.
    * - R24
      - No sizing of the first ota_lin topology holds offset, linear range and headroom together at 1.08 V. Long devices with a replica VR gave an offset under 0.25 mV and a random sigma of 1.0 mV, but the tails fell 58 mV into triode at ss, 1.08 V and -40 C (gm deviation 16%), and the INN-side pair device fell 31 mV out of saturation at ff, 1.08 V and 125 C.
      - serious
@@ -193,7 +193,7 @@ The lead compensation
      - One lead cannot match both switching delays. In a free run V1T crosses X_U at 0.2 to 0.83 mV/ns and X_L at 1.8 to 2.6 mV/ns. With a delay that follows the slope to the power -0.27 the falling delay is 0.78 of the rising one, and with c = 11 ns the null moves to -0.119, outside the G6 range.
      - serious
      - Both delays are measured against slope and corner and c is set from them. The hysteresis is designed for a delay that depends little on slope, and the trim-reach study takes the measured delays.
-     - Not built yet (rows ``hyst_delay_up`` and ``hyst_delay_down`` and the trim-reach study).
+     - Run in the trim-reach study. With the probes' delays the falling delay lies up to 8 ns under the probe's 22 ns lead, which switches the hysteresis down early: 129 of 396 cases have no null at 22 ns and 52 at the study's 20 ns. The study reproduces this review's case at -0.116 against -0.119. The rows ``hyst_delay_up`` and ``hyst_delay_down`` come with the hysteresis cell.
    * - R27
      - A grazing pair with the state forced high never contains the delay of the up-switch. At a 10 ns design the pair's null is -0.126, while the true null is -0.209 when the up delay on the touching orbit is 21.5 ns. At the pair's null the real map jumps 7.3%.
      - serious
@@ -203,7 +203,7 @@ The lead compensation
      - At U = 0.13 V each mV of X_L offset moves the null by 0.0135, so +/-4.5 mV of offset with the ratio error and the spread of the node conductances needs +/-0.092 of sigma against a half range of 0.08.
      - moderate
      - The G6 range and step are restated at the U that the sizer chooses.
-     - Not built yet (trim-reach study). ``skyspiral size`` keeps U = 0.16 V until the device sizer chooses it.
+     - Run. The trim-reach study works at the sizer's U = 0.14 V and gives a null shift of 0.0123 per mV of X_L offset without delay and lead, and 0.013 to 0.019 per mV over its corners, with an X_L offset budget of +/-2.0 mV at the chosen lead, limited by the cases that are not nulled.
    * - R29
      - The DC Jacobian misleads at f0. The dc bench predicted sigma = -0.2 at gm6 = 12.07 uS, but the held-low transient gave -0.257 there and -0.2 at about 9.3 uS, because the excess phase of the OTAs at 1.8 MHz cancels much of their output conductance.
      - serious
