@@ -203,7 +203,7 @@ The lead compensation
      - At U = 0.13 V each mV of X_L offset moves the null by 0.0135, so +/-4.5 mV of offset with the ratio error and the spread of the node conductances needs +/-0.092 of sigma against a half range of 0.08.
      - moderate
      - The G6 range and step are restated at the U that the sizer chooses.
-     - Run. The trim-reach study works at the sizer's U = 0.14 V and gives a null shift of 0.0123 per mV of X_L offset without delay and lead, and 0.013 to 0.019 per mV over its corners, with an X_L offset budget of +/-2.0 mV at the chosen lead, limited by the cases that are not nulled.
+     - Run. The trim-reach study works at the sizer's U = 0.14 V and gives a null shift of 0.0123 per mV of X_L offset without delay and lead, and 0.0119 to 0.0165 per mV over its corners at the chosen lead, with an X_L offset budget of +/-2.0 mV at the chosen lead, limited by the cases that are not nulled.
    * - R29
      - The DC Jacobian misleads at f0. The dc bench predicted sigma = -0.2 at gm6 = 12.07 uS, but the held-low transient gave -0.257 there and -0.2 at about 9.3 uS, because the excess phase of the OTAs at 1.8 MHz cancels much of their output conductance.
      - serious
