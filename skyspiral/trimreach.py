@@ -434,7 +434,7 @@ class SampledMap:
     """The map from seeds, interpolated monotonically on each side of the break.
 
     A map with delay can hold more corners than the ideal map's break and kink, so
-    only the break, with both of its limits, is placed by hand.
+    only the break, with both of its limits, is placed explicitly.
     """
 
     def __init__(self, points, values, found):

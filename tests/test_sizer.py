@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "sizer"
 
 
 class Pelgrom:
-    """The kit's own mismatch parameters, for a sum that the test can redo by hand."""
+    """The kit's own mismatch parameters, for a sum that the test can redo as a hand calculation."""
 
     @staticmethod
     def vgs_sigma(device, w, l, gm_id):
@@ -100,7 +100,7 @@ def test_offset_is_the_root_sum_of_its_parts(cell):
     tail = Pelgrom.current_sigma("sg13_lv_nmos", cell.tail.width_side, cell.tail.l, cell.tail.gm_id)
     assert found.tail_mv == pytest.approx(1e3 * carry * tail)
     assert found.total_mv == pytest.approx(math.sqrt(found.pair_mv ** 2 + found.tail_mv ** 2 + found.mirror_mv ** 2))
-    # the pair by hand: sqrt(2) * 3.9 mV um over the root of one side's gate area
+    # the pair as a hand calculation: sqrt(2) * 3.9 mV um over the root of one side's gate area
     area = cell.pair.w * cell.pair.l * cell.pair.units
     assert found.pair_mv == pytest.approx(math.sqrt(2) * 3.9 / math.sqrt(area))
 
