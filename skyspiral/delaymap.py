@@ -13,8 +13,8 @@ from dataclasses import dataclass, fields, replace
 import numpy as np
 from scipy.optimize import brentq
 
-from skyspiral.returnmap import (BISECTION_TOLERANCE, BREAK_FIT_OFFSETS, LI_YORKE_STEP, Break, LiYorke, MapError,
-                                 Return, ReturnMap)
+from skyspiral.returnmap import (BREAK_FIT_OFFSETS, LI_YORKE_STEP, Break, LiYorke, MapError,
+                                 Return, ReturnMap, cusp_fit, switch_boundary)
 from skyspiral.system import ParameterError, System
 
 # events (threshold crossings and switches) allowed before a return
@@ -281,26 +281,10 @@ class DelayMap(ReturnMap):
         The left limit is the last seed that does not switch; the right limit is
         M0 of M0 - a sqrt(p - p_sep) fitted to the seeds at offsets right of it.
         """
-        low, high = BREAK_START
-        if self.switches(low):
-            raise MapError(f"the seed p = {low} already switches")
-        while not self.switches(high):
-            low, high = high, 2 * high
-            if high > BREAK_SEED_LIMIT:
-                raise MapError(f"no seed up to p = {BREAK_SEED_LIMIT:g} switches")
-        while high - low > BISECTION_TOLERANCE:
-            middle = 0.5 * (low + high)
-            if self.switches(middle):
-                high = middle
-            else:
-                low = middle
-
+        low, high = switch_boundary(self.switches, *BREAK_START, limit=BREAK_SEED_LIMIT)
         left = self(low)
-        offsets = np.array(offsets)
-        values = self.sample(high + offsets)
-        design = np.column_stack([np.ones_like(offsets), -np.sqrt(offsets)])
-        (fit, cusp), *_ = np.linalg.lstsq(design, values, rcond=None)
-        return Break(p_sep=high, left=left, right=float(fit), right_fit=float(fit), cusp=float(cusp))
+        fit, cusp = cusp_fit(self, high, offsets)
+        return Break(p_sep=high, left=left, right=fit, right_fit=fit, cusp=cusp)
 
     def li_yorke(self, step=LI_YORKE_STEP, stop=None, found=None):
         """The first a of an even grid with d <= a < b < c, as ReturnMap.li_yorke finds it, up to

@@ -46,6 +46,34 @@ def continuous(found, gap):
             and abs(gap) <= CONTINUITY_TOLERANCE * found.left)
 
 
+def switch_boundary(switches, low, high, limit=100.0):
+    """The last seed that stays low and the first that switches, bisected to BISECTION_TOLERANCE
+    from low (which must stay low) and high, doubled until it switches."""
+    if switches(low):
+        raise MapError(f"the seed p = {low} already switches")
+    while not switches(high):
+        low, high = high, 2 * high
+        if high > limit:
+            raise MapError(f"no seed up to p = {limit:g} switches")
+    while high - low > BISECTION_TOLERANCE:
+        middle = 0.5 * (low + high)
+        if switches(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def cusp_fit(found_map, p_sep, offsets):
+    """M0 and a of M0 - a sqrt(p - p_sep) fitted to the map's seeds at p_sep + offsets, the fit
+    that the circuit's break method uses for the right limit."""
+    offsets = np.array(offsets)
+    values = found_map.sample(p_sep + offsets)
+    design = np.column_stack([np.ones_like(offsets), -np.sqrt(offsets)])
+    (fit, cusp), *_ = np.linalg.lstsq(design, values, rcond=None)
+    return float(fit), float(cusp)
+
+
 @dataclass(frozen=True)
 class Return:
     """Where an orbit seeded on the upper x2 axis comes back to it.
@@ -339,29 +367,11 @@ class ReturnMap:
 
     def break_point(self):
         """X_sep as the boundary between seeds that stay low and seeds that switch."""
-        low, high = 1e-6, 0.1
-        if self.switches(low):
-            raise MapError(f"the seed p = {low} already switches")
-        while not self.switches(high):
-            low, high = high, 2 * high
-            if high > 100:
-                raise MapError("no seed up to p = 100 switches")
-        while high - low > BISECTION_TOLERANCE:
-            middle = 0.5 * (low + high)
-            if self.switches(middle):
-                high = middle
-            else:
-                low = middle
-
+        low, high = switch_boundary(self.switches, 1e-6, 0.1)
         left = self(low)
         right = self._follow(np.array([self.system.xu, 0.0]), high=True).p
-
-        # the fit that the circuit's break method uses: M0 - a sqrt(p - p_sep)
-        offsets = np.array(BREAK_FIT_OFFSETS)
-        values = self.sample(high + offsets)
-        design = np.column_stack([np.ones_like(offsets), -np.sqrt(offsets)])
-        (fit, cusp), *_ = np.linalg.lstsq(design, values, rcond=None)
-        return Break(p_sep=high, left=left, right=right, right_fit=float(fit), cusp=float(cusp))
+        fit, cusp = cusp_fit(self, high, BREAK_FIT_OFFSETS)
+        return Break(p_sep=high, left=left, right=right, right_fit=fit, cusp=cusp)
 
     def continuity_gap(self):
         """Condition of Fig. 10.3: x2 where the upper spiral from (xu, 0) meets x1 = xl,
