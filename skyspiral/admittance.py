@@ -12,9 +12,7 @@ ota_lin is close to -gm, and the real part of Y22 is its output conductance.
 import argparse
 import concurrent.futures
 import math
-import os
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -23,11 +21,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from skyspiral import spec
+from skyspiral import ngspice, spec
 from skyspiral.chain import ChainError, design_point
 from skyspiral.files import write_beside
 from skyspiral.headroom import excursion
-from skyspiral.kit import KIT, KitError, kit_root
+from skyspiral.kit import KitError, kit_root
 from skyspiral.measure import MeasureError, read_wrdata
 from skyspiral.sizes import SizesError, number, count, read_table, spice_number
 
@@ -325,16 +323,10 @@ def run_ngspice(text, folder):
     folder = Path(folder)
     for name in (OP_FILE, *(f"ota_lin_ac_{source}.txt" for source in SOURCES)):
         (folder / name).unlink(missing_ok=True)
-    (folder / "ota_lin_ac.sp").write_text(text)
-    environment = dict(os.environ, PDK=KIT)
-    result = subprocess.run(["ngspice", "-b", "ota_lin_ac.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
-        raise AdmittanceError(f"ngspice failed in {folder}: {first}")
-    return result.stdout
+    try:
+        return ngspice.run(text, folder, "ota_lin_ac.sp")
+    except ngspice.NgspiceError as error:
+        raise AdmittanceError(str(error)) from None
 
 
 def check_netlist(netlist):

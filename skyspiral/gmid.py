@@ -9,7 +9,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -23,7 +22,7 @@ from tqdm import tqdm
 
 from skyspiral import spec
 from skyspiral.files import write_beside
-from skyspiral.headroom import HeadroomError, run_ngspice
+from skyspiral.ngspice import NgspiceError, run as run_ngspice
 from skyspiral.kit import KitError, device_range, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,13 +144,9 @@ def prepare(folder, kit=None):
 def simulate(text, folder):
     """Run a deck in its own folder and return ngspice's output."""
     try:
-        output = run_ngspice(text, folder)
-    except (HeadroomError, subprocess.TimeoutExpired) as error:
-        raise TableError(f"ngspice failed in {folder}: {error}") from None
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise TableError(f"ngspice in {folder} reported: {errors[0].strip()}")
-    return output
+        return run_ngspice(text, folder)
+    except NgspiceError as error:
+        raise TableError(str(error)) from None
 
 
 def read_raw(path):

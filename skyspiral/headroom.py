@@ -5,10 +5,8 @@ python3 -m skyspiral.headroom [--netlist cells/ota_lin.spice] -o doc/ota_lin_hea
 
 import argparse
 import math
-import os
 import queue
 import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -17,11 +15,11 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import spec
+from skyspiral import ngspice, spec
 from skyspiral.bench import BenchError, elements, sweep, window
 from skyspiral.chain import ChainError, design_point, targets
 from skyspiral.files import write_beside
-from skyspiral.kit import KIT, KitError, kit_root
+from skyspiral.kit import KitError, kit_root
 from skyspiral.measure import MeasureError, check_grid, linear_range, read_wrdata, zero_crossing
 from skyspiral.sizes import SIZES
 from skyspiral.system import System
@@ -193,16 +191,10 @@ set num_threads=1
 
 
 def run_ngspice(text, folder):
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK=KIT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-                  if "error" in line.lower()]
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise HeadroomError(f"ngspice failed: {reason}")
-    return result.stdout
+    try:
+        return ngspice.run(text, folder)
+    except ngspice.NgspiceError as error:
+        raise HeadroomError(str(error)) from None
 
 
 def number(text, line):

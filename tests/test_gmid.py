@@ -1,12 +1,13 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from skyspiral import gmid
+from skyspiral import gmid, ngspice
 from skyspiral.gmid import TableError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -216,8 +217,10 @@ def test_missing_raw_file_fails(monkeypatch, tmp_path):
 
 
 def test_ngspice_error_line_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(gmid, "run_ngspice", lambda text, folder: "Error: no such vector ids\n")
-    with pytest.raises(TableError, match="reported: Error: no such vector"):
+    # ngspice can print an error and still exit 0
+    printed = subprocess.CompletedProcess([], 0, stdout="Error: no such vector ids\n", stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda *args, **kwargs: printed)
+    with pytest.raises(TableError, match="ngspice failed in .*: Error: no such vector"):
         gmid.sweep("sg13_lv_nmos", gmid.corners()["tt"], 0.13, tmp_path / "run")
 
 

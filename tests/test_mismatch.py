@@ -1,13 +1,14 @@
 import math
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from skyspiral import gmid, mismatch
+from skyspiral import gmid, mismatch, ngspice
 from skyspiral.gmid import TableError
 from skyspiral.kit import kit_root
 
@@ -183,8 +184,10 @@ def test_missing_raw_fails(monkeypatch, tmp_path):
 
 
 def test_ngspice_error_line_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(gmid, "run_ngspice", lambda text, folder: "Error: unknown subckt: rppd\n")
-    with pytest.raises(TableError, match="reported: Error: unknown subckt"):
+    # ngspice can print an error and still exit 0
+    printed = subprocess.CompletedProcess([], 0, stdout="Error: unknown subckt: rppd\n", stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda *args, **kwargs: printed)
+    with pytest.raises(TableError, match="ngspice failed in .*: Error: unknown subckt"):
         mismatch.measure("rppd", 1.0, 1.0, 3, 1, tmp_path)
 
 
