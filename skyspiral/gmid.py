@@ -248,6 +248,24 @@ def write_table(path, device, corner, version, kit, frame):
     write_beside(path, table_text(header(device, corner, version, kit, frame), COLUMNS, frame))
 
 
+
+def run_all(tasks, jobs, label):
+    """Results by key of tasks, a dict of key to (function, *arguments), run on jobs threads
+    with a progress bar. The first failure cancels what has not started and is raised."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(task[0], *task[1:]): key for key, task in tasks.items()}
+        with tqdm(total=len(futures), desc=label, unit="run") as progress:
+            for future in as_completed(futures):
+                try:
+                    results[futures[future]] = future.result()
+                except BaseException:
+                    pool.shutdown(cancel_futures=True)
+                    raise
+                progress.update()
+    return results
+
+
 def write_tables(out, jobs, kit=None):
     kit = kit or spec.kit()
     version = kit_version(kit)
@@ -262,19 +280,9 @@ def write_tables(out, jobs, kit=None):
     out.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="gmid-"))
     runs = [(device, name, length) for device in DEVICES for name in table_corners for length in LENGTHS_UM]
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(sweep, device, table_corners[name], length,
-                               work / f"{device}_{name}_l{length:g}"): (device, name, length)
-                   for device, name, length in runs}
-        with tqdm(total=len(runs), desc="gm/ID sweep", unit="run") as progress:
-            for future in as_completed(futures):
-                try:
-                    results[futures[future]] = future.result()
-                except BaseException:
-                    pool.shutdown(cancel_futures=True)
-                    raise
-                progress.update()
+    results = run_all({(device, name, length): (sweep, device, table_corners[name], length,
+                                                work / f"{device}_{name}_l{length:g}")
+                       for device, name, length in runs}, jobs, "gm/ID sweep")
 
     written = []
     for device in DEVICES:

@@ -11,13 +11,11 @@ import shutil
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 from scipy.optimize import nnls
-from tqdm import tqdm
 
 from skyspiral import gmid, spec
 from skyspiral.files import write_beside
@@ -469,19 +467,9 @@ def write_tables(out, jobs, instances=INSTANCES, seed=SEED, kit=None):
     out.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="mismatch-"))
     planned = runs()
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(measure, device, width, length, instances, seed + index,
-                               work / f"{device}_w{width:g}_l{length:g}"): (device, width, length)
-                   for index, (device, width, length) in enumerate(planned)}
-        with tqdm(total=len(planned), desc="mismatch", unit="run") as progress:
-            for future in as_completed(futures):
-                try:
-                    results[futures[future]] = future.result()
-                except BaseException:
-                    pool.shutdown(cancel_futures=True)
-                    raise
-                progress.update()
+    results = gmid.run_all({(device, width, length): (measure, device, width, length, instances, seed + index,
+                                                     work / f"{device}_w{width:g}_l{length:g}")
+                            for index, (device, width, length) in enumerate(planned)}, jobs, "mismatch")
 
     written = []
     for device in [*MOS, RESISTOR]:
