@@ -224,56 +224,6 @@ def predict(cell, corners, folder=gmid.TABLES):
     return results
 
 
-# supply current of the whole core
-
-# Branches that the sizer does not draw yet, at the plan's measured or estimated tt current for
-# C = 2 pF and U = 0.16 V, with the law each follows. Step and shift currents are set from g U
-# by the chain, so only their reference branches are counted here.
-PLAN_POINT = {"c_pf": 2.0, "u_v": 0.16}
-OTHER_BRANCHES = (
-    ("G3 step pair", 3.0, "v_over_r", "scales with C"),
-    ("G4 sweep-line pair with its trim", 2.0, "v_over_r", "scales with C"),
-    ("F1 and F2 reference branches", 2.02, "v_over_r", "scales with C U"),
-    ("bias core and start-up", 4.0, "constant_gm", "fixed"),
-    ("VR replica and buffer, quiescent", 4.0, "constant_gm", "fixed"),
-)
-
-
-@dataclass(frozen=True)
-class Branch:
-    name: str
-    law: str
-    currents: dict
-
-
-def supply(cell, predictions, point, gm6_share):
-    """Supply current of each branch of the core in A at each corner.
-
-    constant_gm branches follow the OTA tails' law, v_over_r branches follow 1/R of rppd, and
-    gm6_share is gm6/gm1 at code 8."""
-    tt = next(row for row in predictions if row.corner == "tt")
-    chain = targets(System(), point)
-    steps = chain.f1_step + chain.f2_step
-    shifts = abs(chain.shift_cx1) + abs(chain.shift_cx2)
-    c_share = point.capacitance * 1e12 / PLAN_POINT["c_pf"]
-    cu_share = c_share * point.unit / PLAN_POINT["u_v"]
-
-    def follow(law, value):
-        return {row.corner: value * (row.current / tt.current if law == "constant_gm"
-                                     else tt.resistance / row.resistance) for row in predictions}
-
-    branches = [
-        Branch("G1 and G2", "constant_gm", {row.corner: 4 * row.current for row in predictions}),
-        Branch("G6 at code 8", "constant_gm", {row.corner: 2 * row.current * gm6_share for row in predictions}),
-        Branch("F1 and F2 steps", "v_over_r", follow("v_over_r", steps)),
-        Branch("shift currents", "v_over_r", follow("v_over_r", shifts)),
-    ]
-    for name, current, law, scaling in OTHER_BRANCHES:
-        share = {"scales with C": c_share, "scales with C U": cu_share, "fixed": 1.0}[scaling]
-        branches.append(Branch(name, law, follow(law, current * 1e-6 * share)))
-    return branches
-
-
 # random offset
 
 @dataclass(frozen=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from skyspiral import budget, loop, sizer, spec
+from skyspiral.chain import design_point
 from skyspiral.budget import BudgetError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,3 +58,18 @@ def test_command_fails_with_one_line(tmp_path):
     assert result.returncode == 1
     assert len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "b.rst").exists()
+
+def test_supply_by_hand_at_tt():
+    cell = sizer.size_ota_lin(sizer.choices(), design_point(ROOT / sizer.CHOICES))
+    point = design_point(ROOT / sizer.CHOICES)
+    predictions = sizer.predict(cell, spec.read()["corner"])
+    branches = {branch.name: branch for branch in budget.supply(cell, predictions, point, 0.5)}
+    g = 2 * math.pi * point.f0 * point.capacitance
+    assert branches["G1 and G2"].currents["tt"] == pytest.approx(4 * 0.15 * g)
+    # F1 + F2 = (1 + 1.35) g U, eq. (10.5.36)
+    assert branches["F1 and F2 steps"].currents["tt"] == pytest.approx(2.35 * g * point.unit)
+    # a v_over_r branch falls where rppd is high, a constant_gm branch rises where the tails do
+    shift = branches["shift currents"].currents
+    assert (shift["ss_hot"] < shift["tt"]) == (predictions[1].resistance > predictions[0].resistance)
+    assert branches["bias core and start-up"].currents["ss_hot"] > branches["bias core and start-up"].currents["tt"]
+

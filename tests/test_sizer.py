@@ -129,20 +129,6 @@ def test_command_fails_with_one_line(tmp_path):
     assert not (tmp_path / "sizes.toml").exists()
 
 
-def test_supply_by_hand_at_tt(cell):
-    point = design_point(ROOT / sizer.CHOICES)
-    predictions = sizer.predict(cell, spec.read()["corner"])
-    branches = {branch.name: branch for branch in sizer.supply(cell, predictions, point, 0.5)}
-    g = 2 * math.pi * point.f0 * point.capacitance
-    assert branches["G1 and G2"].currents["tt"] == pytest.approx(4 * 0.15 * g)
-    # F1 + F2 = (1 + 1.35) g U, eq. (10.5.36)
-    assert branches["F1 and F2 steps"].currents["tt"] == pytest.approx(2.35 * g * point.unit)
-    # a v_over_r branch falls where rppd is high, a constant_gm branch rises where the tails do
-    shift = branches["shift currents"].currents
-    assert (shift["ss_hot"] < shift["tt"]) == (predictions[1].resistance > predictions[0].resistance)
-    assert branches["bias core and start-up"].currents["ss_hot"] > branches["bias core and start-up"].currents["tt"]
-
-
 def test_predicted_go_against_an_ac_run(cell, tmp_path):
     # second simulation: Re Y22 of the sized schematic at f0, tt, with the tt tail current, which
     # reads about 8% above its value at 1 kHz; the table prediction must land within 30% of it
