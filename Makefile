@@ -1,5 +1,6 @@
 PYTHON ?= python3
-CELLS := ota_lin
+CELLS := ota_lin ota_g6
+DRAWN := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
@@ -23,7 +24,7 @@ mismatch:
 # committed design/sizes.toml equal to the built one
 sizes-build: build/design/sizes.toml
 
-build/design/sizes.toml: design/choices.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
+build/design/sizes.toml: design/choices.toml design/budget.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/trim.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
 	$(PYTHON) -m skyspiral.sizer -o $@
 
 # refresh the committed sizes
@@ -58,13 +59,13 @@ benches: bench-bias bench-ac
 	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
 
 # layouts
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
 	$(PYTHON) -m layout.$* -o $@
 
 check-layout: layout
-	$(PYTHON) -m layout.check $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m layout.check $(DRAWN:%=build/gds/%.gds)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import gmid, kit, spec
+from skyspiral import gmid, kit, spec, trim
 from skyspiral.chain import ChainError, design_point, targets
 from skyspiral.files import read_toml, write_beside
 from skyspiral.sizes import SIZES, SizesError, count, number
@@ -19,6 +19,7 @@ from skyspiral.system import System
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOICES = Path("design") / "choices.toml"
+BUDGET = Path("design") / "budget.toml"
 GENERATOR = "python3 -m skyspiral.sizer"
 
 # drawn sizes are rounded to this grid, in um
@@ -27,7 +28,13 @@ GRID_UM = 0.01
 # table drain-source voltage of each role: the pair and tails sit near 0.2 V at the
 # low end of their span, the mirror diode at its own VSG
 TABLE_VDS = {"pair": 0.6, "tail": 0.2, "mirror": 0.6}
-MODELS = {"pair": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_pmos"}
+MODELS = {"pair": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_pmos", "switch": "sg13_lv_nmos"}
+
+# codes of the G6 trim that the sizer predicts: both ends and the nominal code
+G6_CODES = (0, 8, 15)
+G6_NOMINAL = 8
+# bisection of R_deg for the middle of the G6 range
+RANGE_STEPS = 80
 
 # bisection of the constant-gm tail current at a corner
 LAW_STEPS = 60
@@ -51,11 +58,21 @@ class Device:
         return self.w * self.units
 
 
-def choices(path=ROOT / CHOICES):
-    table = read_toml(path, SizerError).get("ota_lin")
+def choices(path=ROOT / CHOICES, cell="ota_lin"):
+    table = read_toml(path, SizerError).get(cell)
     if not isinstance(table, dict):
-        raise SizerError(f"{path}: no table [ota_lin]")
+        raise SizerError(f"{path}: no table [{cell}]")
     return table
+
+
+def g6_share(path=ROOT / BUDGET):
+    """gm6/gm1 at f0 at the middle of the G6 range, from the loop budget (make budget), which counts
+    the node admittances and the excess phase of G1 and G2 at f0 (design review R16, R29)."""
+    table = read_toml(path, SizerError).get("g6")
+    value = table.get("share_of_gm1") if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
+        raise SizerError(f"{path}: [g6] share_of_gm1 is {value!r}, not a number between 0 and 1")
+    return float(value)
 
 
 def density(table, length_um, gm_id, vds_v):
@@ -160,11 +177,94 @@ def size_ota_lin(picks, point, folder=gmid.TABLES):
                   deg_segments=segments, resistance=drawn, source_v=source_v)
 
 
-def _even(picks, key):
-    value = count(picks, key, "choices [ota_lin] ")
+def _even(picks, key, cell="ota_lin"):
+    value = count(picks, key, f"choices [{cell}] ")
     if value % 2:
-        raise SizerError(f"choices [ota_lin] {key} = {value} is odd; the layout places units ABBA")
+        raise SizerError(f"choices [{cell}] {key} = {value} is odd; the layout places units ABBA")
     return value
+
+
+# ota_g6
+
+@dataclass(frozen=True)
+class OtaG6:
+    """G6 with one tail at the centre of its rppd chain. The tail is made of equal units, base
+    of them always on and 2**i switched by bit i of the trim; unit_current is one unit's in A."""
+
+    gm_middle: float
+    unit_current: float
+    base_units: int
+    pair: Device
+    tail: Device
+    switch: Device
+    mirror: Device
+    deg_w: float
+    deg_l: float
+    deg_segments: int
+    resistance: float
+
+    def side_current(self, code):
+        return trim.units_on(code, self.base_units) * self.unit_current / 2
+
+
+def g6_gm(resistance, pair_gm):
+    """Gm of a degenerated pair from R and the pair's gm of one side, 2 / (R + 2/gm)."""
+    return 2 / (resistance + 2 / pair_gm)
+
+
+def size_ota_g6(picks, point, share, folder=gmid.TABLES):
+    """ota_g6 whose range of codes 0 to 15 is centred on share times gm1. Its tail units mirror
+    a VBN of their own, from a diode of the same unit, because a unit a fifth as wide as
+    ota_lin's carries about 28% less than its width ratio at ota_lin's VBN (narrow-width effect)."""
+    where = "choices [ota_g6] "
+    try:
+        middle = share * targets(System(), point).gm1
+        current = number(picks, "current_per_gm_v", where) * middle
+        base = count(picks, "base_units", where)
+        nmos = gmid.load("sg13_lv_nmos", "tt", folder=folder)
+        pmos = gmid.load("sg13_lv_pmos", "tt", folder=folder)
+        pair = size_device("pair", nmos, number(picks, "pair_l", where), number(picks, "pair_gm_id", where),
+                           _even(picks, "pair_units", "ota_g6"), current)
+        mirror = size_device("mirror", pmos, number(picks, "mirror_l", where),
+                             number(picks, "mirror_gm_id", where), _even(picks, "mirror_units", "ota_g6"), current)
+        switch_l = number(picks, "switch_l", where)
+        deg_w = number(picks, "deg_w", where)
+        segments = _even(picks, "deg_segments", "ota_g6")
+    except (SizesError, gmid.TableError) as error:
+        raise SizerError(str(error)) from None
+
+    # the middle of the range lies between codes 7 and 8, at base + 7.5 units
+    unit = 2 * current / (base + (trim.CODES.stop - 1) / 2)
+    try:
+        tail = size_device("tail", nmos, number(picks, "tail_l", where), number(picks, "tail_gm_id", where), 1, unit)
+    except (SizesError, gmid.TableError) as error:
+        raise SizerError(str(error)) from None
+    tail = Device("tail", tail.model, tail.w, tail.l, base + trim.CODES.stop - 1, tail.gm_id)
+    switch = Device("switch", MODELS["switch"], tail.w, switch_l, tail.units, 0.0)
+
+    def pair_gm(code):
+        side = trim.units_on(code, base) * unit / 2
+        return side * gmid.lookup(nmos, pair.l, side / pair.width_side, TABLE_VDS["pair"])
+
+    ends = [pair_gm(code) for code in (trim.CODES.start, trim.CODES.stop - 1)]
+
+    def centre(resistance):
+        return sum(g6_gm(resistance, value) for value in ends) / 2
+
+    if centre(0.0) <= middle:
+        raise SizerError(f"the pair gives only {centre(0.0) * 1e6:.2f} uS at the middle of the range, "
+                         f"under the {middle * 1e6:.2f} uS target")
+    low_r, high_r = 0.0, 2 / middle
+    for _ in range(RANGE_STEPS):
+        between = (low_r + high_r) / 2
+        if centre(between) > middle:
+            low_r = between
+        else:
+            high_r = between
+    deg_l = segment_length((low_r + high_r) / 2, deg_w, segments)
+    drawn = segments * kit.rppd_resistance(deg_w, deg_l)
+    return OtaG6(gm_middle=middle, unit_current=unit, base_units=base, pair=pair, tail=tail, switch=switch,
+                 mirror=mirror, deg_w=deg_w, deg_l=deg_l, deg_segments=segments, resistance=drawn)
 
 
 # predictions at the corners
@@ -224,6 +324,49 @@ def predict(cell, corners, folder=gmid.TABLES):
     return results
 
 
+def doubled(cell):
+    """ota_g6 with every width doubled (pair, tail and switch units, mirror and rppd), as the planted
+    fault draws it. Each unit then carries twice the current from the same VBN."""
+    def wider(device):
+        return Device(device.role, device.model, 2 * device.w, device.l, device.units, device.gm_id)
+
+    resistance = cell.deg_segments * kit.rppd_resistance(2 * cell.deg_w, cell.deg_l)
+    return OtaG6(gm_middle=cell.gm_middle, unit_current=2 * cell.unit_current, base_units=cell.base_units,
+                 pair=wider(cell.pair), tail=wider(cell.tail), switch=wider(cell.switch),
+                 mirror=wider(cell.mirror), deg_w=2 * cell.deg_w, deg_l=cell.deg_l,
+                 deg_segments=cell.deg_segments, resistance=resistance)
+
+
+def g6_gm_at(cell, code, table, resistance=None, unit=None):
+    """gm of ota_g6 at a code from a gm/ID table, at the cell's own R and unit current unless given."""
+    resistance = cell.resistance if resistance is None else resistance
+    unit = cell.unit_current if unit is None else unit
+    side = trim.units_on(code, cell.base_units) * unit / 2
+    return g6_gm(resistance, side * gmid.lookup(table, cell.pair.l, side / cell.pair.width_side, TABLE_VDS["pair"]))
+
+
+@dataclass(frozen=True)
+class G6Prediction:
+    corner: str
+    resistance: float
+    unit_current: float
+    gm: dict
+
+
+def predict_g6(cell, lin_predictions, lin, folder=gmid.TABLES):
+    """gm of ota_g6 at codes 0, 8 and 15 at each corner, with the unit current on the constant-gm
+    law of ota_lin's tails."""
+    results = []
+    tt = next(row for row in lin_predictions if row.corner == "tt")
+    for row in lin_predictions:
+        nmos = gmid.load("sg13_lv_nmos", row.corner, folder=folder)
+        resistance = cell.resistance * row.resistance / lin.resistance
+        unit = cell.unit_current * row.current / tt.current
+        gm = {code: g6_gm_at(cell, code, nmos, resistance, unit) for code in G6_CODES}
+        results.append(G6Prediction(row.corner, resistance, unit, gm))
+    return results
+
+
 # random offset
 
 @dataclass(frozen=True)
@@ -255,6 +398,35 @@ def offset_sigma(cell, sigmas):
     return Offset(pair_mv=1e3 * pair, tail_mv=1e3 * carry * tail, mirror_mv=1e3 * carry * mirror)
 
 
+@dataclass(frozen=True)
+class G6Offset:
+    pair_mv: float
+    mirror_mv: float
+    resistor_mv: float
+
+    @property
+    def total_mv(self):
+        return math.sqrt(self.pair_mv ** 2 + self.mirror_mv ** 2 + self.resistor_mv ** 2)
+
+
+def g6_offset_sigma(cell, sigmas, code=G6_NOMINAL):
+    """Input-referred random offset of ota_g6 at a code. The centre tail carries common-mode
+    current only, so its units drop out; the two halves of the rppd chain put the side current
+    times their difference at the input."""
+    side_current = cell.side_current(code)
+    gm = g6_gm(cell.resistance, side_current * cell.pair.gm_id)
+    carry = side_current / gm
+
+    def side(function, device):
+        return function(device.model, device.w, device.l, device.gm_id) / math.sqrt(device.units)
+
+    half = cell.deg_segments // 2
+    halves = sigmas.resistor_sigma(cell.deg_w, cell.deg_l) / math.sqrt(half)
+    return G6Offset(pair_mv=1e3 * side(sigmas.vgs_sigma, cell.pair),
+                    mirror_mv=1e3 * carry * side(sigmas.current_sigma, cell.mirror),
+                    resistor_mv=1e3 * side_current * cell.resistance / 2 * halves)
+
+
 # sizes.toml
 
 def _toml(value):
@@ -271,8 +443,47 @@ def _table(name, pairs):
     return [f"[{name}]"] + [f"{key} = {_toml(value)}" for key, value in pairs] + [""]
 
 
-def render(point, picks, cell, predictions, offset, source=CHOICES):
-    lines = [f"# generated by {GENERATOR} from {source} and the gm/ID and mismatch tables; do not edit",
+def render_g6(picks, cell, predictions, offset, table):
+    lines = _table("ota_g6", [
+        ("pair_w", cell.pair.w), ("pair_l", cell.pair.l), ("pair_units", cell.pair.units),
+        ("pair_reason", picks.get("pair_reason", "")),
+        ("tail_w", cell.tail.w), ("tail_l", cell.tail.l),
+        ("base_units", cell.base_units),
+        *((f"trim{bit}_units", trim.units_of_bit(bit)) for bit in reversed(range(trim.BITS))),
+        ("unit_current_ua", round(cell.unit_current * 1e6, 5)),
+        ("base_reason", picks.get("base_reason", "")),
+        ("tail_law", "the bias cell feeds VBN of ota_g6 from a diode of one tail unit at unit_current_ua, "
+                     "which follows the constant-gm law of ota_lin's tails"),
+        ("switch_w", cell.switch.w), ("switch_l", cell.switch.l),
+        ("switch_reason", picks.get("switch_reason", "")),
+        ("mirror_w", cell.mirror.w), ("mirror_l", cell.mirror.l), ("mirror_units", cell.mirror.units),
+        ("mirror_reason", picks.get("mirror_reason", "")),
+        ("deg_w", cell.deg_w), ("deg_l", cell.deg_l), ("half_segments", cell.deg_segments // 2),
+        ("deg_ohm", round(cell.resistance)),
+        ("deg_reason", picks.get("deg_reason", "")),
+        ("topology", picks.get("topology", "")),
+        ("topology_reason", picks.get("topology_reason", "")),
+        ("current_reason", picks.get("current_reason", "")),
+    ])
+    tt = next(row for row in predictions if row.corner == "tt")
+    lines += _table("ota_g6_target", [
+        ("gm_middle_us", round(cell.gm_middle * 1e6, 4)),
+        *((f"gm_code{code}_us", round(tt.gm[code] * 1e6, 4)) for code in G6_CODES),
+        ("pair_gm_id", round(cell.pair.gm_id, 3)), ("mirror_gm_id", round(cell.mirror.gm_id, 3)),
+        ("offset_sigma_mv", round(offset.total_mv, 3)), ("offset_pair_mv", round(offset.pair_mv, 3)),
+        ("offset_mirror_mv", round(offset.mirror_mv, 3)), ("offset_resistor_mv", round(offset.resistor_mv, 3)),
+        ("doubled_code0_us", round(g6_gm_at(doubled(cell), trim.CODES.start, table) * 1e6, 4)),
+    ])
+    for row in predictions:
+        lines += ["[[ota_g6_corner]]", f"name = {_toml(row.corner)}", f"deg_ohm = {round(row.resistance)}",
+                  f"unit_current_ua = {_toml(row.unit_current * 1e6)}",
+                  *(f"gm_code{code}_us = {_toml(row.gm[code] * 1e6)}" for code in G6_CODES), ""]
+    return lines
+
+
+def render(point, picks, cell, predictions, offset, source=CHOICES, g6=None):
+    lines = [f"# generated by {GENERATOR} from {source}, {BUDGET} and the gm/ID and mismatch tables; "
+             "do not edit",
              "# Widths and lengths in um, currents in uA, resistances in ohm, conductances in uS.",
              "# The netlister, the layout scripts and the bench include read the sizes from this file alone.",
              ""]
@@ -307,10 +518,13 @@ def render(point, picks, cell, predictions, offset, source=CHOICES):
                   f"deg_ohm = {round(row.resistance)}", f"tail_current_ua = {_toml(row.current * 1e6)}",
                   f"gm_pair_us = {_toml(row.gm_pair * 1e6)}", f"gm_us = {_toml(row.gm * 1e6)}",
                   f"go_us = {_toml(row.go * 1e6)}", ""]
+    if g6 is not None:
+        lines += render_g6(*g6)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def build(choices_path=ROOT / CHOICES, config=ROOT / spec.CONFIG, folder=gmid.TABLES, sigmas=None):
+def build(choices_path=ROOT / CHOICES, config=ROOT / spec.CONFIG, folder=gmid.TABLES, sigmas=None,
+          budget=ROOT / BUDGET):
     try:
         point = design_point(choices_path)
     except ChainError as error:
@@ -325,7 +539,13 @@ def build(choices_path=ROOT / CHOICES, config=ROOT / spec.CONFIG, folder=gmid.TA
     if sigmas is None:
         from skyspiral import mismatch as sigmas
     offset = offset_sigma(cell, sigmas)
-    return render(point, picks, cell, predictions, offset)
+
+    g6_picks = choices(choices_path, "ota_g6")
+    g6 = size_ota_g6(g6_picks, point, g6_share(budget), folder)
+    g6_predictions = predict_g6(g6, predictions, cell, folder)
+    g6_offset = g6_offset_sigma(g6, sigmas)
+    nmos = gmid.load("sg13_lv_nmos", "tt", folder=folder)
+    return render(point, picks, cell, predictions, offset, g6=(g6_picks, g6, g6_predictions, g6_offset, nmos))
 
 
 def main(argv=None):

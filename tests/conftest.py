@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from decimal import Decimal
@@ -21,6 +22,20 @@ def tree_copy(destination, folders, files=()):
     for name in files:
         shutil.copy(ROOT / name, destination)
     return destination
+
+
+def table_span(text, table):
+    """Start and end of one table of a TOML text, such as [ota_lin] of the sizes file."""
+    start = text.index(f"[{table}]\n")
+    end = text.find("\n[", start + 1)
+    return start, len(text) if end < 0 else end + 1
+
+
+def edit_table(text, table, pattern, replacement):
+    """text with pattern replaced inside one table only, and the number of replacements."""
+    start, end = table_span(text, table)
+    body, count = re.subn(pattern, replacement, text[start:end], flags=re.MULTILINE)
+    return text[:start] + body + text[end:], count
 
 
 def plant(patch, tree):

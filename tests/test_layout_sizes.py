@@ -1,9 +1,9 @@
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from conftest import edit_table
 from layout import ota_lin
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +13,7 @@ SIZES = ROOT / "design" / "sizes.toml"
 def sizes_file(tmp_path, **values):
     text = SIZES.read_text()
     for key, value in values.items():
-        text, found = re.subn(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", text)
+        text, found = edit_table(text, "ota_lin", rf"^{key}\s*=.*$", f"{key} = {value}")
         assert found == 1, key
     path = tmp_path / "sizes.toml"
     path.write_text(text)
@@ -106,6 +106,6 @@ def test_four_units_drawn(tmp_path, key):
 
 def test_missing_key_fails(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(re.sub(r"(?m)^mirror_l\s*=.*$", "", SIZES.read_text()))
+    path.write_text(edit_table(SIZES.read_text(), "ota_lin", r"^mirror_l\s*=.*$", "")[0])
     with pytest.raises(SystemExit, match=r"\[ota_lin\] no key mirror_l"):
         ota_lin.main(["-o", str(tmp_path / "ota_lin.gds"), "--sizes", str(path)])

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, tree_copy
+from conftest import ROOT, edit_table, tree_copy
 from skyspiral.sizes import load
 
 COMMITTED = ROOT / "cells" / "ota_lin.spice"
@@ -34,9 +34,10 @@ def stack_tree(root, schematic="stack.sch", symbol="stack.sym"):
     return root
 
 
-def edit_sizes(root, pattern, replacement):
+def edit_sizes(root, pattern, replacement, table="ota_lin"):
+    """One key of one table of the sizes file changed; other cells' tables hold the same keys."""
     path = root / "design" / "sizes.toml"
-    text, count = re.subn(pattern, replacement, path.read_text(), flags=re.MULTILINE)
+    text, count = edit_table(path.read_text(), table, pattern, replacement)
     assert count == 1
     path.write_text(text)
 

@@ -147,3 +147,92 @@ def test_offset_from_the_table_against_the_kit_parameters(cell):
     assert table.total_mv == pytest.approx(hand.total_mv, rel=0.15)
     for part in ("pair_mv", "tail_mv", "mirror_mv"):
         assert getattr(table, part) == pytest.approx(getattr(hand, part), rel=0.25), part
+
+
+# ota_g6
+
+@pytest.fixture(scope="module")
+def g6():
+    point = design_point(ROOT / sizer.CHOICES)
+    return sizer.size_ota_g6(sizer.choices(cell="ota_g6"), point, sizer.g6_share())
+
+
+def test_g6_range_is_centred_on_the_budget(g6):
+    point = design_point(ROOT / sizer.CHOICES)
+    middle = sizer.g6_share() * 2 * math.pi * point.f0 * point.capacitance
+    assert g6.gm_middle == pytest.approx(middle)
+    table = gmid.load("sg13_lv_nmos", "tt")
+    ends = [sizer.g6_gm_at(g6, code, table) for code in (0, 15)]
+    # the drawn segments round R by a few ohm
+    assert sum(ends) / 2 == pytest.approx(middle, rel=2e-3)
+    # gm rises with every code
+    found = [sizer.g6_gm_at(g6, code, table) for code in range(16)]
+    assert all(later > earlier for earlier, later in zip(found, found[1:]))
+
+
+def test_g6_gm_by_hand_at_code_8(g6):
+    # 14 units of the tail at code 8 split over two sides, gm/ID from the table, Gm = 2 / (R + 2/gm)
+    table = gmid.load("sg13_lv_nmos", "tt")
+    side = 14 * g6.unit_current / 2
+    gm_side = side * gmid.lookup(table, g6.pair.l, side / (g6.pair.w * g6.pair.units), 0.6)
+    assert sizer.g6_gm_at(g6, 8, table) == pytest.approx(2 / (g6.resistance + 2 / gm_side))
+
+
+def test_doubled_g6_at_code_0_lies_beyond_code_15(g6):
+    table = gmid.load("sg13_lv_nmos", "tt")
+    fault = sizer.doubled(g6)
+    assert fault.unit_current == pytest.approx(2 * g6.unit_current)
+    # rppd heads scale with 1/w too, so doubling the width halves R within the rounding of its model
+    assert fault.resistance == pytest.approx(g6.resistance / 2, rel=0.02)
+    assert sizer.g6_gm_at(fault, 0, table) > 1.1 * sizer.g6_gm_at(g6, 15, table)
+
+
+class NoResistor(Pelgrom):
+    @staticmethod
+    def resistor_sigma(w, l):
+        return 0.0
+
+
+class OnePercent(Pelgrom):
+    @staticmethod
+    def resistor_sigma(w, l):
+        return 0.01
+
+
+def test_g6_offset_is_the_root_sum_of_its_parts(g6):
+    found = sizer.g6_offset_sigma(g6, OnePercent)
+    area = g6.pair.w * g6.pair.l * g6.pair.units
+    assert found.pair_mv == pytest.approx(math.sqrt(2) * 3.9 / math.sqrt(area))
+    assert found.total_mv == pytest.approx(math.sqrt(found.pair_mv ** 2 + found.mirror_mv ** 2 + found.resistor_mv ** 2))
+
+
+def test_g6_resistor_share_by_hand(g6):
+    # six segments a half: a 1% pair sigma of one segment becomes 1% over the root of six for the
+    # halves, and the side current times half of R carries it to the input
+    assert sizer.g6_offset_sigma(g6, NoResistor).resistor_mv == 0
+    found = sizer.g6_offset_sigma(g6, OnePercent).resistor_mv
+    assert found == pytest.approx(1e3 * g6.side_current(8) * g6.resistance / 2 * 0.01 / math.sqrt(6))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[g6]\nshare_of_gm1 = 1.5\n", "not a number between 0 and 1"),
+    ("[g6]\nshare_of_gm1 = \"0.3\"\n", "not a number between 0 and 1"),
+    ("[g6]\n", "not a number between 0 and 1"),
+    ("[g6\nshare_of_gm1 = 0.3\n", "not a TOML file"),
+])
+def test_bad_budget_fails(tmp_path, text, message):
+    path = tmp_path / "budget.toml"
+    path.write_text(text)
+    with pytest.raises(SizerError, match=message):
+        sizer.g6_share(path)
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(SizerError, match="no such file"):
+        sizer.g6_share(tmp_path / "budget.toml")
+
+
+def test_odd_g6_pair_fails():
+    picks = dict(sizer.choices(cell="ota_g6"), pair_units=3)
+    with pytest.raises(SizerError, match=r"\[ota_g6\] pair_units = 3 is odd"):
+        sizer.size_ota_g6(picks, design_point(ROOT / sizer.CHOICES), sizer.g6_share())
