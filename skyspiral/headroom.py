@@ -172,9 +172,9 @@ def levels(sizes=ROOT / SIZES):
 
 # ngspice
 
-def deck(netlist, mos, res, vdd, temp, analysis):
-    body = "\n".join(elements(BENCH))
-    return f"""* ota_lin headroom
+def deck(netlist, mos, res, vdd, temp, analysis, bench=BENCH):
+    body = "\n".join(elements(bench))
+    return f"""* {Path(bench).stem} headroom
 .lib cornerMOSlv.lib mos_{mos}
 .lib cornerRES.lib {res}
 .include {netlist}
