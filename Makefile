@@ -4,7 +4,7 @@ DRAWN := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6-loop benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing held-low timing-loop g6-doubled clean
 
 all: netlist layout
 
@@ -53,10 +53,18 @@ bench-ac: build/benches/ota_lin_ac.spi
 build/benches/ota_lin_ac.spi: design/choices.toml skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.admittance include -o $@
 
+# the loop bench's include: the sweep, the G6 codes and bias, and Cx1 and Cx2 drawn from an ac
+# run of the sized ota_lin and ota_g6 at tt, code 8
+bench-g6-loop: build/benches/ota_g6_loop.spi
+
+build/benches/ota_g6_loop.spi: design/choices.toml design/sizes.toml design/trim.toml benches/benches.toml benches/ota_g6_loop.sp benches/ota_lin_bias.spi cells/ota_lin.spice cells/ota_g6.spice skyspiral/g6loop.py skyspiral/admittance.py skyspiral/loop.py
+	$(PYTHON) -m skyspiral.g6loop include -o $@
+
 # refresh the committed includes
-benches: bench-bias bench-ac
+benches: bench-bias bench-ac bench-g6-loop
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
 	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
+	cp build/benches/ota_g6_loop.spi benches/ota_g6_loop.spi
 
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -87,7 +95,21 @@ budget:
 trim-reach:
 	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 
-signoff: sizes-build netlist layout bench-bias bench-ac
+# sigma_eff and f0 of the held-low loop from transients against the loop bench's ac prediction at
+# every corner and codes 0, 8 and 15, on the netlists of the last sign-off run (the schematic of a
+# cell that it did not extract), into doc/g6_held_low.rst
+held-low:
+	$(PYTHON) -m skyspiral.heldlow table -o doc/g6_held_low.rst --jobs 4
+
+# wall time of the held-low loop on one core: one turn and 40 turns from .ic, tt, code 8
+timing-loop:
+	$(PYTHON) -m skyspiral.heldlow timing --core 2
+
+# ota_g6 with every width of [ota_g6] doubled at code 0 against the sized cell at code 15
+g6-doubled:
+	$(PYTHON) -m skyspiral.g6loop doubled --jobs 4
+
+signoff: sizes-build netlist layout bench-bias bench-ac bench-g6-loop
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv

@@ -300,23 +300,27 @@ def corner_lines(corner):
             f".param vdd={corner['vdd']}"]
 
 
-def deck(netlist, corner, folder, source=DECK):
-    """The ac deck for one corner, its includes by absolute path and its parameters from the run's
-    own include in folder."""
-    source = Path(source)
+def assemble(source, corner, netlists, includes=None):
+    """A deck for one corner from a bench's deck: its title, the corner, the netlists, and its
+    includes by absolute path, those named in includes (a name to a path) from there."""
+    source, includes = Path(source), includes or {}
     lines = source.read_text().splitlines()
     body = []
     for line in lines[1:]:
         fields = line.split(None, 1)
         if fields and fields[0].lower() in (".include", ".inc"):
             name = fields[1].strip().strip('"')
-            if name == INCLUDE:
-                line = f"{fields[0]} {Path(folder).resolve() / INCLUDE}"
-            else:
-                line = f"{fields[0]} {(source.parent / name).resolve()}"
+            path = includes[name] if name in includes else source.parent / name
+            line = f"{fields[0]} {Path(path).resolve()}"
         body.append(line)
-    head = [lines[0], *corner_lines(corner), f".include {Path(netlist).resolve()}"]
+    head = [lines[0], *corner_lines(corner), *(f".include {Path(netlist).resolve()}" for netlist in netlists)]
     return "\n".join(head + body) + "\n"
+
+
+def deck(netlist, corner, folder, source=DECK):
+    """The ac deck for one corner, its includes by absolute path and its parameters from the run's
+    own include in folder."""
+    return assemble(source, corner, [netlist], {INCLUDE: Path(folder) / INCLUDE})
 
 
 def run_ngspice(text, folder):
@@ -329,7 +333,7 @@ def run_ngspice(text, folder):
         raise AdmittanceError(str(error)) from None
 
 
-def check_netlist(netlist):
+def check_netlist(netlist, cell="ota_lin"):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise AdmittanceError(f"no netlist {netlist}")
@@ -337,8 +341,8 @@ def check_netlist(netlist):
         lines = netlist.read_text().splitlines()
     except UnicodeDecodeError:
         raise AdmittanceError(f"{netlist}: not a text file") from None
-    if not any(line.split()[:2] == [".subckt", "ota_lin"] for line in lines if line.strip()):
-        raise AdmittanceError(f"{netlist}: no .subckt ota_lin")
+    if not any(line.split()[:2] == [".subckt", cell] for line in lines if line.strip()):
+        raise AdmittanceError(f"{netlist}: no .subckt {cell}")
 
 
 def prepare(folder):

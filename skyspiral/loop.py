@@ -23,9 +23,10 @@ negative for the negative conductance gm6 of (10.5.36).
 
 ota_lin is G1 with INN on V1 and OUT on V2, and G2 with INP on V2 and OUT on V1, the other
 input at VR in each, so that G1 sinks about gm V1 from V2 and G2 sources about gm V2 into V1.
-G6 (ota_g6) is not drawn yet. It is modelled as a transadmittance of magnitude gm6 from V2 onto
-V2 with the phase of ota_lin's Y21, which makes it a negative conductance, and an output
-admittance of ota_lin's Y22 scaled by gm6 / |Y21|. Its input pin is not counted.
+G6 is ota_g6 with INP and OUT on V2 and INN at VR, so all four of its V2 entries load node 2
+(core_nodes). The budget still uses the older model of G6, a transadmittance of magnitude gm6
+from V2 onto V2 with the phase of ota_lin's Y21 and an output admittance of ota_lin's Y22
+scaled by gm6 / |Y21|, with its input pin not counted (ota_lin_nodes).
 """
 
 import argparse
@@ -117,11 +118,9 @@ def spiral(matrix_at, c1, c2, frequency, steps=FREQUENCY_STEPS, tolerance=FREQUE
                     f"(last at {s.imag / (2 * math.pi):.6g} Hz)")
 
 
-def ota_lin_nodes(y, gm6, extra=(0.0, 0.0)):
-    """A of the loop with ota_lin as G1 and G2 and the G6 model, from ota_lin's admittances y
-    (skyspiral.admittance.Admittances), gm6 in S as a magnitude and extra admittances on V1, V2."""
-    if not gm6 >= 0:
-        raise LoopError(f"gm6 = {gm6:g} S must be a magnitude, zero or more")
+def lin_nodes(y, extra=(0.0, 0.0)):
+    """A of G1 and G2 alone from ota_lin's admittances y (skyspiral.admittance.Admittances), with
+    extra admittances on V1 and V2."""
     inp, inn, out = (admittance.PINS.index(pin) for pin in ("inp", "inn", "out"))
     m = y.matrix
     a = np.zeros((2, 2), complex)
@@ -138,22 +137,49 @@ def ota_lin_nodes(y, gm6, extra=(0.0, 0.0)):
     a[0, 1] += m[out, inp]
     a[0, 0] += m[out, out]
 
-    # G6 model
-    scale = gm6 / abs(m[out, inp])
-    a[1, 1] += scale * (m[out, inp] + m[out, out])
-
     a[0, 0] += extra[0]
     a[1, 1] += extra[1]
     return a
 
 
-def drawn(capacitance, y):
-    """Cx1 and Cx2 in F that make each node hold capacitance with the ota_lin pins on it at y's
-    frequency, as the design point counts the pins inside C."""
-    inp, inn, out = (admittance.PINS.index(pin) for pin in ("inp", "inn", "out"))
+def g6_entry(g6):
+    """What ota_g6 adds to A22, with INP and OUT on V2 and INN at VR."""
+    inp, out = (admittance.PINS.index(pin) for pin in ("inp", "out"))
+    m = g6.matrix
+    return complex(m[inp, inp] + m[inp, out] + m[out, inp] + m[out, out])
+
+
+def core_nodes(y, g6=None, extra=(0.0, 0.0)):
+    """A of the loop with ota_lin's admittances y as G1 and G2 and ota_g6's admittances g6 as G6,
+    or without G6 when g6 is None."""
+    a = lin_nodes(y, extra)
+    if g6 is not None:
+        a[1, 1] += g6_entry(g6)
+    return a
+
+
+def ota_lin_nodes(y, gm6, extra=(0.0, 0.0)):
+    """A of the loop with ota_lin as G1 and G2 and the older G6 model, from ota_lin's admittances y,
+    gm6 in S as a magnitude and extra admittances on V1, V2."""
+    if not gm6 >= 0:
+        raise LoopError(f"gm6 = {gm6:g} S must be a magnitude, zero or more")
+    a = lin_nodes(y, extra)
+    m = y.matrix
+    inp, out = (admittance.PINS.index(pin) for pin in ("inp", "out"))
+    scale = gm6 / abs(m[out, inp])
+    a[1, 1] += scale * (m[out, inp] + m[out, out])
+    return a
+
+
+def drawn(capacitance, y, g6=None):
+    """Cx1 and Cx2 in F that make each node hold capacitance with every pin on it at y's frequency,
+    ota_lin's and, when given, ota_g6's, as the design point counts the pins inside C. The
+    imaginary part of ota_g6's Y21 is a capacitance on V2 like the others."""
     omega = 2 * math.pi * y.frequency
-    pins = (y.matrix[inn, inn] + y.matrix[out, out], y.matrix[out, out] + y.matrix[inp, inp])
-    found = tuple(capacitance - value.imag / omega for value in pins)
+    if g6 is not None and abs(g6.frequency - y.frequency) > 1e-9 * y.frequency:
+        raise LoopError(f"ota_lin at {y.frequency:g} Hz and ota_g6 at {g6.frequency:g} Hz")
+    a = core_nodes(y, g6)
+    found = tuple(capacitance - a[node, node].imag / omega for node in range(2))
     if min(found) <= 0:
         raise LoopError(f"the pins alone exceed C = {capacitance:g} F")
     return found

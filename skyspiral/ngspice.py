@@ -15,15 +15,16 @@ class NgspiceError(RuntimeError):
     """ngspice exited with an error, printed one, or did not finish."""
 
 
-def run(text, folder, deck="run.sp"):
+def run(text, folder, deck="run.sp", prefix=()):
     """Writes text to folder/deck, runs it with the kit set, and returns what ngspice printed.
+    prefix goes before the command, such as ("taskset", "-c", "2").
 
     A non-zero exit and a printed line that begins with "error" both fail, naming the first."""
     folder = Path(folder)
     (folder / deck).write_text(text)
     environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+        result = subprocess.run([*prefix, "ngspice", "-b", deck], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise NgspiceError(f"ngspice did not finish {folder / deck} within {TIMEOUT_S} s") from None

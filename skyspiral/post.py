@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import admittance
+from skyspiral import admittance, g6loop
 from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
                                thermal_voltage, value_at_zero, zero_crossing)
@@ -96,7 +96,11 @@ def ota_lin_ac():
     return admittance.figures(measurement)
 
 
-BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac}
+def ota_g6_loop():
+    return g6loop.post(run_folder())
+
+
+BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac, "ota_g6_loop": ota_g6_loop}
 
 
 def main(argv=None):

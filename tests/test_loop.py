@@ -185,3 +185,61 @@ def test_command_at_tt(capsys):
     assert len(lines) == 3
     assert lines[1].startswith("gm6 ") and "for sigma_eff -0.5" in lines[1]
     assert lines[2].startswith("gm6 8 uS: sigma_eff ")
+
+
+# ota_g6 in the loop
+
+def g6(gm6, c_inp=0.0, c_out=0.0, inn_out=0.0, frequency=F0):
+    """A three-pin ota_g6 with real gm6, pin capacitances and a transadmittance from INN to OUT."""
+    omega = 2 * math.pi * frequency
+    matrix = np.array([[1j * omega * c_inp, 0, 0], [0, 0, 0], [-gm6, inn_out, 1j * omega * c_out]], complex)
+    return Admittances(frequency=frequency, level=0.0, matrix=matrix, out_current=0.0)
+
+
+def two_gm(gm1, gm2):
+    """ota_lin as G1 with Y(OUT, INN) = gm1 and as G2 with Y(OUT, INP) = gm2."""
+    matrix = np.array([[0, 0, 0], [0, 0, 0], [gm2, gm1, 0]], complex)
+    return Admittances(frequency=F0, level=0.0, matrix=matrix, out_current=0.0)
+
+
+@pytest.mark.parametrize("gm1, gm2, gm6, c1, c2", [
+    (G, -G, 0.4 * G, C, C),
+    (1.1 * G, -0.9 * G, 0.35 * G, 1.2 * C, 0.9 * C),
+])
+def test_ota_g6_in_the_loop_gives_the_closed_forms(gm1, gm2, gm6, c1, c2):
+    # INP and OUT of G6 on V2 make its Y21 a conductance of -gm6 there
+    found = loop.spiral(constant(loop.core_nodes(two_gm(gm1, gm2), g6(gm6))), c1, c2, F0)
+    assert found.omega0 == pytest.approx(math.sqrt(gm1 * -gm2 / (c1 * c2)), rel=1e-9)
+    assert found.sigma == pytest.approx(-gm6 / (2 * math.sqrt(gm1 * -gm2 * c2 / c1)), rel=1e-9)
+
+
+def test_ota_g6_loads_v2_with_its_inp_and_out_entries_alone():
+    y = ota(G, 0.0, 0.0)
+    a = loop.core_nodes(y, g6(0.4 * G, c_inp=60e-15, c_out=20e-15, inn_out=0.4 * G))
+    bare = loop.core_nodes(y)
+    omega = 2 * math.pi * F0
+    assert a[1, 1] - bare[1, 1] == pytest.approx(-0.4 * G + 1j * omega * 80e-15)
+    assert (a[0, 0], a[0, 1], a[1, 0]) == pytest.approx((bare[0, 0], bare[0, 1], bare[1, 0]))
+
+
+def test_drawn_cx_holds_c_with_every_pin_of_both_cells():
+    y = ota(G, 0.0, 0.0, c_pin=60e-15)
+    lagging = g6(0.4 * G, c_inp=50e-15, c_out=20e-15)
+    # a lag of gm6 is a capacitance on V2 too
+    lagging.matrix[2, 0] += 1j * 2 * math.pi * F0 * 100e-15
+    c1, c2 = loop.drawn(C, y, lagging)
+    assert (c1, c2) == pytest.approx((C - 60e-15, C - 60e-15 - 50e-15 - 20e-15 - 100e-15))
+
+    def matrix_at(frequency):
+        cell = g6(0.4 * G, c_inp=50e-15, c_out=20e-15, frequency=frequency)
+        cell.matrix[2, 0] += 1j * 2 * math.pi * frequency * 100e-15
+        return loop.core_nodes(ota(G, 0.0, 0.0, c_pin=60e-15, frequency=frequency), cell)
+
+    found = loop.spiral(matrix_at, c1, c2, F0)
+    assert found.omega0 == pytest.approx(G / C, rel=1e-6)
+    assert found.sigma == pytest.approx(-0.2, rel=1e-5)
+
+
+def test_drawn_cx_of_cells_at_two_frequencies_fails():
+    with pytest.raises(LoopError, match="ota_g6 at"):
+        loop.drawn(C, ota(G, 0.0, 0.0), g6(0.4 * G, frequency=1.01 * F0))
