@@ -88,7 +88,7 @@ headroom:
 # gm, go, pins and wiring, sigma_eff, omega0 and gm6 of the sized core at every corner from AC
 # runs of the extracted ota_lin of the last sign-off run, with the core's supply current by branch
 budget:
-	$(PYTHON) -m skyspiral.budget --netlist build/signoff/chaos_core/netlists/ota_lin.spice -o doc/ota_lin_budget.rst --toml design/budget.toml
+	$(PYTHON) -m skyspiral.budget --netlist build/signoff/chaos_core/netlists/ota_lin.spice --g6 build/signoff/chaos_core/netlists/ota_g6.spice -o doc/ota_lin_budget.rst --toml design/budget.toml
 
 # lead, G6 range, trim step and X_L offset budget from the Python map with delays and lead,
 # into doc/trim_reach.rst and design/trim.toml (about 12 minutes on 3 workers)

@@ -46,8 +46,9 @@ LIN_COLUMNS = ("frequency", *CURRENTS)
 G6_COLUMNS = ("frequency", "code", *CURRENTS)
 TRIM_COLUMNS = ("trim3", "trim2", "trim1", "trim0")
 
-# widths of [ota_g6] that the doubled fault scales
-WIDTHS = ("pair_w", "tail_w", "switch_w", "mirror_w", "deg_w")
+# widths of [ota_g6] that the doubled fault scales (pair, tail and trim devices, rppd), and those it keeps
+WIDTHS = ("pair_w", "tail_w", "switch_w", "deg_w")
+KEPT = ("mirror_w",)
 
 # wrdata prints nine digits
 LEVEL_TOLERANCE = 1e-6
@@ -381,11 +382,13 @@ def post(folder):
 # an ota_g6 with every width doubled
 
 def doubled_netlist(text, table, source="cells/ota_g6.spice"):
-    """The sized ota_g6 netlist with every width of [ota_g6] doubled. The netlister is not used,
-    because the doubled mirror (13.78 um) is wider than the kit allows one device."""
-    widths = {}
+    """The sized ota_g6 netlist with the widths of the pair, the tail and trim devices and the rppd
+    doubled, the mirror kept, as the planted fault G6 width doubled draws it."""
+    widths, kept = {}, {}
     for key in WIDTHS:
         widths.setdefault(number(table, key, "[ota_g6] "), []).append(key)
+    for key in KEPT:
+        kept.setdefault(number(table, key, "[ota_g6] "), []).append(key)
     lines, seen = [], set()
     for line in text.splitlines():
         fields = line.split()
@@ -400,15 +403,20 @@ def doubled_netlist(text, table, source="cells/ota_g6.spice"):
         except kit.KitError:
             raise LoopBenchError(f"{source}: {fields[0]} has the width {fields[found[0]]!r}") from None
         match = [width for width in widths if abs(width - value) <= 1e-9 * width]
-        if not match:
+        same = [width for width in kept if abs(width - value) <= 1e-9 * width]
+        if not match and not same:
             raise LoopBenchError(f"{source}: {fields[0]} is {value:g} um wide, no width of [ota_g6]")
-        seen.update(widths[match[0]])
-        fields[found[0]] = f"w={spice_number(2 * match[0], 'u')}"
+        if match:
+            seen.update(widths[match[0]])
+            fields[found[0]] = f"w={spice_number(2 * match[0], 'u')}"
+        else:
+            seen.update(kept[same[0]])
         lines.append(" ".join(fields))
-    missing = [key for key in WIDTHS if key not in seen]
+    missing = [key for key in WIDTHS + KEPT if key not in seen]
     if missing:
         raise LoopBenchError(f"{source}: no device takes {', '.join(missing)}")
-    head = f"* {source} with every width of [ota_g6] doubled, by skyspiral.g6loop; a fault, never a cell"
+    head = (f"* {source} with the widths of {', '.join(WIDTHS)} doubled, by skyspiral.g6loop; "
+            "a fault, never a cell")
     return "\n".join([head, *lines]) + "\n"
 
 

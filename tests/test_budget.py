@@ -51,6 +51,38 @@ def test_target_outside_the_loop_fails(typical):
         budget.corner_budget(budget.NETLIST, spec.corners()["tt"], typical.bare.sigma / 2)
 
 
+def test_centring_scale_in_both_directions(monkeypatch):
+    # a loop whose sigma_eff falls with the scale: the scale found puts the mean of the ends at the target
+    class Held:
+        def at(self, frequency):
+            return None
+
+    class Run:
+        lin = Held()
+        g6 = {0: Held(), 8: Held(), 15: Held()}
+
+    def fake(run, scale, cx, frequency):
+        class Spiral:
+            def __init__(self, sigma):
+                self.sigma = sigma
+        return {0: Spiral(-0.1 * scale), 8: Spiral(-0.15 * scale), 15: Spiral(-0.2 * scale)}
+
+    monkeypatch.setattr(budget, "g6_spirals", fake)
+    monkeypatch.setattr(budget, "scaled", lambda admittances, scale: admittances)
+    monkeypatch.setattr(loop, "drawn", lambda *arguments: (1e-12, 1e-12))
+    for target, expected in ((-0.15, 1.0), (-0.3, 2.0), (-0.075, 0.5)):
+        scale, _ = budget.centring_scale(Run, target, 2e-12, 1.9e6, 8)
+        assert scale == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(BudgetError, match="no scale of ota_g6"):
+        budget.centring_scale(Run, -0.9, 2e-12, 1.9e6, 8)
+
+
+def test_share_scales_the_sized_middle():
+    table = budget.read_table(budget.ROOT / budget.SIZES, "ota_g6_target")
+    gm1 = budget.read_table(budget.ROOT / budget.SIZES, "ota_lin_target")["gm_us"]
+    assert budget.g6_share(1.1) == pytest.approx(1.1 * table["gm_middle_us"] / gm1)
+
+
 def test_command_fails_with_one_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "skyspiral.budget", "--netlist", str(tmp_path / "none.spice"),
                              "-o", str(tmp_path / "b.rst"), "--toml", str(tmp_path / "b.toml")],
@@ -63,7 +95,7 @@ def test_supply_by_hand_at_tt():
     cell = sizer.size_ota_lin(sizer.choices(), design_point(ROOT / sizer.CHOICES))
     point = design_point(ROOT / sizer.CHOICES)
     predictions = sizer.predict(cell, spec.read()["corner"])
-    branches = {branch.name: branch for branch in budget.supply(cell, predictions, point, 0.5)}
+    branches = {branch.name: branch for branch in budget.supply(cell, predictions, point, budget.g6_currents())}
     g = 2 * math.pi * point.f0 * point.capacitance
     assert branches["G1 and G2"].currents["tt"] == pytest.approx(4 * 0.15 * g)
     # F1 + F2 = (1 + 1.35) g U, eq. (10.5.36)
@@ -72,4 +104,7 @@ def test_supply_by_hand_at_tt():
     shift = branches["shift currents"].currents
     assert (shift["ss_hot"] < shift["tt"]) == (predictions[1].resistance > predictions[0].resistance)
     assert branches["bias core and start-up"].currents["ss_hot"] > branches["bias core and start-up"].currents["tt"]
+    # ota_g6 at code 8: 14 units of the tail and one in its VBN diode
+    unit = 1e-6 * budget.read_table(budget.ROOT / budget.SIZES, "ota_g6")["unit_current_ua"]
+    assert branches["G6 at code 8 with its VBN diode"].currents["tt"] == pytest.approx(15 * unit, rel=1e-4)
 

@@ -332,19 +332,22 @@ def test_committed_include_is_current():
 
 # the doubled fault
 
-def test_doubled_netlist_doubles_every_width():
+def test_doubled_netlist_doubles_the_widths_of_the_fault():
     table = read_table(SIZES, "ota_g6")
     text = g6loop.doubled_netlist(g6loop.G6_NETLIST.read_text(), table)
     devices = [line.split() for line in text.splitlines() if line[:1] == "X"]
     original = [line.split() for line in g6loop.G6_NETLIST.read_text().splitlines() if line[:1] == "X"]
     assert len(devices) == len(original)
+    mirror = table["mirror_w"]
     for new, old in zip(devices, original):
         width = next(field for field in old if field.startswith("w="))
         doubled = next(field for field in new if field.startswith("w="))
-        assert float(doubled[2:-1]) == pytest.approx(2 * float(width[2:-1]))
+        # the fault keeps the mirror
+        factor = 1 if float(width[2:-1]) == pytest.approx(mirror) else 2
+        assert float(doubled[2:-1]) == pytest.approx(factor * float(width[2:-1]))
         assert [field for field in new if not field.startswith("w=")] == [field for field in old if not field.startswith("w=")]
     assert {float(field[2:-1]) for line in devices for field in line if field.startswith("w=")} == \
-        {2 * table[key] for key in g6loop.WIDTHS}
+        {2 * table[key] for key in g6loop.WIDTHS} | {mirror}
 
 
 def test_doubled_netlist_of_a_stranger_fails():
