@@ -61,7 +61,7 @@ benches: bench-bias bench-ac
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
+build/gds/%.gds: layout/%.py layout/primitives.py layout/common.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
 	$(PYTHON) -m layout.$* -o $@
 
 check-layout: layout

@@ -39,6 +39,7 @@ GATE_TO_CONT = rule("Cnt.f") + 0.03  # S/D contact to gate edge
 OUTER_SD = 0.40              # S/D length at the ends of a device
 INNER_SD = CONT + 2 * GATE_TO_CONT
 HEAD_GAP = PSD_OVER_PFET_GATE + 0.04  # Activ edge to gate contact, clear of the pfet's pSD
+HEAD_REACH = HEAD_GAP + CONT + POLY_OVER_CONT  # Activ edge to the far edge of a gate head
 MIN_STRIP = 0.36             # a via with its endcaps, and above M1.d
 TAP_OVER_CONT = 0.10
 TAP_WIDTH = CONT + 2 * TAP_OVER_CONT
@@ -47,6 +48,7 @@ RING_PITCH = CONT_PITCH + 0.02  # ring contact centres
 PLUS_OVER_TAP = 0.10         # pSD around P+ taps, above pSD.c1 and Cnt.g2
 TRACK = 0.30                 # Metal2 and Metal3 wires
 PAD = 0.40                   # intermediate via landing, above M2.d and M3.d
+VIA_REACH = max(size for _, size in VIAS.values()) / 2 + VIA_ENDCAP  # wire end beyond a via centre
 
 # narrowest Activ and rppd poly that hold a contact
 CONTACTED_ACTIV = CONT + 2 * ACTIV_OVER_CONT
@@ -109,6 +111,58 @@ class Mos:
     drains: list = field(default_factory=list)
 
 
+def _strips(paint, columns, y, w):
+    """Contacted M1 strips over the S/D regions at the given contact columns, left to right."""
+    rows = fit(y + ACTIV_OVER_CONT, y + w - ACTIV_OVER_CONT, CONT, CONT_PITCH)
+    low, high = rows[0] - M1_ENDCAP, rows[-1] + CONT + M1_ENDCAP
+    if high - low < MIN_STRIP:
+        middle = (low + high) / 2
+        low, high = middle - MIN_STRIP / 2, middle + MIN_STRIP / 2
+    strips = []
+    for column in columns:
+        for row in rows:
+            paint.box("Cont", column, row, column + CONT, row + CONT)
+        strips.append(paint.box("Metal1", column - M1_ENDCAP, low, column + CONT + M1_ENDCAP, high))
+    return strips
+
+
+def _head_rows(y, w, gate):
+    """Near and far edge of the gate contacts and of the poly head above or below an Activ."""
+    if gate not in ("top", "bottom"):
+        raise ValueError(f"gate side must be top or bottom, not {gate!r}")
+    sign = 1 if gate == "top" else -1
+    edge = y + w if gate == "top" else y
+    cut_near = edge + sign * HEAD_GAP
+    cut_far = cut_near + sign * CONT
+    return sign, cut_near, cut_far, cut_near - sign * POLY_OVER_CONT, cut_far + sign * POLY_OVER_CONT
+
+
+def _finger(paint, start, l, y, w, gate):
+    """One gate finger across the Activ, reaching its head or, with gate None, the endcaps only."""
+    if gate is None:
+        paint.box("GatPoly", start, y - GATE_ENDCAP, start + l, y + w + GATE_ENDCAP)
+        return
+    head_far = _head_rows(y, w, gate)[4]
+    if gate == "top":
+        paint.box("GatPoly", start, y - GATE_ENDCAP, start + l, head_far)
+    else:
+        paint.box("GatPoly", start, head_far, start + l, y + w + GATE_ENDCAP)
+
+
+def _head(paint, left, right, y, w, gate):
+    """A contacted poly head over [left, right] beside the Activ. Returns its Metal1 pad."""
+    sign, cut_near, cut_far, head_near, head_far = _head_rows(y, w, gate)
+    if right - left < CONTACTED_POLY:
+        middle = (left + right) / 2
+        left = middle - CONT / 2 - POLY_OVER_CONT
+        right = middle + CONT / 2 + POLY_OVER_CONT
+    paint.box("GatPoly", left, head_near, right, head_far)
+    for column in fit(left + POLY_OVER_CONT, right - POLY_OVER_CONT, CONT, CONT_PITCH):
+        paint.box("Cont", column, cut_near, column + CONT, cut_far)
+    return paint.box("Metal1", left + POLY_OVER_CONT - M1_ENDCAP, cut_near - sign * M1_ENDCAP,
+                     right - POLY_OVER_CONT + M1_ENDCAP, cut_far + sign * M1_ENDCAP)
+
+
 def mos(paint, kind, w, l, x, y, fingers=1, gate="top", flip=False, name=""):
     """One sg13_lv_nmos (kind "n") or sg13_lv_pmos (kind "p") with its Activ at (x, y).
 
@@ -128,42 +182,16 @@ def mos(paint, kind, w, l, x, y, fingers=1, gate="top", flip=False, name=""):
     columns = [x + OUTER_SD - GATE_TO_CONT - CONT]
     columns += [start + l + GATE_TO_CONT for start in gates[:-1]]
     columns.append(x + length - OUTER_SD + GATE_TO_CONT)
-    rows = fit(y + ACTIV_OVER_CONT, y + w - ACTIV_OVER_CONT, CONT, CONT_PITCH)
 
     # source and drain strips
     sources, drains = [], []
-    low, high = rows[0] - M1_ENDCAP, rows[-1] + CONT + M1_ENDCAP
-    if high - low < MIN_STRIP:
-        middle = (low + high) / 2
-        low, high = middle - MIN_STRIP / 2, middle + MIN_STRIP / 2
-    for index, column in enumerate(columns):
-        for row in rows:
-            paint.box("Cont", column, row, column + CONT, row + CONT)
-        strip = paint.box("Metal1", column - M1_ENDCAP, low, column + CONT + M1_ENDCAP, high)
+    for index, strip in enumerate(_strips(paint, columns, y, w)):
         (drains if (index % 2 == 1) != flip else sources).append(strip)
 
     # gate fingers and head
-    sign = 1 if gate == "top" else -1
-    edge = y + w if gate == "top" else y
-    cut_near = edge + sign * HEAD_GAP
-    cut_far = cut_near + sign * CONT
-    head_near = cut_near - sign * POLY_OVER_CONT
-    head_far = cut_far + sign * POLY_OVER_CONT
     for start in gates:
-        if gate == "top":
-            paint.box("GatPoly", start, y - GATE_ENDCAP, start + l, head_far)
-        else:
-            paint.box("GatPoly", start, head_far, start + l, y + w + GATE_ENDCAP)
-    head_left, head_right = gates[0], gates[-1] + l
-    if head_right - head_left < CONTACTED_POLY:
-        middle = (head_left + head_right) / 2
-        head_left = middle - CONT / 2 - POLY_OVER_CONT
-        head_right = middle + CONT / 2 + POLY_OVER_CONT
-    paint.box("GatPoly", head_left, head_near, head_right, head_far)
-    for column in fit(head_left + POLY_OVER_CONT, head_right - POLY_OVER_CONT, CONT, CONT_PITCH):
-        paint.box("Cont", column, cut_near, column + CONT, cut_far)
-    pad = paint.box("Metal1", head_left + POLY_OVER_CONT - M1_ENDCAP, cut_near - sign * M1_ENDCAP,
-                    head_right - POLY_OVER_CONT + M1_ENDCAP, cut_far + sign * M1_ENDCAP)
+        _finger(paint, start, l, y, w, gate)
+    pad = _head(paint, gates[0], gates[-1] + l, y, w, gate)
 
     if kind == "p":
         paint.box("pSD", x - PSD_OVER_PFET_GATE, y - PSD_OVER_PFET_GATE,
@@ -171,6 +199,47 @@ def mos(paint, kind, w, l, x, y, fingers=1, gate="top", flip=False, name=""):
     if name:
         paint.text("TEXT", name, (x + x + length) / 2, y + w / 2)
     return Mos(name, kind, w, l, fingers, activ, pad, sources, drains)
+
+
+@dataclass
+class Stack:
+    name: str
+    w: float
+    lengths: list
+    activ: db.DBox
+    gates: list
+    pads: list
+    strips: list
+
+
+def series(paint, w, lengths, x, y, heads, name=""):
+    """sg13_lv_nmos devices in series on one Activ at (x, y), one gate for each length.
+
+    Every S/D region between and beside the gates is contacted. heads gives the
+    side of each gate's own contact head, "top" or "bottom", or None for a gate
+    that the caller contacts.
+    """
+    if len(heads) != len(lengths):
+        raise ValueError("series needs one head side for each gate")
+    length = 2 * OUTER_SD + sum(lengths) + (len(lengths) - 1) * INNER_SD
+    activ = paint.box("Activ", x, y, x + length, y + w)
+
+    gates, start = [], x + OUTER_SD
+    for l in lengths:
+        gates.append(snap(start))
+        start += l + INNER_SD
+    columns = [x + OUTER_SD - GATE_TO_CONT - CONT]
+    columns += [gate + l + GATE_TO_CONT for gate, l in zip(gates[:-1], lengths[:-1])]
+    columns.append(x + length - OUTER_SD + GATE_TO_CONT)
+    strips = _strips(paint, columns, y, w)
+
+    pads = []
+    for gate, l, side in zip(gates, lengths, heads):
+        _finger(paint, gate, l, y, w, side)
+        pads.append(None if side is None else _head(paint, gate, gate + l, y, w, side))
+    if name:
+        paint.text("TEXT", name, x + length / 2, y + w / 2)
+    return Stack(name, w, list(lengths), activ, gates, pads, strips)
 
 
 def dummy_mos(paint, kind, w, l, x, y, fingers=1, gate="top", name="dummy"):
@@ -309,12 +378,11 @@ def via(paint, x, y, low=1, high=2):
 
 def wire(paint, level, x1, y1, x2, y2, width=TRACK):
     """A straight Metal(level) wire between two via centres, reaching past each by a via endcap."""
-    reach = max(size for _, size in VIAS.values()) / 2 + VIA_ENDCAP
     half = width / 2
     if abs(y1 - y2) < 1e-9:
-        return paint.box(f"Metal{level}", min(x1, x2) - reach, y1 - half, max(x1, x2) + reach, y1 + half)
+        return paint.box(f"Metal{level}", min(x1, x2) - VIA_REACH, y1 - half, max(x1, x2) + VIA_REACH, y1 + half)
     if abs(x1 - x2) < 1e-9:
-        return paint.box(f"Metal{level}", x1 - half, min(y1, y2) - reach, x1 + half, max(y1, y2) + reach)
+        return paint.box(f"Metal{level}", x1 - half, min(y1, y2) - VIA_REACH, x1 + half, max(y1, y2) + VIA_REACH)
     raise ValueError("wires are horizontal or vertical")
 
 
