@@ -44,6 +44,8 @@ class Group:
     sides: list
     select: dict
     split: str
+    unit_area: bool
+    rows: str
 
 
 @dataclass
@@ -64,6 +66,7 @@ class Mos:
     centre: tuple
     axis: int
     row: int = -1
+    cross_row: int = -1
 
     @property
     def dummy(self):
@@ -131,7 +134,7 @@ def parse_selector(table, ports, where):
 
 
 def parse_group(table, ports, where):
-    check_keys(table, {"name", "device", "sides", "select", "split"}, where)
+    check_keys(table, {"name", "device", "sides", "select", "split", "unit_area", "rows"}, where)
     name = table.get("name")
     if not isinstance(name, str) or not name:
         raise ConfigError(f"{where} needs a name")
@@ -151,7 +154,13 @@ def parse_group(table, ports, where):
         if not isinstance(sides, list) or len(sides) < 2:
             raise ConfigError(f"{where} needs two sides or more, or split")
         sides = [parse_selector(side, ports, f"{where}.sides[{index}]") for index, side in enumerate(sides)]
-    return Group(name, device, sides, select, split)
+    unit_area = table.get("unit_area", False)
+    if not isinstance(unit_area, bool):
+        raise ConfigError(f"{where}.unit_area must be true or false")
+    rows = table.get("rows", "along")
+    if rows not in ("along", "across"):
+        raise ConfigError(f"{where}.rows must be along or across")
+    return Group(name, device, sides, select, split, unit_area, rows)
 
 
 def load_config(path):
@@ -348,19 +357,25 @@ def extract(layout, cell):
 
 
 def assign_rows(devices):
-    # a row is a run of same-kind gates whose spans across the row overlap
-    row = 0
+    # a row is a run of same-kind gates whose spans across the row overlap; units placed
+    # side by side across the channel form a cross row, whose gates overlap along it
+    number_runs(devices, across, "row")
+    number_runs(devices, along, "cross_row")
+
+
+def number_runs(devices, span, attribute):
+    run = 0
     for kind, axis in {(device.kind, device.axis) for device in devices}:
         members = [device for device in devices if device.kind == kind and device.axis == axis]
-        members.sort(key=lambda device: across(device)[0])
+        members.sort(key=lambda device: span(device)[0])
         end = None
         for device in members:
-            low, high = across(device)
+            low, high = span(device)
             if end is None or low >= end:
-                row += 1
+                run += 1
                 end = high
             end = max(end, high)
-            device.row = row
+            setattr(device, attribute, run)
 
 
 def across(device):
@@ -495,18 +510,22 @@ class CellCheck:
         except GroupError as error:
             self.report.line(False, f"{title}: {error}")
             return
-        self.check_area(title, sides)
+        self.check_area(title, sides, group.unit_area)
         self.check_centroid(title, sides)
-        self.check_dummies(title, [device for _, members in sides for device in members])
+        self.check_dummies(title, [device for _, members in sides for device in members], group.rows == "across")
 
-    def check_area(self, title, sides):
+    def check_area(self, title, sides, unit_area):
         areas = [sum(device.area for device in members) for _, members in sides]
-        spread = (max(areas) - min(areas)) / max(areas)
         limit = self.limits["area_spread"]
         listing = ", ".join(f"{label} {area:.3f} um2 in {len(members)}"
                             for (label, members), area in zip(sides, areas))
+        # sides of unequal unit counts compare the gate area of every unit instead
+        if unit_area:
+            areas = [device.area for _, members in sides for device in members]
+        spread = (max(areas) - min(areas)) / max(areas)
+        what = "unit area spread" if unit_area else "spread"
         self.report.line(spread <= limit,
-                         f"{title} area: {listing}, spread {100 * spread:.2f}% (limit {100 * limit:.2f}%)")
+                         f"{title} area: {listing}, {what} {100 * spread:.2f}% (limit {100 * limit:.2f}%)")
 
     def check_centroid(self, title, sides):
         centres = []
@@ -526,31 +545,34 @@ class CellCheck:
         text += f"{offset:.3f} um apart (limit {limit:.3f} um)"
         self.report.line(offset <= limit, text)
 
-    def check_dummies(self, title, matched):
+    def check_dummies(self, title, matched, cross=False):
         limit = self.limits["dummy_gap_um"]
         dbu = self.extraction.dbu
         chosen = {id(device) for device in matched}
         problems = []
         widest = 0.0
-        rows = sorted({device.row for device in matched})
+        # a device's place in its row, and where the row lies
+        ahead, beside = (across, along) if cross else (along, across)
+        row_of = (lambda device: device.cross_row) if cross else (lambda device: device.row)
+        rows = sorted({row_of(device) for device in matched})
         for row in rows:
-            members = [device for device in self.extraction.devices if device.row == row]
-            members.sort(key=lambda device: along(device)[0])
-            axis = members[0].axis
-            place = (f"row at {'y' if axis == 0 else 'x'} "
-                     f"{0.5 * dbu * sum(across(members[0])):.2f} um")
+            members = [device for device in self.extraction.devices if row_of(device) == row]
+            members.sort(key=lambda device: ahead(device)[0])
+            horizontal = (members[0].axis == 0) != cross
+            place = (f"row at {'y' if horizontal else 'x'} "
+                     f"{0.5 * dbu * sum(beside(members[0])):.2f} um")
             positions = [index for index, device in enumerate(members) if id(device) in chosen]
             ends = (("low", positions[0], -1), ("high", positions[-1], 1))
             for side, index, step in ends:
                 neighbour = index + step
-                end_name = ("left" if side == "low" else "right") if axis == 0 else \
+                end_name = ("left" if side == "low" else "right") if horizontal else \
                     ("bottom" if side == "low" else "top")
                 if not 0 <= neighbour < len(members):
                     problems.append(f"{place} has no dummy at its {end_name} end")
                     continue
                 other = members[neighbour]
                 first, second = (other, members[index]) if step < 0 else (members[index], other)
-                gap = (along(second)[0] - along(first)[1]) * dbu
+                gap = (ahead(second)[0] - ahead(first)[1]) * dbu
                 if not other.dummy:
                     problems.append(f"{place} ends {end_name} in {other.where()}, which is no dummy")
                 elif gap > limit:

@@ -220,12 +220,114 @@ def test_broken_config_fails(tmp_path):
     assert_fails_only(code, lines, "no port of the cell")
 
 
-# the real ota_lin layout
+# binary groups side by side across the channel
 
-def build_ota_lin(tmp_path):
-    gds = tmp_path / "ota_lin.gds"
-    result = subprocess.run([sys.executable, "-m", "layout.ota_lin", "-o", str(gds)],
-                            capture_output=True, text=True, cwd=ROOT, timeout=600)
+TRIM_CONFIG = SPLIT_CONFIG.replace('split = "drain"', 'split = "drain"\nunit_area = true\nrows = "across"')
+
+
+def trim_case(tokens, gap=0.0):
+    """ota_lin's pair and mirror with a row of trim units on VBN across the channel, in groups of 1, 2 and 4."""
+    case = ota_lin_case(tail="")
+    case.rows.insert(0, layout_cases.Row("nmos", tokens, {
+        "A": layout_cases.Device("VBN", "VSS", "S1", 4.0, 4.0),
+        "B": layout_cases.Device("VBN", "VSS", "S2", 4.0, 4.0),
+        "b": layout_cases.Device("VBN", "VSS", "S2", 3.995, 4.0),
+        "bi": layout_cases.Device("VBN", "VSS", "S2", 3.997, 4.0),
+        "C": layout_cases.Device("VBN", "VSS", "S3", 4.0, 4.0),
+        "D": layout_cases.Device("VSS", "VSS", "VSS", 4.0, 4.0),
+        "_": gap,
+    }, across=True))
+    return case
+
+
+def run_trim(tmp_path, tokens, gap=0.0, config=TRIM_CONFIG):
+    path = tmp_path / "matched.toml"
+    path.write_text(config)
+    return run_check(layout_cases.write(trim_case(tokens, gap), tmp_path / "case.gds"), config=path)
+
+
+def test_binary_groups_across_pass(tmp_path):
+    code, lines = run_trim(tmp_path, "D C B C A C B C D")
+    assert code == 0, "\n".join(lines)
+    for check in ("area", "centroid", "dummies"):
+        assert any(line.startswith(f"PASS ota_lin tail sinks {check}:") for line in lines), check
+    assert figure(lines, "tail sinks area", r"unit area spread ([0-9.]+)%") == 0.0
+
+
+def test_binary_groups_checked_along_fail(tmp_path):
+    config = TRIM_CONFIG.replace('rows = "across"\n', "")
+    code, lines = run_trim(tmp_path, "D C B C A C B C D", config=config)
+    assert_fails_only(code, lines, "tail sinks dummies")
+    assert "no dummy at its bottom end" in failures(lines)[0]
+
+
+def test_binary_groups_without_unit_area_fail(tmp_path):
+    code, lines = run_trim(tmp_path, "D C B C A C B C D", config=TRIM_CONFIG.replace("unit_area = true\n", ""))
+    assert_fails_only(code, lines, "tail sinks area")
+    assert figure(lines, "tail sinks area", r"spread ([0-9.]+)%") == pytest.approx(75.0)
+
+
+def test_unit_area_just_past_limit_fails(tmp_path):
+    code, lines = run_trim(tmp_path, "D C b C A C B C D")
+    assert_fails_only(code, lines, "tail sinks area")
+    assert figure(lines, "tail sinks area", r"unit area spread ([0-9.]+)%") == pytest.approx(0.125, abs=0.01)
+
+
+def test_unit_area_just_inside_limit_passes(tmp_path):
+    code, lines = run_trim(tmp_path, "D C bi C A C B C D")
+    assert code == 0, "\n".join(lines)
+    assert figure(lines, "tail sinks area", r"unit area spread ([0-9.]+)%") == pytest.approx(0.075, abs=0.01)
+
+
+# a gap after the single centre unit moves half of every other group by the gap
+@pytest.mark.parametrize("gap, passes", [(0.11, False), (0.09, True)])
+def test_binary_centroid_at_limit(tmp_path, gap, passes):
+    code, lines = run_trim(tmp_path, "D C B C A _ C B C D", gap=gap)
+    assert figure(lines, "tail sinks centroid", r"([0-9.]+) um apart") == pytest.approx(gap / 2, abs=1e-3)
+    if passes:
+        assert code == 0, "\n".join(lines)
+    else:
+        assert_fails_only(code, lines, "tail sinks centroid")
+
+
+# units across are 1.5 um apart, so a gap of 1.5 um more puts the dummy at the limit
+@pytest.mark.parametrize("gap, passes", [(1.51, False), (1.49, True)])
+def test_dummy_across_at_limit(tmp_path, gap, passes):
+    code, lines = run_trim(tmp_path, "D _ C B C A C B C D", gap=gap)
+    if passes:
+        assert code == 0, "\n".join(lines)
+    else:
+        assert_fails_only(code, lines, "tail sinks dummies")
+        assert "left dummy 3.01 um away" in failures(lines)[0]
+
+
+def test_missing_dummy_across_fails(tmp_path):
+    code, lines = run_trim(tmp_path, "D C B C A C B C")
+    assert_fails_only(code, lines, "tail sinks dummies")
+    assert "no dummy at its right end" in failures(lines)[0]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("unit_area = true", 'unit_area = "yes"', "unit_area must be true or false"),
+    ("unit_area = true", "unit_area = 1", "unit_area must be true or false"),
+    ("unit_area = true", "unit_areas = true", "unknown keys unit_areas"),
+    ('rows = "across"', 'rows = "sideways"', "rows must be along or across"),
+    ('rows = "across"', "rows = true", "rows must be along or across"),
+])
+def test_bad_trim_config_fails(tmp_path, old, new, message):
+    assert old in TRIM_CONFIG
+    code, lines = run_trim(tmp_path, "D C B C A C B C D", config=TRIM_CONFIG.replace(old, new))
+    assert_fails_only(code, lines, message)
+
+
+# the real layouts
+
+def build_layout(tmp_path, cell="ota_lin", sizes=None):
+    gds = tmp_path / f"{cell}.gds"
+    command = [sys.executable, "-m", f"layout.{cell}", "-o", str(gds)]
+    if sizes is not None:
+        command += ["--sizes", str(sizes)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert gds.is_file()
     return gds
@@ -256,12 +358,13 @@ def remove_ring(source, target):
 
 
 def test_ota_lin_layout_passes(tmp_path):
-    code, lines = run_check(build_ota_lin(tmp_path))
+    code, lines = run_check(build_layout(tmp_path))
     assert code == 0, "\n".join(lines)
     assert lines[-1] == "LAYOUT CHECK PASS"
 
 
 def test_ota_lin_without_ring_fails(tmp_path):
-    gds = remove_ring(build_ota_lin(tmp_path), tmp_path / "ota_lin_no_ring.gds")
+    gds = remove_ring(build_layout(tmp_path), tmp_path / "ota_lin_no_ring.gds")
     code, lines = run_check(gds)
     assert_fails_only(code, lines, "guard ring")
+

@@ -1,6 +1,8 @@
 # Crude layouts for tests/test_layout_check.py, with no regard for DRC.
 # Each terminal climbs on its own Metal2 column to its net's Metal1 track above
-# the rows, so the rows are staggered in x to keep the columns apart.
+# the rows, so the rows are staggered in x to keep the columns apart. A row
+# drawn across has its devices side by side across the channel, and a number
+# among a row's entries leaves that much empty space.
 
 from dataclasses import dataclass, field
 
@@ -23,6 +25,7 @@ SD_LENGTH = 0.8
 ISLAND_SPACE = 0.6
 ROW_SPACE = 3.0
 TRACK_PITCH = 1.0
+GATE_REACH = 0.9
 
 
 @dataclass
@@ -39,6 +42,7 @@ class Row:
     kind: str
     tokens: str
     devices: dict
+    across: bool = False
 
 
 @dataclass
@@ -110,6 +114,19 @@ class Drawing:
             self.box(PSD, x - 0.2, y - 0.2, right + 0.2, y + device.w + 0.2)
         return right + ISLAND_SPACE
 
+    def device_across(self, kind, device, x, y):
+        # channel along y, source below, drain above, gate contact to the right
+        top = y + 2 * SD_LENGTH + device.l
+        gate_y = y + SD_LENGTH + device.l / 2
+        self.box(ACTIV, x, y, x + device.w, top)
+        self.box(GATPOLY, x - 0.2, y + SD_LENGTH, x + device.w + GATE_REACH, y + SD_LENGTH + device.l)
+        self.terminal(device.left, x + device.w / 4, y + SD_LENGTH / 2)
+        self.terminal(device.right, x + 3 * device.w / 4, top - SD_LENGTH / 2)
+        self.terminal(device.gate, x + device.w + GATE_REACH - 0.3, gate_y)
+        if kind == "pmos":
+            self.box(PSD, x - 0.2, y - 0.2, x + device.w + 0.2, top + 0.2)
+        return x + device.w + GATE_REACH + ISLAND_SPACE
+
     def ring(self, x1, y1, x2, y2, gap, contacts):
         width = 0.6
         pieces = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2)]
@@ -139,10 +156,17 @@ def draw(case):
     x = 0.0
     y = 0.0
     for row in case.rows:
-        height = max(row.devices[token].w for token in row.tokens.split())
+        entries = [row.devices[token] for token in row.tokens.split()]
+        devices = [entry for entry in entries if isinstance(entry, Device)]
+        height = max(2 * SD_LENGTH + device.l if row.across else device.w for device in devices)
         start = x
-        for token in row.tokens.split():
-            x = drawing.device(row.kind, row.devices[token], x, y)
+        for entry in entries:
+            if not isinstance(entry, Device):
+                x += entry
+            elif row.across:
+                x = drawing.device_across(row.kind, entry, x, y)
+            else:
+                x = drawing.device(row.kind, entry, x, y)
         if row.kind == "pmos":
             drawing.box(NWELL, start - 1.0, y - 1.0, x + 0.4, y + height + 1.5)
         y += height + ROW_SPACE
