@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CELLS := ota_lin ota_g6
-DRAWN := ota_lin
+DRAWN := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 

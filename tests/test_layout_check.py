@@ -8,7 +8,9 @@ import pytest
 
 from cases import layout_cases
 from cases.layout_cases import ota_lin_case
+from conftest import edit_table
 from skyspiral.kit import layer
+from skyspiral.sizes import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -368,3 +370,29 @@ def test_ota_lin_without_ring_fails(tmp_path):
     code, lines = run_check(gds)
     assert_fails_only(code, lines, "guard ring")
 
+
+def test_ota_g6_layout_passes(tmp_path):
+    code, lines = run_check(build_layout(tmp_path, "ota_g6"))
+    assert code == 0, "\n".join(lines)
+    for group in ("input pair", "pmos mirror", "tail units", "tail switches"):
+        assert any(line.startswith(f"PASS ota_g6 {group} centroid:") and "0.000 um apart" in line
+                   for line in lines), group
+
+
+# the planted fault doubles every width of ota_g6 but the mirror's, which the kit caps at 10 um
+def test_ota_g6_with_doubled_widths_passes(tmp_path):
+    path = ROOT / "design" / "sizes.toml"
+    table, text = read_table(path, "ota_g6"), path.read_text()
+    for key in ("pair_w", "tail_w", "switch_w", "deg_w"):
+        text, found = edit_table(text, "ota_g6", rf"^{key}\s*=.*$", f"{key} = {round(2 * table[key], 6)}")
+        assert found == 1
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(text)
+    code, lines = run_check(build_layout(tmp_path, "ota_g6", sizes))
+    assert code == 0, "\n".join(lines)
+
+
+def test_ota_g6_without_ring_fails(tmp_path):
+    gds = remove_ring(build_layout(tmp_path, "ota_g6"), tmp_path / "ota_g6_no_ring.gds")
+    code, lines = run_check(gds)
+    assert_fails_only(code, lines, "guard ring")
