@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CELLS := ota_lin ota_g6
-DRAWN := ota_lin
+DRAWN := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
@@ -69,7 +69,7 @@ benches: bench-bias bench-ac bench-g6-loop
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/primitives.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
+build/gds/%.gds: layout/%.py layout/primitives.py layout/common.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
 	$(PYTHON) -m layout.$* -o $@
 
 check-layout: layout
