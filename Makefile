@@ -4,7 +4,7 @@ DRAWN := ota_lin
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing clean
 
 all: netlist layout
 
@@ -53,10 +53,18 @@ bench-ac: build/benches/ota_lin_ac.spi
 build/benches/ota_lin_ac.spi: design/choices.toml skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.admittance include -o $@
 
+# the ota_g6 bench's include: the VBN and VR stand-ins, the trim levels of the sizer's codes and the sweep,
+# from design/sizes.toml, benches/benches.toml and the attractor's swing
+bench-g6: build/benches/ota_g6_bias.spi
+
+build/benches/ota_g6_bias.spi: design/sizes.toml design/choices.toml benches/benches.toml skyspiral/g6bench.py skyspiral/bench.py skyspiral/trim.py skyspiral/sizer.py skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.g6bench -o $@
+
 # refresh the committed includes
-benches: bench-bias bench-ac
+benches: bench-bias bench-ac bench-g6
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
 	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
+	cp build/benches/ota_g6_bias.spi benches/ota_g6_bias.spi
 
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -87,7 +95,7 @@ budget:
 trim-reach:
 	$(PYTHON) -m skyspiral.trimreach -o doc/trim_reach.rst
 
-signoff: sizes-build netlist layout bench-bias bench-ac
+signoff: sizes-build netlist layout bench-bias bench-ac bench-g6
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv

@@ -1,4 +1,4 @@
-* ota_lin dc transfer, INN and OUT held at VR
+* ota_lin dc transfer with INN and OUT held at VR, and OUT swept with both inputs at VR
 .include ota_lin_bias.spi
 
 * supplies
@@ -18,6 +18,8 @@ vout out vr 0
 xdut inp inn out vbn vdd 0 ota_lin
 
 .dc vinp {-dc_span} {dc_span} {dc_step}
+.csparam dc_span={dc_span}
+.csparam dc_step={dc_step}
 
 .control
 set num_threads=1
@@ -28,5 +30,13 @@ let vd = v(inp) - v(inn)
 let iout = i(vout)
 let idd = -i(vdd)
 wrdata ota_lin_dc.txt vd iout idd v(vr) v(inn)
+
+* OUT over the same grid, both inputs at VR
+let low = -dc_span
+dc vout $&low $&dc_span $&dc_step
+let vo = v(out) - v(vr)
+let iout = i(vout)
+let vd = v(inp) - v(inn)
+wrdata ota_lin_dc_out.txt vo iout vd v(vr) v(inn)
 .endc
 .end

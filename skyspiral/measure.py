@@ -136,6 +136,15 @@ def slopes(vd, iout):
     return 0.5 * (vd[1:] + vd[:-1]), np.diff(iout) / np.diff(vd)
 
 
+def centre_slope(vd, values):
+    """The slope at vd = 0, interpolated between the slopes at the neighbouring midpoints."""
+    middle, slope = slopes(vd, values)
+    found = float(np.interp(0.0, middle, slope))
+    if found == 0:
+        raise MeasureError("the slope at vd = 0 is zero")
+    return found
+
+
 def value_at_zero(vd, values):
     """values at vd = 0, interpolated linearly."""
     vd, values = _check_sweep(vd, values)

@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import admittance
-from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
+from skyspiral import admittance, g6bench
+from skyspiral.bench import (BenchError, bias, coldest_corner, output_conductance, sizer_error_pct, sizer_gm_us,
+                              sweep, window)
 from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
                                thermal_voltage, value_at_zero, zero_crossing)
 from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
 OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
+OTA_LIN_OUT_FILE = "ota_lin_dc_out.txt"
 # split tails, one sink a side
 TAILS = 2
 
@@ -29,7 +31,7 @@ def run_folder():
 
 
 def ota_lin_dc():
-    cell_bias, settings, linear_window = bias(), sweep(), window()
+    cell_bias, settings, linear_window, predicted_us = bias(), sweep(), window(), sizer_gm_us()
     table = read_wrdata(run_folder() / OTA_LIN_DC_FILE, OTA_LIN_DC_COLUMNS)
     vd, iout, idd = table["vd"], table["iout"], table["idd"]
     vr, inn = table["v(vr)"], table["v(inn)"]
@@ -83,6 +85,11 @@ def ota_lin_dc():
         raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {coldest:g} C, "
                            "so iout or idd is not in A")
 
+    centre_current = value_at_zero(vd, iout)
+    figures["go_us"] = 1e6 * output_conductance(run_folder() / OTA_LIN_OUT_FILE, settings, centre_current,
+                                                found.gm_centre)
+    figures["gm_err_pct"] = sizer_error_pct(figures["gm_us"], predicted_us)
+
     # notes go to stderr so that signoff reads only the figures
     for side, bound in (("positive", found.pos_is_bound), ("negative", found.neg_is_bound)):
         if bound:
@@ -96,7 +103,11 @@ def ota_lin_ac():
     return admittance.figures(measurement)
 
 
-BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac}
+def ota_g6_dc():
+    return g6bench.figures(run_folder())
+
+
+BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac, "ota_g6_dc": ota_g6_dc}
 
 
 def main(argv=None):

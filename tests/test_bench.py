@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from skyspiral import bench
-from skyspiral.bench import BenchError, bias, bias_include, coldest_corner, elements, sweep, window
+from skyspiral.bench import (BenchError, bias, bias_include, coldest_corner, elements, sizer_error_pct, sizer_gm_us,
+                              sweep, window)
 from skyspiral.sizes import SizesError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -150,3 +151,37 @@ def test_elements_refuse_a_missing_include(tmp_path):
     deck.write_text("* nokit dc\n.include nokit_bias.spi\nvdd vdd 0 1\n.end\n")
     with pytest.raises(BenchError, match="no file .*nokit_bias.spi"):
         elements(deck)
+
+
+# the sizer's gm and its error
+
+def test_sizer_gm_of_the_project():
+    with open(ROOT / "design" / "sizes.toml", "rb") as handle:
+        rows = tomllib.load(handle)["ota_lin_corner"]
+    assert sizer_gm_us() == [row["gm_us"] for row in rows if row["name"] == "tt"][0]
+
+
+def test_sizer_gm_among_other_corners():
+    assert sizer_gm_us(CASES / "sizes" / "ota_lin_corners.toml") == 23.5
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_tt_corner", r"0 \[\[ota_lin_corner\]\] rows named tt"),
+    ("two_tt_corners", r"2 \[\[ota_lin_corner\]\] rows named tt"),
+    ("three_tail_units", r"0 \[\[ota_lin_corner\]\] rows named tt"),
+    ("text_tt_gm", "gm_us is not a number"),
+    ("garbled", "not a TOML file"),
+])
+def test_bad_sizer_corners(case, message):
+    with pytest.raises(SizesError, match=message):
+        sizer_gm_us(CASES / "sizes" / f"{case}.toml")
+
+
+@pytest.mark.parametrize("measured", [26.4, 21.6])
+def test_sizer_error_on_either_side(measured):
+    assert sizer_error_pct(measured, 24.0) == pytest.approx(10)
+
+
+@pytest.mark.parametrize("share, above", [(1.0999, False), (1.1001, True), (0.9001, False), (0.8999, True)])
+def test_sizer_error_around_the_bound(share, above):
+    assert (sizer_error_pct(share * 24.0, 24.0) > 10) is above

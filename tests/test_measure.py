@@ -2,22 +2,27 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from skyspiral.bench import bias, coldest_corner
-from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
+from skyspiral.measure import (MeasureError, centre_slope, check_grid, gm_deviation, linear_range, read_wrdata,
                                thermal_voltage, value_at_zero, zero_crossing)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
-FIGURES = ("range_mv", "range_pos_mv", "range_neg_mv", "gm_us", "idd_ua", "dev110_pct", "vos_mv", "vr_v")
+OUT_COLUMNS = ("v-sweep", "vo", "iout", "vd", "v(vr)", "v(inn)")
+FIGURES = ("range_mv", "range_pos_mv", "range_neg_mv", "gm_us", "idd_ua", "dev110_pct", "vos_mv", "vr_v",
+           "go_us", "gm_err_pct")
 
 GOOD = (CASES / "ota_lin_dc_good.txt").read_text()
+GOOD_OUT = (CASES / "ota_lin_dc_out_good.txt").read_text()
 GM = 24e-6
+GO = 0.7e-6
 
 
 def sweep(edge_pos, edge_neg, rising=False, step=1e-3, end=0.25, offset=0.0):
@@ -110,6 +115,14 @@ def test_gm_deviation():
 def test_gm_deviation_needs_the_span():
     with pytest.raises(MeasureError, match="does not cover"):
         gm_deviation(*sweep(0.15, 0.13, end=0.1), 0.110)
+
+
+def test_centre_slope_between_grid_points():
+    # the slopes of a parabola between points are its derivative at their midpoints, linear in vd
+    vd = np.linspace(-0.2, 0.2, 9) + 0.01
+    assert centre_slope(vd, 3 + 2 * vd - vd**2) == pytest.approx(2, rel=1e-12)
+    with pytest.raises(MeasureError, match="slope at vd = 0 is zero"):
+        centre_slope(vd, np.full_like(vd, 1e-6))
 
 
 def test_value_at_zero():
@@ -262,10 +275,29 @@ def test_missing_file_raises(tmp_path):
 
 # post on fixture files
 
-def post(folder, bench="ota_lin_dc"):
+def matching_out_sweep(folder):
+    """The good OUT sweep, moved to pass the current of the INP sweep at INP = INN, unless the test
+    wrote an OUT sweep of its own or an INP sweep that cannot be read."""
+    target = folder / "ota_lin_dc_out.txt"
+    if target.exists():
+        return
+    try:
+        inp = read_wrdata(folder / "ota_lin_dc.txt", COLUMNS)
+        centre = value_at_zero(inp["vd"], inp["iout"])
+    except MeasureError:
+        target.write_text(GOOD_OUT)
+        return
+    table = read_wrdata(CASES / "ota_lin_dc_out_good.txt", OUT_COLUMNS)
+    table["iout"] += centre - value_at_zero(table["vo"], table["iout"])
+    target.write_text(wrdata(table, OUT_COLUMNS))
+
+
+def post(folder, bench="ota_lin_dc", out_sweep=True):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     if folder is None:
         environment.pop("SIGNOFF_DIR")
+    elif bench == "ota_lin_dc" and out_sweep:
+        matching_out_sweep(folder)
     return subprocess.run([sys.executable, "-m", "skyspiral.post", bench], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
 
@@ -288,6 +320,11 @@ def test_post_prints_the_figures(tmp_path):
     assert printed["idd_ua"] == pytest.approx(8.3, rel=1e-4)
     assert printed["dev110_pct"] == pytest.approx(10 * (109.5 / 130) ** 2, rel=1e-3)
     assert printed["vr_v"] == pytest.approx(0.57, rel=1e-6)
+    assert printed["go_us"] == pytest.approx(0.7, rel=1e-6)
+    # against the sizer's tt gm, read here without the project's loader
+    with open(ROOT / "design" / "sizes.toml", "rb") as handle:
+        predicted = [row["gm_us"] for row in tomllib.load(handle)["ota_lin_corner"] if row["name"] == "tt"]
+    assert printed["gm_err_pct"] == pytest.approx(100 * abs(printed["gm_us"] - predicted[0]) / predicted[0], abs=1e-3)
 
 
 @pytest.mark.parametrize("case", ["cut", "absent", "short"])
@@ -304,9 +341,9 @@ def test_post_fails_on_garbled_input(case, tmp_path):
     assert figures(result.stdout) == {}
 
 
-def wrdata(table):
-    header = "".join(f" {name:<16}" for name in COLUMNS) + " \n"
-    rows = np.column_stack([table[name] for name in COLUMNS])
+def wrdata(table, columns=COLUMNS):
+    header = "".join(f" {name:<16}" for name in columns) + " \n"
+    rows = np.column_stack([table[name] for name in columns])
     return header + "".join("".join(f" {value:.9e}" for value in row) + " \n" for row in rows)
 
 
@@ -413,6 +450,94 @@ def test_post_needs_vr_above_the_source_level(level, passes, tmp_path):
     else:
         assert refused(result), result.stderr
         assert "not above the replica's source" in result.stderr
+
+
+# the OUT sweep of the ota bench
+
+def good_out_table():
+    return read_wrdata(CASES / "ota_lin_dc_out_good.txt", OUT_COLUMNS)
+
+
+def post_with_out(folder, table=None, text=None):
+    (folder / "ota_lin_dc.txt").write_text(GOOD)
+    if table is not None:
+        text = wrdata(table, OUT_COLUMNS)
+    if text is not None:
+        (folder / "ota_lin_dc_out.txt").write_text(text)
+    return post(folder, out_sweep=False)
+
+
+def test_go_is_minus_the_slope_at_vr(tmp_path):
+    table = good_out_table()
+    assert figures(post_with_out(tmp_path, table).stdout)["go_us"] == pytest.approx(GO * 1e6, rel=1e-6)
+    # a current that rises with OUT is a negative conductance
+    table["iout"] = 1e-7 + 0.3e-6 * table["vo"]
+    assert figures(post_with_out(tmp_path, table).stdout)["go_us"] == pytest.approx(-0.3, rel=1e-6)
+
+
+def broken_out_sweeps():
+    lines = GOOD_OUT.splitlines(keepends=True)
+    return {
+        "cut": ("".join(lines[:300]) + lines[300][:20], "not terminated"),
+        "short": ("".join(lines[:352]), "runs from"),
+        "garbled": ("".join(lines[:200] + ["Error: no such vector vo\n"] + lines[201:]), "columns"),
+        "absent": (None, "no such file"),
+        "other header": (" v-sweep vo iout v(vr) v(inn)\n" + "".join(lines[1:]), "header"),
+    }
+
+
+@pytest.mark.parametrize("case", sorted(broken_out_sweeps()))
+def test_post_refuses_a_broken_out_sweep(case, tmp_path):
+    text, message = broken_out_sweeps()[case]
+    result = post_with_out(tmp_path, text=text)
+    assert refused(result), result.stderr
+    assert message in result.stderr
+
+
+def out_case(tmp_path, passes, message, change):
+    table = good_out_table()
+    change(table)
+    result = post_with_out(tmp_path, table)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert refused(result), result.stderr
+        assert message in result.stderr
+
+
+@pytest.mark.parametrize("shift, passes", [(0.4e-6, True), (1.2e-6, False)])
+def test_out_grid_point_off_by_a_share_of_the_step(shift, passes, tmp_path):
+    def moved(table):
+        table["vo"][100] += shift
+
+    out_case(tmp_path, passes, "a step of", moved)
+
+
+@pytest.mark.parametrize("column, shift, passes", [("vd", 0.4e-6, True), ("vd", -1.2e-6, False),
+                                                   ("v(inn)", 0.4e-6, True), ("v(inn)", 1.2e-6, False)])
+def test_out_sweep_needs_the_inputs_at_vr(column, shift, passes, tmp_path):
+    def moved(table):
+        table[column][320] += shift
+
+    out_case(tmp_path, passes, "the inputs are not at VR", moved)
+
+
+@pytest.mark.parametrize("share, passes", [(0.9, True), (1.1, False), (-1.1, False), (1e3, False)])
+def test_out_sweep_meets_the_inp_sweep_at_vr(share, passes, tmp_path):
+    # within the current of a hundredth of a step at the input
+    tolerance = 1e-2 * 1e-3 * GM
+
+    def moved(table):
+        table["iout"] += share * tolerance
+
+    out_case(tmp_path, passes, "at OUT = VR, not the", moved)
+
+
+def test_out_sweep_in_milliamperes(tmp_path):
+    def scaled(table):
+        table["iout"] *= 1e3
+
+    out_case(tmp_path, False, "at OUT = VR, not the", scaled)
 
 
 def test_post_needs_signoff_dir():

@@ -1,6 +1,7 @@
 # Writes the ota_lin_dc_*.txt cases in ngspice wrdata form, on the bench's own grid, with VR
 # and INN at 0.57 V. The good transfer's slope is 24 uS * (1 - 0.1 (vd/edge)^2), so it leaves
 # the 10% band at +150 mV and -130 mV. The supply current rises 1 nA per step from 8.05 uA.
+# The good OUT sweep passes the same 0.1 uA at OUT = VR with a slope of -0.7 uS there.
 #
 #   PYTHONPATH=$PWD python3 tests/cases/make_ota_lin_dc.py
 
@@ -15,6 +16,8 @@ from skyspiral.measure import thermal_voltage
 GM = 24e-6
 VR = 0.57
 COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
+OUT_COLUMNS = ("v-sweep", "vo", "iout", "vd", "v(vr)", "v(inn)")
+GO = 0.7e-6
 HERE = Path(__file__).resolve().parent
 STEEP_IMAX = 7.5e-6
 
@@ -27,6 +30,14 @@ def table():
     idd = 8.05e-6 + 1e-9 * np.arange(len(vd))
     vr = np.full_like(vd, VR)
     return np.column_stack([vd, vd, iout, idd, vr, vr])
+
+
+def out_table():
+    grid = sweep()
+    vo = np.round(np.arange(-grid.span, grid.span + grid.step / 2, grid.step), 9)
+    iout = 1e-7 - GO * vo - 2e-6 * vo**2
+    vr = np.full_like(vo, VR)
+    return np.column_stack([vo, vo, iout, np.zeros_like(vo), vr, vr])
 
 
 def steep(rows, share):
@@ -53,8 +64,8 @@ def scaled(rows, share):
     return rows
 
 
-def text(rows):
-    header = "".join(f" {name:<16}" for name in COLUMNS) + " \n"
+def text(rows, columns=COLUMNS):
+    header = "".join(f" {name:<16}" for name in columns) + " \n"
     body = "".join("".join(f" {value:.9e}" for value in row) + " \n" for row in rows)
     return header + body
 
@@ -63,6 +74,7 @@ def main():
     rows = table()
     good = text(rows)
     (HERE / "ota_lin_dc_good.txt").write_text(good)
+    (HERE / "ota_lin_dc_out_good.txt").write_text(text(out_table(), OUT_COLUMNS))
 
     # cut inside line 300, as a run killed while writing
     lines = good.splitlines(keepends=True)

@@ -1,0 +1,7 @@
+[[ota_lin_corner]]
+name = "ss_hot"
+gm_us = 21.0
+
+[[ota_lin_corner]]
+name = "ff_cold"
+gm_us = 26.0
