@@ -13,7 +13,7 @@ import numpy as np
 
 from skyspiral import spec
 from skyspiral.files import read_toml, write_beside
-from skyspiral.measure import MeasureError, centre_slope, check_grid, read_wrdata, value_at_zero
+from skyspiral.measure import MeasureError, centre_slope, check_grid, read_wrdata, thermal_voltage, value_at_zero
 from skyspiral.sizes import SIZES, SizesError, count, number, read_table, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,6 +111,25 @@ def output_conductance(path, grid, centre_current, gm):
                            "INP sweep at INP = INN")
     # i(vout) flows out of OUT, so a rising OUT draws less
     return -centre_slope(vo, iout)
+
+
+def check_sourced(vd, iout, idd):
+    """OUT sources only current drawn from VDD, though it can sink more than idd through the tails."""
+    above = np.nonzero(iout > idd)[0]
+    if above.size:
+        index = above[0]
+        raise MeasureError(f"iout = {iout[index]:.4g} A exceeds idd = {idd[index]:.4g} A at "
+                           f"vd = {vd[index]:g} V, a current that OUT cannot source")
+
+
+def check_gm_over_supply(gm, supply, celsius):
+    """gm/ID of a MOS device stays below 1/UT, and at vd = 0 the two halves of the pair carry what VDD
+    supplies, so gm/idd of the cell does too, with the loosest bound at the coldest corner."""
+    limit = 1 / thermal_voltage(celsius)
+    ratio = abs(gm) / supply
+    if ratio >= limit:
+        raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {celsius:g} C, "
+                           "so iout or idd is not in A")
 
 
 def _specification(config, root):

@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from skyspiral import admittance, trim
-from skyspiral.bench import (SETTINGS, BenchError, bias, coldest_corner, output_conductance, sizer_error_pct,
-                             sweep, vr_replica)
+from skyspiral.bench import (SETTINGS, BenchError, bias, check_gm_over_supply, check_sourced, coldest_corner,
+                             output_conductance, sizer_error_pct, sweep, vr_replica)
 from skyspiral.files import write_beside
-from skyspiral.measure import (MeasureError, centre_slope, check_grid, gm_deviation, read_wrdata, thermal_voltage,
-                               value_at_zero, zero_crossing)
+from skyspiral.measure import (MeasureError, centre_slope, check_grid, gm_deviation, read_wrdata, value_at_zero,
+                               zero_crossing)
 from skyspiral.sizer import G6_CODES, G6_NOMINAL
 from skyspiral.sizes import SIZES, SizesError, count, number, read_table, spice_number
 
@@ -131,48 +131,44 @@ def _held(values, expected, tolerance, what, vd):
         raise MeasureError(f"{what} at vd = {vd[worst]:g} V")
 
 
-def read_code(folder, code, steps, swing, unit, source_v, coldest):
-    """The figures of one code from the two files that the deck wrote for it."""
-    path = Path(folder) / INP_FILE.format(code=code)
-    table = read_wrdata(path, INP_COLUMNS)
+def _inp_sweep(table, code, steps, unit, source_v, coldest):
+    """gm and the supply current at INP = INN from one code's INP sweep, once its levels and currents hold."""
     vd, iout, idd, vr = table["vd"], table["iout"], table["idd"], table["v(vr)"]
     tolerance = 1e-3 * steps.step
-    try:
-        check_grid(vd, steps.span, steps.step)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    check_grid(vd, steps.span, steps.step)
 
     # INN at the measured VR and every trim pin at its level for the code
-    _held(table["v(inn)"], vr, tolerance, f"{path}: INN is not at VR", vd)
+    _held(table["v(inn)"], vr, tolerance, "INN is not at VR", vd)
     for (name, level), column in zip(trim.pins(PREFIX, code), PIN_COLUMNS):
         _held(table[column], level * table["v(vdd)"], tolerance,
-              f"{path}: {name} is not at {level} x VDD for code {code}", vd)
+              f"{name} is not at {level} x VDD for code {code}", vd)
 
     centre_vr = value_at_zero(vd, vr)
     if centre_vr <= source_v:
-        raise MeasureError(f"{path}: VR = {centre_vr:.4g} V at vd = 0 is not above the replica's source level "
+        raise MeasureError(f"VR = {centre_vr:.4g} V at vd = 0 is not above the replica's source level "
                            f"of {source_v:g} V")
 
-    # OUT sources only current drawn from VDD
-    above = np.nonzero(iout > idd)[0]
-    if above.size:
-        index = above[0]
-        raise MeasureError(f"{path}: iout = {iout[index]:.4g} A exceeds idd = {idd[index]:.4g} A at "
-                           f"vd = {vd[index]:g} V, a current that OUT cannot source")
+    check_sourced(vd, iout, idd)
 
     # at vd = 0 VDD carries the tail current of the code
     gm, supply = centre_slope(vd, iout), value_at_zero(vd, idd)
     expected = unit.current(code)
     if not 0.5 < supply / expected < 2:
-        raise MeasureError(f"{path}: supply current at vd = 0 is {supply:.4g} A, not within a factor of two of "
+        raise MeasureError(f"supply current at vd = 0 is {supply:.4g} A, not within a factor of two of "
                            f"the tail's {expected:.4g} A at code {code}, so idd is not in A")
+    check_gm_over_supply(gm, supply, coldest)
+    return gm, supply
 
-    # gm/ID of a MOS device stays below 1/UT, as in the ota_lin bench
-    limit = 1 / thermal_voltage(coldest)
-    if abs(gm) / supply >= limit:
-        raise MeasureError(f"{path}: gm / idd = {abs(gm) / supply:.4g} /V, above 1/UT = {limit:.4g} /V at "
-                           f"{coldest:g} C, so iout or idd is not in A")
 
+def read_code(folder, code, steps, swing, unit, source_v, coldest):
+    """The figures of one code from the two files that the deck wrote for it."""
+    path = Path(folder) / INP_FILE.format(code=code)
+    table = read_wrdata(path, INP_COLUMNS)
+    try:
+        gm, supply = _inp_sweep(table, code, steps, unit, source_v, coldest)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    vd, iout = table["vd"], table["iout"]
     go = output_conductance(Path(folder) / OUT_FILE.format(code=code), steps, value_at_zero(vd, iout), gm)
     return CodeFigures(gm=gm, go=go, offset=zero_crossing(vd, iout), deviation=gm_deviation(vd, iout, swing),
                        supply=supply)

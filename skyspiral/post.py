@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from skyspiral import admittance, g6bench
-from skyspiral.bench import (BenchError, bias, coldest_corner, output_conductance, sizer_error_pct, sizer_gm_us,
-                              sweep, window)
-from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
-                               thermal_voltage, value_at_zero, zero_crossing)
+from skyspiral.bench import (BenchError, bias, check_gm_over_supply, check_sourced, coldest_corner,
+                              output_conductance, sizer_error_pct, sizer_gm_us, sweep, window)
+from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata, value_at_zero,
+                               zero_crossing)
 from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
@@ -49,12 +49,7 @@ def ota_lin_dc():
         raise MeasureError(f"VR = {vr_centre:.4g} V at vd = 0 is not above the replica's source "
                            f"level of {cell_bias.source_v:g} V")
 
-    # OUT sources only current drawn from VDD, though it can sink more than idd through the tails
-    above = np.nonzero(iout > idd)[0]
-    if above.size:
-        index = above[0]
-        raise MeasureError(f"iout = {iout[index]:.4g} A exceeds idd = {idd[index]:.4g} A at "
-                           f"vd = {vd[index]:g} V, a current that OUT cannot source")
+    check_sourced(vd, iout, idd)
 
     found = linear_range(vd, iout, tol=0.10)
     figures = {
@@ -76,14 +71,7 @@ def ota_lin_dc():
         raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not within a factor "
                            f"of two of the tails' {tails_ua:g} uA, so idd is not in A")
 
-    # gm/ID of a MOS device stays below 1/UT, and at vd = 0 the two halves of the pair carry
-    # what VDD supplies, so gm/idd of the cell does too, with the loosest bound at the coldest corner.
-    coldest = coldest_corner()
-    limit = 1 / thermal_voltage(coldest)
-    ratio = abs(found.gm_centre) / (1e-6 * figures["idd_ua"])
-    if ratio >= limit:
-        raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {coldest:g} C, "
-                           "so iout or idd is not in A")
+    check_gm_over_supply(found.gm_centre, 1e-6 * figures["idd_ua"], coldest_corner())
 
     centre_current = value_at_zero(vd, iout)
     figures["go_us"] = 1e6 * output_conductance(run_folder() / OTA_LIN_OUT_FILE, settings, centre_current,

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -40,6 +41,35 @@ def edit_table(text, table, pattern, replacement):
 
 def plant(patch, tree):
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tree, check=True)
+
+
+def run_at_tt(folder, title, cell, body, control):
+    """One ngspice run of body and control on a cell's schematic netlist at tt, 1.2 V and 27 C, in
+    folder. Returns what ngspice printed."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    assert models.is_dir(), f"no ngspice models at {models}"
+    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
+    deck = [
+        f"* {title}",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".include {cell}",
+        ".temp 27",
+        ".param vdd=1.2",
+        *body,
+        ".control", *control, ".endc",
+        ".end",
+    ]
+    (folder / "op.sp").write_text("\n".join(deck) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+    return result.stdout
 
 
 def near_plan(value, figure):

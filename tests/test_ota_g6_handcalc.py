@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +9,8 @@ from skyspiral.chain import design_point
 from skyspiral.g6bench import PREFIX, tail
 from skyspiral.measure import read_wrdata
 from skyspiral.sizes import load
+
+from conftest import run_at_tt
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_g6_dc.sp"
@@ -46,14 +45,6 @@ PROBES = ([(device, NMOS, name) for device in PAIR1 + PAIR2 for name in ("ids", 
           + [(device, "nr1", "r_dc") for device in SEGMENTS])
 
 
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    assert models.is_dir(), f"no ngspice models at {models}"
-    return models
-
-
 def control_lines():
     lines = ["set num_threads=1", "set wr_singlescale"]
     for code in CODES:
@@ -67,32 +58,14 @@ def control_lines():
 
 
 def simulate(folder):
-    models = kit_models()
-    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
-    deck = [
-        "* ota_g6 operating points and slopes at tt",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".include {CELL}",
-        ".temp 27",
-        ".param vdd=1.2",
-        *elements(BENCH),
-        ".control", *control_lines(), ".endc",
-        ".end",
-    ]
-    (folder / "op.sp").write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+    stdout = run_at_tt(folder, "ota_g6 operating points and slopes at tt", CELL, elements(BENCH), control_lines())
 
     values = {code: {} for code in CODES}
-    for match in re.finditer(r"^c(\d+)\.(\w+)\.(\w+) = (\S+)$", result.stdout, re.MULTILINE):
+    for match in re.finditer(r"^c(\d+)\.(\w+)\.(\w+) = (\S+)$", stdout, re.MULTILINE):
         values[int(match.group(1))][match.group(2), match.group(3)] = float(match.group(4))
     for code in CODES:
-        assert len(values[code]) == len(PROBES) + 1, f"{len(values[code])} of {len(PROBES) + 1} values read\n{log}"
+        found = len(values[code])
+        assert found == len(PROBES) + 1, f"{found} of {len(PROBES) + 1} values read at code {code}\n{stdout}"
     slopes = {}
     for code in CODES:
         table = read_wrdata(folder / f"slope_{code}.txt", ("v-sweep", "iout"))

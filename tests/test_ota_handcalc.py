@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +7,8 @@ import pytest
 from skyspiral.bench import bias, elements
 from skyspiral.measure import read_wrdata, zero_crossing
 from skyspiral.sizes import count, load, number
+
+from conftest import run_at_tt
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota_lin_dc.sp"
@@ -35,14 +34,6 @@ TAIL = 1e-6 * bias().tail_current_ua
 REPLICA = tuple(f"xpair{index}" for index in range(1, bias().pair_units + 1))
 PAIR_VGS = (PAIR1[0], PAIR2[0])
 NODES = ("vr", "xdut.s1", "xdut.s2")
-
-
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    assert models.is_dir(), f"no ngspice models at {models}"
-    return models
 
 
 def bench_body():
@@ -71,32 +62,13 @@ def control_lines():
 
 
 def simulate(folder):
-    models = kit_models()
-    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
-    deck = [
-        "* ota_lin operating point and slope at tt",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".include {CELL}",
-        ".temp 27",
-        ".param vdd=1.2",
-        *bench_body(),
-        ".control", *control_lines(), ".endc",
-        ".end",
-    ]
-    (folder / "op.sp").write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+    stdout = run_at_tt(folder, "ota_lin operating point and slope at tt", CELL, bench_body(), control_lines())
 
     values = {}
-    for match in re.finditer(r"^(\w+\.\w+) = (\S+)$", result.stdout, re.MULTILINE):
+    for match in re.finditer(r"^(\w+\.\w+) = (\S+)$", stdout, re.MULTILINE):
         values[match.group(1)] = float(match.group(2))
     expected = len(DEVICES) * 4 + len(SEGMENTS) * 3 + len(REPLICA) + len(PAIR_VGS) + len(NODES) + 2
-    assert len(values) == expected, f"{len(values)} of {expected} op values read\n{log}"
+    assert len(values) == expected, f"{len(values)} of {expected} op values read\n{stdout}"
     return values, read_wrdata(folder / "slope.txt", ("v-sweep", "iout"))
 
 
