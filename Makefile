@@ -4,7 +4,7 @@ DRAWN := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6-loop benches layout check-layout pytest test signoff corners corners-check headroom trim-reach budget timing held-low timing-loop g6-doubled clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 bench-g6-loop benches layout check-layout pytest test signoff corners corners-check headroom headroom-g6 trim-reach budget timing held-low timing-loop g6-doubled clean
 
 all: netlist layout
 
@@ -60,10 +60,18 @@ bench-g6-loop: build/benches/ota_g6_loop.spi
 build/benches/ota_g6_loop.spi: design/choices.toml design/sizes.toml design/trim.toml benches/benches.toml benches/ota_g6_loop.sp benches/ota_lin_bias.spi cells/ota_lin.spice cells/ota_g6.spice skyspiral/g6loop.py skyspiral/admittance.py skyspiral/loop.py
 	$(PYTHON) -m skyspiral.g6loop include -o $@
 
+# the ota_g6 bench's include: the VBN and VR stand-ins, the trim levels of the sizer's codes and the sweep,
+# from design/sizes.toml, benches/benches.toml and the attractor's swing
+bench-g6: build/benches/ota_g6_bias.spi
+
+build/benches/ota_g6_bias.spi: design/sizes.toml design/choices.toml benches/benches.toml skyspiral/g6bench.py skyspiral/bench.py skyspiral/trim.py skyspiral/sizer.py skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.g6bench -o $@
+
 # refresh the committed includes
-benches: bench-bias bench-ac bench-g6-loop
+benches: bench-bias bench-ac bench-g6 bench-g6-loop
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
 	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
+	cp build/benches/ota_g6_bias.spi benches/ota_g6_bias.spi
 	cp build/benches/ota_g6_loop.spi benches/ota_g6_loop.spi
 
 # layouts
@@ -84,6 +92,11 @@ test: pytest check-layout signoff corners-check
 
 headroom:
 	$(PYTHON) -m skyspiral.headroom -o doc/ota_lin_headroom.rst
+
+# ota_g6 with INP and OUT on V2 at codes 0, 8 and 15: every transistor corner at the low supply,
+# the crossings, and the specification's corners with the constant-gm currents
+headroom-g6:
+	$(PYTHON) -m skyspiral.headroom_g6 -o doc/ota_g6_headroom.rst
 
 # gm, go, pins and wiring, sigma_eff, omega0 and gm6 of the sized core at every corner from AC
 # runs of the extracted ota_lin of the last sign-off run, with the core's supply current by branch
@@ -109,7 +122,7 @@ timing-loop:
 g6-doubled:
 	$(PYTHON) -m skyspiral.g6loop doubled --jobs 4
 
-signoff: sizes-build netlist layout bench-bias bench-ac bench-g6-loop
+signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop
 	signoff run $(CONFIG)
 
 # per-corner table of ota_lin from the last sign-off run's spec/values.csv

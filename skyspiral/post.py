@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import admittance, g6loop
-from skyspiral.bench import BenchError, bias, coldest_corner, sweep, window
-from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata,
-                               thermal_voltage, value_at_zero, zero_crossing)
+from skyspiral import admittance, g6bench, g6loop
+from skyspiral.bench import (BenchError, bias, check_gm_over_supply, check_sourced, coldest_corner,
+                             output_conductance, sizer_error_pct, sizer_gm_us, sweep, window)
+from skyspiral.measure import (MeasureError, check_grid, gm_deviation, linear_range, read_wrdata, value_at_zero,
+                               zero_crossing)
 from skyspiral.sizes import SizesError
 
 OTA_LIN_DC_FILE = "ota_lin_dc.txt"
 OTA_LIN_DC_COLUMNS = ("v-sweep", "vd", "iout", "idd", "v(vr)", "v(inn)")
+OTA_LIN_OUT_FILE = "ota_lin_dc_out.txt"
 # split tails, one sink a side
 TAILS = 2
 
@@ -29,7 +31,7 @@ def run_folder():
 
 
 def ota_lin_dc():
-    cell_bias, settings, linear_window = bias(), sweep(), window()
+    cell_bias, settings, linear_window, predicted_us = bias(), sweep(), window(), sizer_gm_us()
     table = read_wrdata(run_folder() / OTA_LIN_DC_FILE, OTA_LIN_DC_COLUMNS)
     vd, iout, idd = table["vd"], table["iout"], table["idd"]
     vr, inn = table["v(vr)"], table["v(inn)"]
@@ -47,12 +49,7 @@ def ota_lin_dc():
         raise MeasureError(f"VR = {vr_centre:.4g} V at vd = 0 is not above the replica's source "
                            f"level of {cell_bias.source_v:g} V")
 
-    # OUT sources only current drawn from VDD, though it can sink more than idd through the tails
-    above = np.nonzero(iout > idd)[0]
-    if above.size:
-        index = above[0]
-        raise MeasureError(f"iout = {iout[index]:.4g} A exceeds idd = {idd[index]:.4g} A at "
-                           f"vd = {vd[index]:g} V, a current that OUT cannot source")
+    check_sourced(vd, iout, idd)
 
     found = linear_range(vd, iout, tol=0.10)
     figures = {
@@ -74,14 +71,12 @@ def ota_lin_dc():
         raise MeasureError(f"supply current at vd = 0 is {figures['idd_ua']:.4g} uA, not within a factor "
                            f"of two of the tails' {tails_ua:g} uA, so idd is not in A")
 
-    # gm/ID of a MOS device stays below 1/UT, and at vd = 0 the two halves of the pair carry
-    # what VDD supplies, so gm/idd of the cell does too, with the loosest bound at the coldest corner.
-    coldest = coldest_corner()
-    limit = 1 / thermal_voltage(coldest)
-    ratio = abs(found.gm_centre) / (1e-6 * figures["idd_ua"])
-    if ratio >= limit:
-        raise MeasureError(f"gm / idd = {ratio:.4g} /V, above 1/UT = {limit:.4g} /V at {coldest:g} C, "
-                           "so iout or idd is not in A")
+    check_gm_over_supply(found.gm_centre, 1e-6 * figures["idd_ua"], coldest_corner())
+
+    centre_current = value_at_zero(vd, iout)
+    figures["go_us"] = 1e6 * output_conductance(run_folder() / OTA_LIN_OUT_FILE, settings, centre_current,
+                                                found.gm_centre)
+    figures["gm_err_pct"] = sizer_error_pct(figures["gm_us"], predicted_us)
 
     # notes go to stderr so that signoff reads only the figures
     for side, bound in (("positive", found.pos_is_bound), ("negative", found.neg_is_bound)):
@@ -96,11 +91,15 @@ def ota_lin_ac():
     return admittance.figures(measurement)
 
 
+def ota_g6_dc():
+    return g6bench.figures(run_folder())
+
+
 def ota_g6_loop():
     return g6loop.post(run_folder())
 
 
-BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac, "ota_g6_loop": ota_g6_loop}
+BENCHES = {"ota_lin_dc": ota_lin_dc, "ota_lin_ac": ota_lin_ac, "ota_g6_dc": ota_g6_dc, "ota_g6_loop": ota_g6_loop}
 
 
 def main(argv=None):
