@@ -32,17 +32,17 @@ set num_threads=1
 set wr_singlescale
 set appendwrite
 
-foreach code $&g6_code_low $&g6_code_centre $&g6_code_high
-  let bit3 = floor($code / 8) - 2 * floor($code / 16)
-  let bit2 = floor($code / 4) - 2 * floor($code / 8)
-  let bit1 = floor($code / 2) - 2 * floor($code / 4)
-  let bit0 = $code - 2 * floor($code / 2)
+foreach role low centre high
+  let code = g6_code_{$role}
+  let bit3 = g6_trim3_{$role}
+  let bit2 = g6_trim2_{$role}
+  let bit1 = g6_trim1_{$role}
+  let bit0 = g6_trim0_{$role}
   alter etrim3 gain = $&bit3
   alter etrim2 gain = $&bit2
   alter etrim1 gain = $&bit1
   alter etrim0 gain = $&bit0
   op
-  let code = $code
   let trim3 = v(g6trim3)
   let trim2 = v(g6trim2)
   let trim1 = v(g6trim1)
@@ -57,7 +57,7 @@ foreach code $&g6_code_low $&g6_code_centre $&g6_code_high
   foreach drive vg6inp vg6inn vg6out
     alter $drive ac = 1
     ac lin $&ac_points $&ac_fstart $&ac_fstop
-    let run_code = real(frequency) * 0 + $code
+    let run_code = real(frequency) * 0 + code
     wrdata ota_g6_loop_{$drive}.txt run_code i(vg6inp) i(vg6inn) i(vg6out)
     alter $drive ac = 0
   end

@@ -74,13 +74,20 @@ def grid(settings=ROOT / SETTINGS, choices=ROOT / CHOICES):
     return found, swing
 
 
-def include(sizes=ROOT / SIZES, settings=ROOT / SETTINGS, choices=ROOT / CHOICES):
-    unit, replica = tail(sizes), bias(sizes)
-    steps, _ = grid(settings, choices)
+def bias_subckt(unit, current):
+    """The VBN stand-in of ota_g6: one tail unit over its switch held on, fed with the parameter
+    named current. A wider diode does not match the narrow units (narrow-width effect)."""
     diode = (f"vbn vbn on vss sg13_lv_nmos w={spice_number(unit.tail_w, 'u')} "
              f"l={spice_number(unit.tail_l, 'u')} ng=1 m=1")
     switch = (f"on supply vss vss sg13_lv_nmos w={spice_number(unit.switch_w, 'u')} "
               f"l={spice_number(unit.switch_l, 'u')} ng=1 m=1")
+    return [".subckt ota_g6_bias vbn supply vss", f"ibias supply vbn {{{current}}}",
+            f"xunit {diode}", f"xswitch {switch}", ".ends"]
+
+
+def include(sizes=ROOT / SIZES, settings=ROOT / SETTINGS, choices=ROOT / CHOICES):
+    unit, replica = tail(sizes), bias(sizes)
+    steps, _ = grid(settings, choices)
 
     def levels(code, suffix=""):
         return " ".join(f"{name.lower()}{suffix}={level}" for name, level in trim.pins(PREFIX, code))
@@ -100,11 +107,7 @@ def include(sizes=ROOT / SIZES, settings=ROOT / SETTINGS, choices=ROOT / CHOICES
         f".param {levels(G6_CODES[0])}",
         "",
         "* VBN from one tail unit of the cell with its series switch on, at one unit's current",
-        ".subckt ota_g6_bias vbn supply vss",
-        "ibias supply vbn {iunit}",
-        f"xunit {diode}",
-        f"xswitch {switch}",
-        ".ends",
+        *bias_subckt(unit, "iunit"),
         "",
         *vr_replica(replica),
     ]

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from skyspiral import admittance, kit, loop, spec, trim
+from skyspiral import admittance, g6bench, kit, loop, spec, trim
 from skyspiral.admittance import Admittances, AdmittanceError, Measurement
 from skyspiral.files import read_toml, write_beside
 from skyspiral.measure import MeasureError, read_wrdata
@@ -157,25 +157,24 @@ def named(chosen):
 
 # the include
 
+ROLES = ("low", "centre", "high")
+
+
 def include(sweep, codes, bias, drawn=None):
-    """The parameters and the G6 bias stand-in of the loop decks, with Cx1 and Cx2 when drawn."""
-    values = {"ac_fstart": sweep.start, "ac_fstop": sweep.stop, "ac_points": sweep.points,
-              "g6_code_low": codes[0], "g6_code_centre": codes[1], "g6_code_high": codes[2]}
+    """The parameters and the G6 bias stand-in of the loop decks, with Cx1 and Cx2 when drawn. Each
+    code comes with the levels of its trim pins, MSB first, 1 for VDD."""
+    values = {"ac_fstart": sweep.start, "ac_fstop": sweep.stop, "ac_points": sweep.points}
+    for role, code in zip(ROLES, codes):
+        values[f"g6_code_{role}"] = code
+        values.update({f"{pin}_{role}": level for pin, level in trim.pins("g6_trim", code)})
     lines = [f".param {' '.join(f'{name}={spice_number(value)}' for name, value in values.items())}"]
     # the control blocks read them as vectors
     lines += [f".csparam {name}={{{name}}}" for name in values]
-    unit = f"w={spice_number(bias.tail_w, 'u')} l={spice_number(bias.tail_l, 'u')} ng=1 m=1"
-    switch = f"w={spice_number(bias.switch_w, 'u')} l={spice_number(bias.switch_l, 'u')} ng=1 m=1"
     lines += [
         "",
-        "* VBN of ota_g6: one tail unit over one switch held on, at one unit's current, because a",
-        "* wider diode does not match the narrow tail units",
+        "* VBN of ota_g6 at one unit's current",
         f".param g6_iunit={spice_number(bias.unit_current_ua, 'u')}",
-        ".subckt ota_g6_bias vbn supply vss",
-        "ibias supply vbn {g6_iunit}",
-        f"xunit vbn vbn mid vss sg13_lv_nmos {unit}",
-        f"xswitch mid supply vss vss sg13_lv_nmos {switch}",
-        ".ends",
+        *g6bench.bias_subckt(bias, "g6_iunit"),
     ]
     if drawn is not None:
         lines += ["",

@@ -70,7 +70,7 @@ def test_centring_scale_in_both_directions(monkeypatch):
     monkeypatch.setattr(budget, "g6_spirals", fake)
     monkeypatch.setattr(budget, "scaled", lambda admittances, scale: admittances)
     monkeypatch.setattr(loop, "drawn", lambda *arguments: (1e-12, 1e-12))
-    for target, expected in ((-0.15, 1.0), (-0.3, 2.0), (-0.075, 0.5)):
+    for target, expected in ((-0.15, 1.0), (-0.24, 1.6), (-0.09, 0.6)):
         scale, _ = budget.centring_scale(Run, target, 2e-12, 1.9e6, 8)
         assert scale == pytest.approx(expected, rel=1e-6)
     with pytest.raises(BudgetError, match="no scale of ota_g6"):

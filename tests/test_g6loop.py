@@ -320,10 +320,12 @@ def test_include_carries_the_sizes():
     text = g6loop.COMMITTED.read_text()
     table = read_table(SIZES, "ota_g6")
     assert f"g6_iunit={table['unit_current_ua']}u" in text
-    assert f"xunit vbn vbn mid vss sg13_lv_nmos w={table['tail_w']}u l={table['tail_l']:g}u" in text
-    assert f"xswitch mid supply vss vss sg13_lv_nmos w={table['switch_w']}u l={table['switch_l']}u" in text
+    assert f"xunit vbn vbn on vss sg13_lv_nmos w={table['tail_w']}u l={table['tail_l']:g}u" in text
+    assert f"xswitch on supply vss vss sg13_lv_nmos w={table['switch_w']}u l={table['switch_l']}u" in text
     sweep = admittance.band()
     assert f"ac_fstart={sweep.start:.0f} ac_fstop={sweep.stop:.0f} ac_points={sweep.points}" in text
+    # every code with its pin levels from the trim decoder, MSB first
+    assert "g6_code_centre=8 g6_trim3_centre=1 g6_trim2_centre=0 g6_trim1_centre=0 g6_trim0_centre=0" in text
 
 
 def test_committed_include_is_current():
@@ -353,8 +355,10 @@ def test_doubled_netlist_doubles_the_widths_of_the_fault():
 def test_doubled_netlist_of_a_stranger_fails():
     table = read_table(SIZES, "ota_g6")
     text = g6loop.G6_NETLIST.read_text()
+    pair = f"XM1A D1 INP S1 VSS sg13_lv_nmos w={table['pair_w']}u"
+    assert pair in text
     with pytest.raises(LoopBenchError, match="XM1A is 1.3 um wide, no width of \\[ota_g6\\]"):
-        g6loop.doubled_netlist(text.replace("XM1A D1 INP S1 VSS sg13_lv_nmos w=1.28u", "XM1A D1 INP S1 VSS sg13_lv_nmos w=1.3u"), table)
+        g6loop.doubled_netlist(text.replace(pair, "XM1A D1 INP S1 VSS sg13_lv_nmos w=1.3u"), table)
     unused = "\n".join(line for line in text.splitlines() if not line.startswith("XM3") and not line.startswith("XM4"))
     with pytest.raises(LoopBenchError, match="no device takes mirror_w"):
         g6loop.doubled_netlist(unused, table)
