@@ -118,19 +118,20 @@ held-low:
 timing-loop:
 	$(PYTHON) -m skyspiral.heldlow timing --core 2
 
-# ota_g6 with every width of [ota_g6] doubled at code 0 against the sized cell at code 15
+# ota_g6 with the widths of the pair, tail and switch units and rppd doubled, at code 0, against the
+# sized cell at code 15
 g6-doubled:
 	$(PYTHON) -m skyspiral.g6loop doubled --jobs 4
 
 signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop
 	signoff run $(CONFIG)
 
-# per-corner table of ota_lin from the last sign-off run's spec/values.csv
+# per-corner tables of the drawn cells from the last sign-off run's spec/values.csv
 corners:
-	$(PYTHON) -m skyspiral.corners ota_lin -o doc/ota_lin_corners.rst
+	for c in $(DRAWN); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst || exit 1; done
 
 corners-check:
-	$(PYTHON) -m skyspiral.corners ota_lin -o doc/ota_lin_corners.rst --check
+	for c in $(DRAWN); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst --check || exit 1; done
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ First review
      - Free-running transients for the map, calibration at every corner and the 2000-bit bench at five corners need about 160 core-minutes, over the 120 that 60 minutes on 2 cores give.
      - serious
      - The map comes from seeded single returns and a short free run, the ones density is run at tt only, and each bench has a core-minute budget.
-     - The CI wall time is printed by ``.ci/run`` and recorded at each landing. The budget is set from the timing of one extracted ota_lin (``doc/ota_lin.rst``, section Simulation time). The benches of the core are not built yet.
+     - The CI wall time is printed by ``.ci/run`` and recorded at each landing. The budget is set from the timing of one extracted ota_lin (``doc/ota_lin.rst``, section Simulation time). ``make timing-loop`` times the held-low loop of two extracted ota_lin and the extracted ota_g6 on one core: 1.67 s per simulated microsecond for 40 turns, twice the plan's 0.8 s, and 107 core-minutes for the short form of 40 samples against 44, before the hysteresis and bias cells join it (``doc/benches.rst``, Held-low loop, 2026-12-23). The benches of the core are not built yet.
    * - R2
      - A map jump fitted to free-run points reads a false jump at the square-root cusp right of X_sep (8 to 21% of X_max for polynomial fits), and a signed jump fails as a negative figure.
      - serious
@@ -59,7 +59,7 @@ First review
      - Doubling only the pair width of G6 moves gm6 by 10 to 22% with rppd degeneration, which the trim absorbs.
      - serious
      - The fault doubles every width in ota_g6 (pair, tail, trim devices and rppd), about 2 times gm6, beyond the 0.75 to 1.25 trim range.
-     - Not built yet (ota_g6). Pending: ``skyspiral:fault:g6_width_doubled``.
+     - Partly built. ota_g6 has a 4-bit tail trim whose code 15 lies under twice its code 0 in gm6 (``doc/ota_g6.rst``). ``make g6-doubled`` doubles the widths of the pair, tail and switch units and rppd of the sized netlist and finds the doubled cell at code 0 beyond the drawn code 15 at every corner, by 0.039 to 0.046 in sigma_eff (2026-12-23). The fault is not planted yet, because the chaos rows that it must fail have no bench. Pending: ``skyspiral:fault:g6_width_doubled``.
    * - R10
      - A comparator threshold at VR gives a ones density near 0.17, because V2 spends its time about V2_eq.
      - moderate
@@ -125,12 +125,12 @@ The first cell and the revised plan
      - Over 200 mismatch samples at tt the random offset of ota_lin has a sigma of 2.38 mV. I/Gm = 167 mV multiplies every fractional current error, so the split tails (about 1.7 mV) and the mirror (about 1.3 mV) outweigh the pair (about 1.0 mV), and only about half of the samples stay within 1.6 mV.
      - serious
      - Tails and mirrors are sized for a random offset of 1.2 mV per OTA and 1.5 mV for X_L - V1_eq, and the G6 trim nulls about +/-4.5 mV of X_L offset.
-     - Measured and not met. The row ``ota_lin_offset_sigma`` (40 mismatch samples at tt on the extracted netlist) gives 1.87 mV against 1.2 mV, and the sizer predicts 1.76 mV from the kit's mismatch table (pair 0.90, tails 0.89, mirror 1.23 mV). A sizing at 1.07 mV lagged 18.6 deg at f0, which takes the G6 trim's room (``doc/ota_lin.rst``, Sizing). Pending: ``chaos_core:spec:ota_lin_offset_sigma``.
+     - Measured and not met. The row ``ota_lin_offset_sigma`` (40 mismatch samples at tt on the extracted netlist) gives 1.87 mV against 1.2 mV, and the sizer predicts 1.76 mV from the kit's mismatch table (pair 0.90, tails 0.89, mirror 1.23 mV). A sizing at 1.07 mV lagged 18.6 deg at f0, which takes the G6 trim's room (``doc/ota_lin.rst``, Sizing). ota_g6 carries its tail at the centre of its rppd chain, so its tail units drop out of the offset, and its row ``ota_g6_offset_sigma`` gives 1.62 mV against 1.2 mV (sizer 1.54 mV, pair 1.09, mirror 1.05 mV, sign-off run of 2026-12-23). Pending: ``chaos_core:spec:ota_lin_offset_sigma`` and ``chaos_core:spec:ota_g6_offset_sigma``.
    * - R16
      - The output conductance of G1 and G2 (1.1 to 2.1 uS, 4.5 to 9% of g) loads both capacitor nodes and moves sigma from -0.20 to about -0.14 at ss_hot, where the top G6 code reaches only -0.194.
      - serious
      - The nominal gm6 is 2 abs(sigma) g plus the node conductances, and the trim absorbs only their spread. The dc bench measures the trace and determinant of the core's Jacobian.
-     - Built for ota_lin. ``make budget`` takes the output admittance of ota_lin at f0 into the loop's sigma_eff and sets gm6 so that sigma_eff sits at the trim-reach study's centre (``design/budget.toml``); the row ``ota_lin_go_spread`` (at most 2% of gm over the output swing, ac bench on the extracted netlist) is met at every corner with 0.31% at most. The core's dc bench is not built. Pending: ``chaos_core:spec:sizer_accuracy`` and ``chaos_core:spec:gm_flatness``.
+     - Built for ota_lin and ota_g6. ``make budget`` takes the output admittances of ota_lin and of the drawn ota_g6 at f0 into the loop's sigma_eff and scales gm6 so that the middle of the G6 range sits at the trim-reach study's centre (``design/budget.toml``); the row ``ota_lin_go_spread`` (at most 2% of gm over the output swing, ac bench on the extracted netlist) is met at every corner with 0.31% at most. The g6_loop bench gives sigma_eff at codes 0, 8 and 15 at every corner from the extracted cells' admittances. The core's dc bench is not built. Pending: ``chaos_core:spec:sizer_accuracy`` and ``chaos_core:spec:gm_flatness``.
    * - R17
      - With a fixed tail current ss_hot gives 1.437 MHz before parasitics and 1.377 MHz with ota_lin's own pin capacitance, under the 1.4 MHz end of the frequency row.
      - serious
@@ -155,7 +155,7 @@ The first cell and the revised plan
      - The first G6 range did not cover its own budgets. With a 0.5 ns delay the null moves to -0.217, an X_L offset of -4.5 mV then needs -0.273, past the -0.26 end, and nothing is left for the spread of the node conductances.
      - moderate
      - The G6 range is sigma_eff -0.14 to -0.30 with code 8 at -0.22. The doubled-G6 fault still lands at about -0.28, with a jump of 8.6 to 10.7% and the calibration on code 0.
-     - Run and not met. The trim-reach study (``doc/trim_reach.rst``, ``make trim-reach``, 2026-12-23) with the probes' delays and its chosen lead of 20 ns needs sigma_eff from -0.0003 to -0.384, with code 8 at -0.205 and an LSB of 0.026; 52 of 396 cases have no null and 92 nulled cases are not chaotic, and a doubled G6 at code 0 leaves a jump of up to +73.5%, so it is not caught. ``design/trim.toml`` carries these figures to ota_g6. The study is run again on the hysteresis cell's measured delays. Pending: ``skyspiral:calibration:trims`` and ``skyspiral:fault:g6_width_doubled``.
+     - Run and not met. The trim-reach study (``doc/trim_reach.rst``, ``make trim-reach``, 2026-12-23) with the probes' delays and its chosen lead of 20 ns needs sigma_eff from -0.0003 to -0.384, with code 8 at -0.205 and an LSB of 0.026; 52 of 396 cases have no null and 92 nulled cases are not chaotic, and a doubled G6 at code 0 leaves a jump of up to +73.5%, so it is not caught. ``design/trim.toml`` carries these figures to ota_g6, whose code-0 end no negative conductance reaches, because the loop of G1 and G2 alone grows at about -0.065. ota_g6 is drawn for the plan's fault rule instead, with sigma_eff from -0.167 at code 0 to -0.240 at code 15 at tt (g6_loop bench, extracted netlists, 2026-12-23), and the rows ``ota_g6_range_low`` and ``ota_g6_range_high`` hold its ends against the study's. The study is run again on the hysteresis cell's measured delays. Pending: ``chaos_core:spec:ota_g6_range_low``, ``chaos_core:spec:ota_g6_range_high``, ``skyspiral:calibration:trims`` and ``skyspiral:fault:g6_width_doubled``.
    * - R22
      - A PMOS mirror of 8/2 um units switched through its gate by a 5 uA input step at tt reaches half its output 14.5 ns after the step, thirty times the 0.5 ns budget. Left on and steered by 1/0.13 um switches, it takes 0.12 ns.
      - serious
@@ -203,12 +203,12 @@ The lead compensation
      - At U = 0.13 V each mV of X_L offset moves the null by 0.0135, so +/-4.5 mV of offset with the ratio error and the spread of the node conductances needs +/-0.092 of sigma against a half range of 0.08.
      - moderate
      - The G6 range and step are restated at the U that the sizer chooses.
-     - Run. The trim-reach study works at the sizer's U = 0.14 V and gives a null shift of 0.0123 per mV of X_L offset without delay and lead, and 0.0119 to 0.0165 per mV over its corners at the chosen lead, with an X_L offset budget of +/-2.0 mV at the chosen lead, limited by the cases that are not nulled.
+     - Run. The trim-reach study works at the sizer's U = 0.14 V and gives a null shift of 0.0123 per mV of X_L offset without delay and lead, and 0.0119 to 0.0165 per mV over its corners at the chosen lead, with an X_L offset budget of +/-2.0 mV at the chosen lead, limited by the cases that are not nulled. That asks +/-0.033 of the G6 range about its centre, and the drawn ota_g6 reaches +0.038 and -0.035 about -0.205 at tt, with about +/-0.008 of corner spread on top (``doc/ota_g6.rst``).
    * - R29
      - The DC Jacobian misleads at f0. The dc bench predicted sigma = -0.2 at gm6 = 12.07 uS, but the held-low transient gave -0.257 there and -0.2 at about 9.3 uS, because the excess phase of the OTAs at 1.8 MHz cancels much of their output conductance.
      - serious
      - sigma_eff and omega0 come from the complex transadmittances at f0 (an AC run) and are checked against a held-low transient. The nominal gm6 is set from them.
-     - Built for ota_lin. The ac bench and ``make budget`` take sigma_eff and omega0 from the complex admittances at f0 (``skyspiral.loop``, with the admittances continued off the j omega axis), and gm6 is set from them. The held-low transient that checks them comes with ota_g6.
+     - Built for ota_lin and ota_g6. The ac and g6_loop benches and ``make budget`` take sigma_eff and omega0 from the complex admittances at f0 (``skyspiral.loop``, with the admittances continued off the j omega axis), and gm6 is set from them. ``make held-low`` checks them against the growth and period of a held-low transient of two extracted ota_lin and the extracted ota_g6: sigma_eff within 0.0009 and f0 within 0.13% at every corner and codes 0, 8 and 15 (``doc/g6_held_low.rst``, 2026-12-23).
    * - R30
      - With an ideal 22 ns lead and a fixed tail the null at tt was sigma_eff = -0.20, but at ss, 1.08 V and 125 C the delay rose to 19 to 23.5 ns, f0 fell to 1.47 MHz and the null moved to -0.32 to -0.35.
      - serious

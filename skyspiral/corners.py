@@ -39,6 +39,21 @@ CELLS = {
         Column("ota_lin_offset", "systematic offset", 2),
         Column("ota_lin_vr", "VR from the testbench replica", 3),
     ],
+    "ota_g6": [
+        Column("ota_g6_gm_code0", "gm, code 0", 3),
+        Column("ota_g6_gm_code8", "gm, code 8", 3),
+        Column("ota_g6_gm_code15", "gm, code 15", 3),
+        Column("ota_g6_go", "greatest go", 3),
+        Column("ota_g6_offset", "systematic offset of the largest magnitude", 2),
+        Column("ota_g6_gm_deviation", "largest gm deviation over the swing", 2),
+        Column("ota_g6_supply_current", "greatest supply current", 2),
+        Column("ota_g6_sigma_code0", "loop sigma_eff, code 0", 4),
+        Column("ota_g6_sigma_code8", "loop sigma_eff, code 8", 4),
+        Column("ota_g6_sigma_code15", "loop sigma_eff, code 15", 4),
+        Column("ota_g6_f0_code8", "loop f0, code 8", 3),
+        Column("ota_g6_range_low", "margin to the study's code-0 end", 4),
+        Column("ota_g6_range_high", "margin to the study's code-15 end", 4),
+    ],
 }
 
 
@@ -128,13 +143,13 @@ def read_run(folder, cell):
 
 
 def units(columns, rows):
-    """The unit of each column's [[spec]] row."""
+    """The unit of each column's [[spec]] row, empty for a row without one (sigma_eff)."""
     found = {}
     for column in columns:
         matches = [row for row in rows if row.get("name") == column.row]
-        if len(matches) != 1 or not isinstance(matches[0].get("unit"), str):
+        if len(matches) != 1 or not isinstance(matches[0].get("unit", ""), str):
             raise CornersError(f"the specification has {len(matches)} rows named {column.row} with a unit, expected 1")
-        found[column.row] = matches[0]["unit"]
+        found[column.row] = matches[0].get("unit", "")
     return found
 
 
@@ -144,7 +159,8 @@ def table(run, cell, specification):
     columns = CELLS[cell]
     unit_of = units(columns, specification["spec"])
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner"]
-    lines += [f"     - {column.heading} ({unit_of[column.row]})" for column in columns]
+    lines += [f"     - {column.heading} ({unit_of[column.row]})" if unit_of[column.row] else f"     - {column.heading}"
+              for column in columns]
     for corner in corner_names(specification):
         lines.append(f"   * - {corner}")
         for column in columns:

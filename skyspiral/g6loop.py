@@ -378,7 +378,7 @@ def post(folder):
         raise LoopBenchError(str(error)) from None
 
 
-# an ota_g6 with every width doubled
+# the doubled-G6 fault
 
 def doubled_netlist(text, table, source="cells/ota_g6.spice"):
     """The sized ota_g6 netlist with the widths of the pair, the tail and trim devices and the rppd
@@ -469,7 +469,7 @@ def main(argv=None):
     written = commands.add_parser("include", help="write the bench's include, with Cx from a run at tt")
     written.add_argument("-o", "--output", required=True)
     for name, text in (("measure", "the bench's figures at the specification's corners"),
-                       ("doubled", "ota_g6 with every width doubled at code 0 against code 15")):
+                       ("doubled", "ota_g6 with the fault's widths doubled at code 0 against code 15")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--lin", help="ota_lin's netlist; the last sign-off run's extraction, "
                              "or cells/ota_lin.spice where there is none, when left out")
@@ -500,7 +500,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     reach = study()
-    print(f"{named(chosen[:1])}; ota_g6 cells/ota_g6.spice and the same with every width of [ota_g6] doubled")
+    print(f"{named(chosen[:1])}; ota_g6 cells/ota_g6.spice and the same with {', '.join(WIDTHS)} doubled")
     print(f"{'corner':<8} {'doubled, code ' + str(reach.codes[0]):>18} {'sized, code ' + str(reach.codes[-1]):>16} {'margin':>8}")
     for corner, (fault, normal, margin) in rows.items():
         print(f"{corner:<8} {fault:>18.4f} {normal:>16.4f} {margin:>8.4f}")

@@ -215,7 +215,7 @@ def g6_gm(resistance, pair_gm):
 def size_ota_g6(picks, point, share, folder=gmid.TABLES):
     """ota_g6 whose range of codes 0 to 15 is centred on share times gm1. Its tail units mirror
     a VBN of their own, from a diode of the same unit, because a unit a fifth as wide as
-    ota_lin's carries about 28% less than its width ratio at ota_lin's VBN (narrow-width effect)."""
+    ota_lin's carries about 27% less than its width ratio at ota_lin's VBN (narrow-width effect)."""
     where = "choices [ota_g6] "
     try:
         middle = share * targets(System(), point).gm1
@@ -325,15 +325,16 @@ def predict(cell, corners, folder=gmid.TABLES):
 
 
 def doubled(cell):
-    """ota_g6 with every width doubled (pair, tail and switch units, mirror and rppd), as the planted
-    fault draws it. Each unit then carries twice the current from the same VBN."""
+    """ota_g6 with the widths of the pair, the tail and switch units and the rppd doubled and the mirror
+    kept, as the planted fault G6 width doubled draws it. Each unit then carries twice the current
+    from the same VBN."""
     def wider(device):
         return Device(device.role, device.model, 2 * device.w, device.l, device.units, device.gm_id)
 
     resistance = cell.deg_segments * kit.rppd_resistance(2 * cell.deg_w, cell.deg_l)
     return OtaG6(gm_middle=cell.gm_middle, unit_current=2 * cell.unit_current, base_units=cell.base_units,
                  pair=wider(cell.pair), tail=wider(cell.tail), switch=wider(cell.switch),
-                 mirror=wider(cell.mirror), deg_w=2 * cell.deg_w, deg_l=cell.deg_l,
+                 mirror=cell.mirror, deg_w=2 * cell.deg_w, deg_l=cell.deg_l,
                  deg_segments=cell.deg_segments, resistance=resistance)
 
 

@@ -149,9 +149,8 @@ def sized():
     return sizer.size_ota_g6(sizer.choices(cell="ota_g6"), design_point(ROOT / sizer.CHOICES), sizer.g6_share())
 
 
-@pytest.mark.xfail(strict=True, reason="miss: 165 nS against the sizer's 199 nS (-17%) at tt; with the measured tail "
-                                       "currents and chain the sizer's 2/(R + 2/gm) gives 188 nS, and the pair's gmb "
-                                       "(12% of gm), which it leaves out, takes 17 nS off the step")
+@pytest.mark.xfail(strict=True, reason="miss: 176 nS against the sizer's 213 nS (-17%) at tt; the measured unit "
+                                       "currents lie under the sizer's, and its 2/(R + 2/gm) leaves out the pair's gmb")
 def test_gm_step_against_the_sizer(run, sized):
     # held to the bound of the specification's sizer accuracy, as the sizer's gm itself
     _, slopes = run

@@ -6,9 +6,9 @@ The sizes of every cell are kept in `design/sizes.toml`. The sized schematic net
 
 ## Status
 
-The equation sizer is written: `skyspiral size` proves that the system of (10.3.25) is chaotic (a continuous map at X_sep, a point of Li and Yorke and a positive Lyapunov exponent) and maps it through the ratio chain (10.5.36) onto gm, step and shift currents at the design point, beside the document's own values. gm/ID tables of the kit's low-voltage devices are swept at the five corners into `tables/`. The device sizer that will turn these into `design/sizes.toml` is not written yet.
+The equation sizer is written: `skyspiral size` proves that the system of (10.3.25) is chaotic (a continuous map at X_sep, a point of Li and Yorke and a positive Lyapunov exponent) and maps it through the ratio chain (10.5.36) onto gm, step and shift currents at the design point, beside the document's own values. gm/ID tables of the kit's low-voltage devices are swept at the five corners into `tables/`. The device sizer (`make sizes`) turns these into `design/sizes.toml` for ota_lin and ota_g6.
 
-The first cell of the core, `ota_lin` (G1 and G2, an rppd-degenerated NMOS pair with split tail sinks and a PMOS mirror), is drawn, laid out and run through sign-off. Its sizes come from the hand calculation and sweeps in `doc/ota_lin.rst`. Every row, cell, view and fault that is not built or not met is listed in `signoff/pending`, which CI prints.
+Two cells of the core are drawn, laid out and run through sign-off: `ota_lin` (G1 and G2, an rppd-degenerated NMOS pair with split tail sinks and a PMOS mirror, `doc/ota_lin.rst`) and `ota_g6` (G6, the same pair with one tail at the centre of its rppd chain and a binary 4-bit tail trim on g6trim[3:0], `doc/ota_g6.rst`). Every row, cell, view and fault that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -20,7 +20,7 @@ The main job, the ratio chain's targets and the proof, which also draws the map 
 
     make size
 
-The tests, which CI runs: pytest, the layout check, the whole sign-off run on what was just built, and the per-corner table of `doc/ota_lin_corners.rst` against that run:
+The tests, which CI runs: pytest, the layout check, the whole sign-off run on what was just built, and the per-corner tables of `doc/ota_lin_corners.rst` and `doc/ota_g6_corners.rst` against that run:
 
     make test
 
@@ -32,14 +32,20 @@ Other targets:
 | `make mismatch` | runs the mismatch tables of the lv MOS devices and rppd again |
 | `make sizes` | runs the device sizer on `design/choices.toml` and the tables and refreshes the committed `design/sizes.toml` (the sign-off run fails when they differ) |
 | `make trim-reach` | runs the trim-reach study (G6 range, step and X_L offset budget) into `doc/trim_reach.rst` and `design/trim.toml`, about 12 minutes on 3 workers |
-| `make budget` | after a sign-off run, runs the AC budget of the sized core on the extracted ota_lin at every corner (gm, phase, go, pins, sigma_eff, omega0, gm6 and the supply by branch) into `doc/ota_lin_budget.rst` and `design/budget.toml` |
+| `make budget` | after a sign-off run, runs the AC budget of the sized core on the extracted ota_lin and ota_g6 at every corner (gm, phase, go, pins, sigma_eff, omega0, the scale of ota_g6 that centres its range, and the supply by branch) into `doc/ota_lin_budget.rst` and `design/budget.toml`, which the sizer reads |
 | `make netlist`, `make layout` | build the sized netlists and the layouts into `build/` |
 | `make cells` | refreshes the committed netlists |
 | `make bench-bias` | writes the ota_lin benches' include (the tail bias, the VR replica and the sweep, from `design/sizes.toml` and `benches/benches.toml`) into `build/benches/` |
 | `make bench-ac` | writes the ac bench's include (f0 and the OUT offset, from `design/choices.toml` and the attractor's x2 range) into `build/benches/` |
-| `make benches` | refreshes the committed `benches/ota_lin_bias.spi` and `benches/ota_lin_ac.spi` |
+| `make bench-g6` | writes the ota_g6 dc bench's include (its VBN diode, the VR replica, the trim levels of codes 0, 8 and 15 and the sweep) into `build/benches/` |
+| `make bench-g6-loop` | writes the g6_loop bench's include (the sweep, the codes and their trim levels, the G6 bias, and Cx1 and Cx2 drawn from an AC run of the sized netlists at tt) into `build/benches/` |
+| `make benches` | refreshes the committed `benches/ota_lin_bias.spi`, `benches/ota_lin_ac.spi`, `benches/ota_g6_bias.spi` and `benches/ota_g6_loop.spi` |
 | `make headroom` | regenerates `doc/ota_lin_headroom.rst` |
-| `make corners` | regenerates `doc/ota_lin_corners.rst` after a sign-off run |
+| `make headroom-g6` | regenerates `doc/ota_g6_headroom.rst`: ota_g6 at codes 0, 8 and 15 with INP and OUT on V2, at every transistor corner at 1.08 V, the crossings and the constant-gm currents |
+| `make held-low` | after a sign-off run, regenerates `doc/g6_held_low.rst`: sigma_eff and f0 of the held-low loop from transients against the g6_loop bench's AC figures |
+| `make g6-doubled` | prints sigma_eff of an ota_g6 with the fault's widths doubled at code 0 against the sized cell at code 15, at every corner |
+| `make timing-loop` | times the held-low loop (one seeded turn and 40 turns) on one core |
+| `make corners` | regenerates `doc/ota_lin_corners.rst` and `doc/ota_g6_corners.rst` after a sign-off run |
 | `make timing` | times one extracted ota_lin transient on one core |
 
 `skyspiral size --system FILE` takes another system from a TOML file (see `doc/sizer.rst`).
@@ -65,5 +71,8 @@ Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, pandas, matplot
 | `doc/ota_lin.rst` | the G1/G2 transconductor: circuit, sizing, figures per corner, offset, simulation time |
 | `doc/ota_lin_budget.rst` | the loop budget of the sized core at every corner, generated by `make budget` |
 | `doc/ota_lin_headroom.rst` | headroom tables of ota_lin at every transistor corner at 1.08 V and at the corner crossings, and its systematic offset, generated by `make headroom` |
+| `doc/ota_g6.rst` | the G6 negative conductance: circuit, trim, sizing, range against the study and the doubled-G6 fault, figures per corner, headroom, layout |
+| `doc/ota_g6_corners.rst`, `doc/ota_g6_headroom.rst` | per-corner figures of ota_g6 from the sign-off run (`make corners`) and its headroom tables (`make headroom-g6`) |
+| `doc/g6_held_low.rst` | the held-low loop against the AC prediction, generated by `make held-low` |
 | `doc/benches.rst` | the testbenches, their figures, and the rules that bind the benches not yet written |
 | `doc/design_review.rst` | the findings of the design review and the test or run that covers each |
