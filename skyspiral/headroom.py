@@ -614,9 +614,11 @@ def report(netlist, name, folders, config=ROOT / spec.CONFIG, root=ROOT, sizes=R
     return "".join(out).rstrip("\n") + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m skyspiral.headroom")
-    parser.add_argument("--netlist", default="cells/ota_lin.spice")
+def run_report(report_function, prog, default_netlist, argv=None, workers=WORKERS):
+    """The command line of a headroom document: report_function(netlist, name, folders) gives its
+    text, with one run folder a worker."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--netlist", default=default_netlist)
     parser.add_argument("-o", "--output", required=True)
     arguments = parser.parse_args(argv)
 
@@ -635,16 +637,20 @@ def main(argv=None):
         raise SystemExit(f"error: {spiceinit}: no such file")
 
     with tempfile.TemporaryDirectory(prefix="headroom-") as name:
-        folders = [Path(name) / f"worker{index}" for index in range(WORKERS)]
+        folders = [Path(name) / f"worker{index}" for index in range(workers)]
         for folder in folders:
             folder.mkdir()
             shutil.copy(spiceinit, folder)
         try:
-            text = report(netlist, arguments.netlist, folders)
+            text = report_function(netlist, arguments.netlist, folders)
         except (HeadroomError, MeasureError, BenchError) as error:
             raise SystemExit(f"error: {error}") from None
     write_beside(output, text)
     return 0
+
+
+def main(argv=None):
+    return run_report(report, "python3 -m skyspiral.headroom", "cells/ota_lin.spice", argv)
 
 
 if __name__ == "__main__":

@@ -3,11 +3,8 @@
 python3 -m skyspiral.headroom_g6 [--netlist cells/ota_g6.spice] -o doc/ota_g6_headroom.rst
 """
 
-import argparse
 import queue
-import shutil
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,12 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from skyspiral import headroom, spec, trim
-from skyspiral.bench import BenchError
-from skyspiral.files import write_beside
 from skyspiral.headroom import (HeadroomError, crossing_conditions, from_vr, heading, least_margin, list_table,
                                 low_supply_conditions, millivolts, number)
-from skyspiral.kit import KitError, kit_root
-from skyspiral.measure import MeasureError
 from skyspiral.sizes import SIZES, SizesError
 from skyspiral.files import read_toml
 
@@ -280,35 +273,7 @@ def report(netlist, name, folders):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m skyspiral.headroom_g6")
-    parser.add_argument("--netlist", default="cells/ota_g6.spice")
-    parser.add_argument("-o", "--output", required=True)
-    arguments = parser.parse_args(argv)
-
-    netlist = Path(arguments.netlist).resolve()
-    if not netlist.is_file():
-        raise SystemExit(f"error: no netlist {netlist}")
-    output = Path(arguments.output)
-    if not output.parent.is_dir():
-        raise SystemExit(f"error: no folder {output.parent} for {output.name}")
-    try:
-        spiceinit = kit_root() / headroom.SPICEINIT
-    except KitError as error:
-        raise SystemExit(f"error: {error}") from None
-    if not spiceinit.is_file():
-        raise SystemExit(f"error: {spiceinit}: no such file")
-
-    with tempfile.TemporaryDirectory(prefix="headroom-g6-") as name:
-        folders = [Path(name) / f"worker{index}" for index in range(WORKERS)]
-        for folder in folders:
-            folder.mkdir()
-            shutil.copy(spiceinit, folder)
-        try:
-            text = report(netlist, arguments.netlist, folders)
-        except (HeadroomError, MeasureError, BenchError) as error:
-            raise SystemExit(f"error: {error}") from None
-    write_beside(output, text)
-    return 0
+    return headroom.run_report(report, "python3 -m skyspiral.headroom_g6", "cells/ota_g6.spice", argv, WORKERS)
 
 
 if __name__ == "__main__":
