@@ -3,7 +3,6 @@
     python3 -m skyspiral.bench -o build/benches/ota_lin_bias.spi
 """
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from skyspiral import spec
-from skyspiral.files import read_toml, write_beside
+from skyspiral.files import read_toml, write_command
 from skyspiral.measure import MeasureError, centre_slope, check_grid, read_wrdata, thermal_voltage, value_at_zero
 from skyspiral.sizes import SIZES, SizesError, count, number, read_table, spice_number
 
@@ -226,16 +225,7 @@ def vr_replica(point):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m skyspiral.bench")
-    parser.add_argument("-o", "--output", required=True)
-    arguments = parser.parse_args(argv)
-    try:
-        text = bias_include()
-    except (SizesError, BenchError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    write_beside(arguments.output, text)
-    return 0
+    return write_command("python3 -m skyspiral.bench", bias_include, (SizesError, BenchError), argv)
 
 
 if __name__ == "__main__":

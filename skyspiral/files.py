@@ -1,4 +1,6 @@
+import argparse
 import os
+import sys
 import tomllib
 from pathlib import Path
 
@@ -26,3 +28,18 @@ def read_toml(path, error):
             return tomllib.load(handle)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
         raise error(f"{path}: not a TOML file ({problem})") from None
+
+
+def write_command(prog, make_text, errors, argv=None):
+    """The command line of a generated file: -o names it, make_text() gives its text, and one of
+    errors ends the run with one line on stderr, exit 1 and no file."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        text = make_text()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_beside(arguments.output, text)
+    return 0

@@ -3,7 +3,6 @@
     python3 -m skyspiral.g6bench -o build/benches/ota_g6_bias.spi
 """
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 from skyspiral import admittance, trim
 from skyspiral.bench import (SETTINGS, BenchError, bias, check_gm_over_supply, check_sourced, coldest_corner,
                              output_conductance, sizer_error_pct, sweep, vr_replica)
-from skyspiral.files import write_beside
+from skyspiral.files import write_command
 from skyspiral.measure import (MeasureError, centre_slope, check_grid, gm_deviation, read_wrdata, value_at_zero,
                                zero_crossing)
 from skyspiral.sizer import G6_CODES, G6_NOMINAL
@@ -202,16 +201,7 @@ def figures(folder, sizes=ROOT / SIZES, settings=ROOT / SETTINGS, choices=ROOT /
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("-o", "--output", required=True)
-    arguments = parser.parse_args(argv)
-    try:
-        text = include()
-    except (SizesError, BenchError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    write_beside(arguments.output, text)
-    return 0
+    return write_command(GENERATOR, include, (SizesError, BenchError, MeasureError), argv)
 
 
 if __name__ == "__main__":

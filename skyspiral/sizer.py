@@ -242,11 +242,8 @@ def size_ota_g6(picks, point, share, folder=gmid.TABLES):
     tail = Device("tail", tail.model, tail.w, tail.l, base + trim.CODES.stop - 1, tail.gm_id)
     switch = Device("switch", MODELS["switch"], tail.w, switch_l, tail.units, 0.0)
 
-    def pair_gm(code):
-        side = trim.units_on(code, base) * unit / 2
-        return side * gmid.lookup(nmos, pair.l, side / pair.width_side, TABLE_VDS["pair"])
-
-    ends = [pair_gm(code) for code in (trim.CODES.start, trim.CODES.stop - 1)]
+    ends = [g6_pair_gm(pair, trim.units_on(code, base) * unit / 2, nmos)
+            for code in (trim.CODES.start, trim.CODES.stop - 1)]
 
     def centre(resistance):
         return sum(g6_gm(resistance, value) for value in ends) / 2
@@ -338,12 +335,16 @@ def doubled(cell):
                  deg_segments=cell.deg_segments, resistance=resistance)
 
 
+def g6_pair_gm(pair, side_current, table):
+    """gm of one side of the pair at a side current, from a gm/ID table."""
+    return side_current * gmid.lookup(table, pair.l, side_current / pair.width_side, TABLE_VDS["pair"])
+
+
 def g6_gm_at(cell, code, table, resistance=None, unit=None):
     """gm of ota_g6 at a code from a gm/ID table, at the cell's own R and unit current unless given."""
     resistance = cell.resistance if resistance is None else resistance
     unit = cell.unit_current if unit is None else unit
-    side = trim.units_on(code, cell.base_units) * unit / 2
-    return g6_gm(resistance, side * gmid.lookup(table, cell.pair.l, side / cell.pair.width_side, TABLE_VDS["pair"]))
+    return g6_gm(resistance, g6_pair_gm(cell.pair, trim.units_on(code, cell.base_units) * unit / 2, table))
 
 
 @dataclass(frozen=True)

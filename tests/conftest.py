@@ -39,6 +39,33 @@ def edit_table(text, table, pattern, replacement):
     return text[:start] + body + text[end:], count
 
 
+def sizes_file(tmp_path, cell, **values):
+    """A copy of the committed sizes file with keys of one cell's table changed."""
+    text = (ROOT / "design" / "sizes.toml").read_text()
+    for key, value in values.items():
+        text, found = edit_table(text, cell, rf"^{key}\s*=.*$", f"{key} = {value}")
+        assert found == 1, key
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+def draw_layout(script, cell, tmp_path, **values):
+    """Exit message of a layout script on a sizes file with values changed, or None for a drawn GDS."""
+    import klayout.db as db
+
+    output = tmp_path / f"{cell}.gds"
+    try:
+        script.main(["-o", str(output), "--sizes", str(sizes_file(tmp_path, cell, **values))])
+    except SystemExit as error:
+        assert not output.exists()
+        return str(error)
+    layout = db.Layout()
+    layout.read(str(output))
+    assert [top.name for top in layout.top_cells()] == [cell]
+    return None
+
+
 def plant(patch, tree):
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tree, check=True)
 

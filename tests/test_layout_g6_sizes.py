@@ -1,9 +1,8 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from conftest import edit_table
+from conftest import draw_layout, edit_table
 from layout import ota_g6
 from skyspiral.sizes import read_table
 
@@ -15,28 +14,8 @@ WIDTHS = ("pair_w", "tail_w", "switch_w", "mirror_w", "deg_w")
 PARTNER = {"tail_w": "switch_w", "switch_w": "tail_w"}
 
 
-def sizes_file(tmp_path, **values):
-    text = SIZES.read_text()
-    for key, value in values.items():
-        text, found = edit_table(text, "ota_g6", rf"^{key}\s*=.*$", f"{key} = {value}")
-        assert found == 1, key
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
-    return path
-
-
 def draw(tmp_path, **values):
-    """Exit message of the layout script on a sizes file with values changed, or None for a drawn GDS."""
-    output = tmp_path / "ota_g6.gds"
-    try:
-        ota_g6.main(["-o", str(output), "--sizes", str(sizes_file(tmp_path, **values))])
-    except SystemExit as error:
-        assert not output.exists()
-        return str(error)
-    layout = db.Layout()
-    layout.read(str(output))
-    assert [cell.name for cell in layout.top_cells()] == ["ota_g6"]
-    return None
+    return draw_layout(ota_g6, "ota_g6", tmp_path, **values)
 
 
 # key, a value just past the bound, one just inside, and the bound as the message gives it

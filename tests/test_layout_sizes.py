@@ -1,37 +1,16 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from conftest import edit_table
+from conftest import draw_layout, edit_table
 from layout import ota_lin
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.toml"
 
 
-def sizes_file(tmp_path, **values):
-    text = SIZES.read_text()
-    for key, value in values.items():
-        text, found = edit_table(text, "ota_lin", rf"^{key}\s*=.*$", f"{key} = {value}")
-        assert found == 1, key
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
-    return path
-
-
 def draw(tmp_path, **values):
-    """Exit message of the layout script on a sizes file with values changed, or None for a drawn GDS."""
-    output = tmp_path / "ota_lin.gds"
-    try:
-        ota_lin.main(["-o", str(output), "--sizes", str(sizes_file(tmp_path, **values))])
-    except SystemExit as error:
-        assert not output.exists()
-        return str(error)
-    layout = db.Layout()
-    layout.read(str(output))
-    assert layout.top_cell().name == "ota_lin"
-    return None
+    return draw_layout(ota_lin, "ota_lin", tmp_path, **values)
 
 
 # key, a value just past the bound, one just inside, and the bound as the message gives it
