@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := ota_lin ota_g6
+CELLS := ota_lin ota_g6 hyst
 DRAWN := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
@@ -24,7 +24,7 @@ mismatch:
 # committed design/sizes.toml equal to the built one
 sizes-build: build/design/sizes.toml
 
-build/design/sizes.toml: design/choices.toml design/budget.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/trim.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
+build/design/sizes.toml: design/choices.toml design/budget.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/hystsizer.py skyspiral/trim.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
 	$(PYTHON) -m skyspiral.sizer -o $@
 
 # refresh the committed sizes

@@ -30,6 +30,8 @@ LENGTHS = ("w", "l")
 # segments={deg_segments} chains it in series through nodes R1, R2, ...
 COUNTS = ("units", "segments")
 LETTERS = string.ascii_uppercase
+# units past Z take two letters, AA to ZZ
+SUFFIXES = [*LETTERS, *(first + second for first in LETTERS for second in LETTERS)]
 
 PLACEHOLDER = re.compile(r"\{([A-Za-z_][A-Za-z0-9_]*)\}")
 INSTANCE = re.compile(r"^C \{([^}]*)\}[^{\n]*\{(.*?)(?<!\\)\}", re.MULTILINE | re.DOTALL)
@@ -111,9 +113,9 @@ def unit_counts(devices, table, cell):
             total = sizes.count(table, key, f"{SIZES} [{cell}] ")
         except sizes.SizesError as error:
             raise NetlistError(str(error)) from None
-        if device.count == "units" and total > len(LETTERS):
+        if device.count == "units" and total > len(SUFFIXES):
             raise NetlistError(f"{SIZES} [{cell}] {key} = {total} is more units than the "
-                               f"letters A to Z that name them")
+                               f"suffixes A to ZZ that name them")
         counts[device.name] = (device.count, key, total)
 
     used = {key for _, key, _ in counts.values()}
@@ -271,7 +273,7 @@ def repeat(line, device, count):
     kind, _, total = count
     fields = line.split()
     if kind == "units":
-        return [" ".join([fields[0] + LETTERS[index], *fields[1:]]) for index in range(total)], []
+        return [" ".join([fields[0] + SUFFIXES[index], *fields[1:]]) for index in range(total)], []
 
     # segments run from the first terminal to the second, the remaining terminals are shared
     inner = [f"{device.name}{index}" for index in range(1, total)]

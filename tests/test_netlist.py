@@ -227,10 +227,10 @@ def test_bad_count_fails(tree, value):
     assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "pair_units")
 
 
-def test_units_past_the_letters_fail(tree):
-    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 27")
+def test_units_past_the_suffixes_fail(tree):
+    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 703")
     output = tree / "out.spice"
-    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "tail_units", "27")
+    assert_fails(netlist("ota_lin", "-o", output, "--root", tree), output, "tail_units", "703")
 
 
 def test_units_up_to_z(tree):
