@@ -242,6 +242,16 @@ def test_units_up_to_z(tree):
     assert [name for name in names if name.startswith("XT1")] == [f"XT1{chr(65 + index)}" for index in range(26)]
 
 
+def test_units_past_z_take_two_letters(tree):
+    edit_sizes(tree, r"^tail_units = .*$", "tail_units = 28")
+    output = tree / "out.spice"
+    result = netlist("ota_lin", "-o", output, "--root", tree)
+    assert result.returncode == 0, result.stderr
+    names = [line.split()[0] for line in output.read_text().splitlines()[2:-1]]
+    units = [name for name in names if name.startswith("XT1")]
+    assert units[25:] == ["XT1Z", "XT1AA", "XT1AB"]
+
+
 @pytest.mark.parametrize("schematic, words", [
     ("stack_units_literal.sch", ["M1", "units=3"]),
     ("stack_both_counts.sch", ["M1", "units and segments"]),
