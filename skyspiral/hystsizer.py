@@ -164,14 +164,29 @@ def size_hyst(picks, point, folder=gmid.TABLES):
                 width=step_tail_current / gm4, gm4=gm4, f2_step=chain.f2_step, f1_step=f1_units * step_current)
 
 
-def render(picks, cell, lin):
-    """[hyst] and [hyst_target] of design/sizes.toml; lin is the sized ota_lin, whose half the replica is."""
+def threshold_shift(point, lin_tt):
+    """VRP - VR that puts VTH on V1_eq. G1 holds V2_eq = VR + s U on its output, the replica holds its
+    own input level, and the difference moves the offset by go/gm times s U."""
+    chain = targets(System(), point)
+    return abs(chain.v2_eq) * lin_tt.go / lin_tt.gm
+
+
+def render(picks, cell, lin, lin_tt, point):
+    """[hyst] and [hyst_target] of design/sizes.toml; lin is the sized ota_lin, whose half the replica
+    is, and lin_tt its prediction at tt."""
     def reason(key):
         return picks.get(key, "")
 
+    shift = threshold_shift(point, lin_tt)
+    try:
+        shift_w = number(picks, "shift_w", "choices [hyst] ")
+        shift_l = segment_length(shift / cell.unit_current, shift_w, 1)
+    except SizesError as error:
+        raise HystSizerError(str(error)) from None
+
     fixed = {key: picks[key] for key in ("switch_l", "step_pair_w", "step_pair_l", "amp_w", "amp_l",
                                          "amp_load_w", "amp_load_l", "amp_tail_units", "out_tail_units",
-                                         "inv_w", "inv_l", "steer_w", "steer_l")}
+                                         "inv_w", "inv_l", "steer_w", "steer_l", "shift_mirror_w", "shift_mirror_l")}
     if fixed["amp_tail_units"] != 2 * fixed["out_tail_units"]:
         raise HystSizerError("the output stage's sink must be half the amplifier's tail "
                              f"(out_tail_units {fixed['out_tail_units']}, amp_tail_units {fixed['amp_tail_units']}), "
@@ -211,11 +226,15 @@ def render(picks, cell, lin):
         ("replica_mirror_units", lin.mirror.units // 2),
         ("replica_deg_w", lin.deg_w), ("replica_deg_l", lin.deg_l), ("replica_deg_segments", 2 * lin.deg_segments),
         ("replica_reason", reason("replica_reason")),
+        ("shift_w", shift_w), ("shift_l", shift_l),
+        ("shift_mirror_w", fixed["shift_mirror_w"]), ("shift_mirror_l", fixed["shift_mirror_l"]),
+        ("shift_reason", reason("shift_reason")),
     ]
     target = [
         ("width_mv", round(cell.width * 1e3, 3)), ("gm4_us", round(cell.gm4 * 1e6, 4)),
         ("pair_gm_us", round(cell.pair_gm * 1e6, 4)), ("step_tail_current_ua", round(cell.step_tail_current * 1e6, 4)),
         ("f2_step_ua", round(cell.f2_step * 1e6, 4)), ("f1_step_ua", round(cell.f1_step * 1e6, 4)),
+        ("threshold_shift_mv", round(shift * 1e3, 4)),
         ("code", NOMINAL_CODE),
     ]
     return rows, target

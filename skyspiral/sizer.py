@@ -553,7 +553,8 @@ def build(choices_path=ROOT / CHOICES, config=ROOT / spec.CONFIG, folder=gmid.TA
 
     hyst_picks = choices(choices_path, "hyst")
     try:
-        hyst = hystsizer.render(hyst_picks, hystsizer.size_hyst(hyst_picks, point, folder), cell)
+        tt = next(row for row in predictions if row.corner == "tt")
+        hyst = hystsizer.render(hyst_picks, hystsizer.size_hyst(hyst_picks, point, folder), cell, tt, point)
     except KeyError as error:
         raise SizerError(f"{choices_path}: [hyst] has no {error.args[0]}") from None
     except hystsizer.HystSizerError as error:

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from skyspiral import gmid, hystsizer, kit, sizer, trim
+from skyspiral import gmid, hystsizer, kit, sizer, spec, trim
 from skyspiral.chain import design_point, targets
 from skyspiral.hystsizer import HystSizerError
 from skyspiral.system import System
@@ -125,16 +125,32 @@ def test_garbled_choice_fails(picks, point):
         hystsizer.size_hyst(changed(picks, half_segments=1.5), point)
 
 
-def test_output_sink_off_half_the_tail_fails(picks, cell):
-    lin = sizer.size_ota_lin(sizer.choices(), design_point(ROOT / sizer.CHOICES))
-    hystsizer.render(picks, cell, lin)
+@pytest.fixture(scope="module")
+def lin(point):
+    cell = sizer.size_ota_lin(sizer.choices(), point)
+    tt = next(row for row in sizer.predict(cell, spec.read()["corner"]) if row.corner == "tt")
+    return cell, tt
+
+
+def test_output_sink_off_half_the_tail_fails(picks, cell, lin, point):
+    hystsizer.render(picks, cell, *lin, point)
     with pytest.raises(HystSizerError, match="half the amplifier's tail"):
-        hystsizer.render(changed(picks, out_tail_units=6), cell, lin)
+        hystsizer.render(changed(picks, out_tail_units=6), cell, *lin, point)
 
 
-def test_replica_is_half_of_ota_lin(picks, cell):
-    lin = sizer.size_ota_lin(sizer.choices(), design_point(ROOT / sizer.CHOICES))
-    rows = dict(hystsizer.render(picks, cell, lin)[0])
+def test_threshold_shift_by_hand(picks, cell, lin, point):
+    # G1's output sits s U = 0.2 * 0.14 V below VR, and the offset moves by go/gm of that
+    _, tt = lin
+    shift = hystsizer.threshold_shift(point, tt)
+    assert shift == pytest.approx(0.028 * tt.go / tt.gm)
+    rows = dict(hystsizer.render(picks, cell, *lin, point)[0])
+    drawn = kit.rppd_resistance(rows["shift_w"], rows["shift_l"])
+    assert drawn * cell.unit_current == pytest.approx(shift, rel=0.01)
+
+
+def test_replica_is_half_of_ota_lin(picks, cell, lin, point):
+    lin, tt = lin
+    rows = dict(hystsizer.render(picks, cell, lin, tt, point)[0])
     assert rows["replica_pair_units"] * 2 == lin.pair.units
     assert rows["replica_tail_units"] * 2 == lin.tail.units
     assert rows["replica_mirror_units"] * 2 == lin.mirror.units
