@@ -17,6 +17,7 @@ T {trim1_units} -660 -45 0 0 0.2 0.2 {layer=13}
 T {trim2_units} -510 -45 0 0 0.2 0.2 {layer=13}
 T {trim3_units} -360 -45 0 0 0.2 0.2 {layer=13}
 T {step_tail_units} -380 -195 0 0 0.2 0.2 {layer=13}
+T {amp_units in parallel} -60 -345 0 0 0.2 0.2 {layer=13}
 T {amp_tail_units} 40 -195 0 0 0.2 0.2 {layer=13}
 T {out_tail_units} 340 -345 0 0 0.2 0.2 {layer=13}
 T {f2_units in parallel} 940 -45 0 0 0.2 0.2 {layer=13}
@@ -274,6 +275,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=A1
+units=\{amp_units\}
 w=\{amp_w\}
 l=\{amp_l\}
 ng=1
@@ -282,6 +284,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=A2
+units=\{amp_units\}
 w=\{amp_w\}
 l=\{amp_l\}
 ng=1

@@ -184,7 +184,7 @@ def render(picks, cell, lin, lin_tt, point):
     except SizesError as error:
         raise HystSizerError(str(error)) from None
 
-    fixed = {key: picks[key] for key in ("switch_l", "step_pair_w", "step_pair_l", "amp_w", "amp_l",
+    fixed = {key: picks[key] for key in ("switch_l", "step_pair_w", "step_pair_l", "amp_w", "amp_l", "amp_units",
                                          "amp_load_w", "amp_load_l", "amp_tail_units", "out_tail_units",
                                          "inv_w", "inv_l", "steer_w", "steer_l", "shift_mirror_w", "shift_mirror_l")}
     if fixed["amp_tail_units"] != 2 * fixed["out_tail_units"]:
@@ -208,7 +208,8 @@ def render(picks, cell, lin, lin_tt, point):
         ("load_ohm", round(cell.load_ohm)), ("load_reason", reason("load_reason")),
         ("step_pair_w", fixed["step_pair_w"]), ("step_pair_l", fixed["step_pair_l"]),
         ("step_tail_units", cell.step_tail_units), ("step_pair_reason", reason("step_pair_reason")),
-        ("amp_w", fixed["amp_w"]), ("amp_l", fixed["amp_l"]), ("amp_load_w", fixed["amp_load_w"]),
+        ("amp_w", fixed["amp_w"]), ("amp_l", fixed["amp_l"]), ("amp_units", fixed["amp_units"]),
+        ("amp_load_w", fixed["amp_load_w"]),
         ("amp_load_l", fixed["amp_load_l"]), ("amp_tail_units", fixed["amp_tail_units"]),
         ("out_tail_units", fixed["out_tail_units"]), ("amp_reason", reason("amp_reason")),
         ("inv_w", fixed["inv_w"]), ("inv_l", fixed["inv_l"]),
