@@ -3,6 +3,8 @@
 import argparse
 from pathlib import Path
 
+import klayout.db as db
+
 from layout.primitives import (CONTACTED_ACTIV, CONTACTED_POLY, OUTER_SD, RING_WIDTH, SAL_OVER_POLY, TAP_WIDTH, dbox,
                                dummy_mos, guard_ring, mos, nwell, rppd, snap, snap_up, tap, via, wire)
 from skyspiral import kit
@@ -17,6 +19,7 @@ NTAP_CLEAR = 0.50      # PMOS Activ to an NWell tap with no gate head between th
 WELL_MARGIN = 0.50     # NWell beyond the PMOS Activ, below the row
 WELL_OVER_TAP = 0.30   # NWell beyond its tap
 BANK_TO_TAP = 0.35     # substrate tap pSD to the bank's EXTBlock
+BANK_CLEAR = 1.00      # NWell and transistor rows to a resistor bank
 BLOCK_SIDE = 0.30      # pSD and EXTBlock beyond the rppd poly
 SEGMENT_SPACE = 2 * SAL_OVER_POLY  # poly to poly in the bank, so that the SalBlocks abut
 RING_MARGIN = 0.60     # drawn contents to the inner edge of the guard ring
@@ -94,27 +97,48 @@ def run(cell, read, build, argv=None):
 
 # matched rows
 
-def centroid(units, prefixes):
-    """Device names in row order, ABBA for two units a side."""
+def centroid(units, prefixes, label=None):
+    """Device names in row order, ABBA for two units a side.
+
+    label gives the name of a side's unit from its count, by default its
+    prefix and a letter.
+    """
+    label = label or (lambda side, count: f"{prefixes[side]}{chr(ord('A') + count)}")
     order, seen = [], {1: 0, 2: 0}
     for index in range(units):
         for side in ((1, 2) if index % 2 == 0 else (2, 1)):
-            order.append((side, f"{prefixes[side]}{chr(ord('A') + seen[side])}"))
+            order.append((side, label(side, seen[side])))
             seen[side] += 1
     return order
+
+
+def symmetric(counts):
+    """Groups in a mirror-symmetric order from a count of units for each.
+
+    Every group then has its centroid at the centre, which the one group of
+    odd count takes. Within each half the units of every group are spread as
+    evenly as their counts allow.
+    """
+    halves = {group: number // 2 for group, number in counts.items()}
+    total = sum(halves.values())
+    slots = sorted(((index + 0.5) * total / number, order, group)
+                   for order, (group, number) in enumerate(halves.items()) for index in range(number))
+    half = [group for _, _, group in slots]
+    middle = [group for group, number in counts.items() if number % 2]
+    return half + middle + half[::-1]
 
 
 def unit_length(l):
     return 2 * OUTER_SD + l
 
 
-def row(paint, kind, w, l, x, y, units, prefixes, gates, dummy_gate):
+def row(paint, kind, w, l, x, y, units, prefixes, gates, dummy_gate, label=None):
     """A matched row with a dummy at each end, as (side, device) pairs and the dummies.
 
     Units in the right half are flipped, so that the row is mirror symmetric.
     """
     pitch = unit_length(l) + UNIT_GAP
-    order = centroid(units, prefixes)
+    order = centroid(units, prefixes, label)
     dummies, devices = [], []
     dummies.append(dummy_mos(paint, kind, w, l, x, y, gate=dummy_gate))
     for index, (side, name) in enumerate(order):
@@ -124,6 +148,29 @@ def row(paint, kind, w, l, x, y, units, prefixes, gates, dummy_gate):
     dummies.append(dummy_mos(paint, kind, w, l, x + (len(order) + 1) * pitch, y, gate=dummy_gate))
     gaps = [snap(x + (index + 1) * pitch - UNIT_GAP / 2) for index in range(len(order) + 1)]
     return devices, dummies, gaps
+
+
+def stubs(paint, strips, y):
+    """Net and x of a via stack up to Metal3 at y on each (strip, net), in the order of the strips.
+
+    Neighbouring strips of one net across a unit gap are joined in Metal1 and
+    share one stack.
+    """
+    strips = sorted(strips, key=lambda entry: entry[0].left)
+    found, index = [], 0
+    while index < len(strips):
+        strip, net = strips[index]
+        if index + 1 < len(strips) and strips[index + 1][1] == net:
+            other = strips[index + 1][0]
+            paint.box("Metal1", strip.left, strip.bottom, other.right, strip.top)
+            x = snap((strip_centre(strip) + strip_centre(other)) / 2)
+            index += 2
+        else:
+            x = strip_centre(strip)
+            index += 1
+        via(paint, x, y, 1, 3)
+        found.append((net, x))
+    return found
 
 
 def tracks(y, w, lines):
@@ -192,6 +239,18 @@ def mirror_wiring(paint, mirrors, vdd, out_y):
     return gate_bus, points
 
 
+def tie(paint, stack):
+    """Every terminal of a dummy stack joined in Metal1. Returns the Metal1 over its S/D strips."""
+    strips = stack.strips
+    band = paint.box("Metal1", strips[0].left, strips[0].bottom, strips[-1].right, strips[0].top)
+    for pad in stack.pads:
+        if pad.bottom > band.top:
+            paint.box("Metal1", pad.left, band.top, pad.right, pad.top)
+        else:
+            paint.box("Metal1", pad.left, pad.bottom, pad.right, band.bottom)
+    return band
+
+
 def tie_down(paint, devices, rail):
     """Every source and drain strip of the devices down to the bottom of a rail below them."""
     for device in devices:
@@ -206,16 +265,23 @@ def tie_up(paint, devices, rail):
             paint.box("Metal1", strip.left, strip.top, strip.right, rail.top)
 
 
+def turn(cell, left, top):
+    """A quarter turn clockwise of cell, moved to put its bounding box's left edge at left and top edge at top."""
+    box = db.DTrans(db.DTrans.R270) * cell.dbbox()
+    return db.DTrans(db.DTrans.R270, db.DVector(snap(left - box.left), snap(top - box.top)))
+
+
 # rppd bank
 
-def bank(paint, w, l, segments, x, y):
+def bank(paint, w, l, segments, x, y, names=None):
     """segments rppd segments side by side with a dummy segment at each end, left to right."""
     pitch = w + SEGMENT_SPACE
+    names = names or [f"R{index}" for index in range(1, segments + 1)]
     drawn = []
     for index in range(segments + 2):
         dummy = index in (0, segments + 1)
         drawn.append(rppd(paint, w, l, x + index * pitch, y, side=SEGMENT_SPACE / 2,
-                          name="dummy" if dummy else f"R{index}"))
+                          name="dummy" if dummy else names[index - 1]))
     return drawn
 
 

@@ -5,8 +5,8 @@ import klayout.db as db
 
 from layout.common import (BANK_TO_TAP, CONTACTED, CONTACTED_HEAD, NTAP_CLEAR, RISER_PITCH, ROW_GAP, TAP_CLEAR,
                            TRACK_PITCH, UNIT_GAP, WELL_POST, LayoutError, bank, bus, chain, enclose, mirror_wiring,
-                           read_cell, row, run, strip_centre, tie_down, tie_up, track, track_room, tracks,
-                           unit_length, well)
+                           read_cell, row, run, strip_centre, stubs, symmetric, tie, tie_down, tie_up, track,
+                           track_room, tracks, turn, unit_length, well)
 from layout.primitives import (CONT, GATE_ENDCAP, HEAD_GAP, HEAD_REACH, INNER_SD, PAD, PLUS_OVER_TAP, TAP_WIDTH,
                                VIA_REACH, Painter, dbox, port, series, snap, snap_up, tap, via, wire)
 from skyspiral import kit
@@ -78,19 +78,8 @@ def read_sizes(path):
 
 
 def sequence(sizes):
-    """Group of every tail unit from one end of the array to the other.
-
-    The order is mirror symmetric, so every group has its centroid at the
-    array's centre, and the odd group takes the centre. Within each half the
-    units of every group are spread as evenly as their counts allow.
-    """
-    halves = {group: sizes[group.key] // 2 for group in GROUPS}
-    total = sum(halves.values())
-    slots = sorted(((index + 0.5) * total / count, order, group)
-                   for order, (group, count) in enumerate(halves.items()) for index in range(count))
-    half = [group for _, _, group in slots]
-    middle = [group for group in GROUPS if sizes[group.key] % 2]
-    return half + middle + half[::-1]
+    """Group of every tail unit from one end of the array to the other, mirror symmetric about its centre."""
+    return symmetric({group: sizes[group.key] for group in GROUPS})
 
 
 # tail array, drawn with the channels along x and turned into place
@@ -166,18 +155,6 @@ def tail_array(paint, sizes, order):
     return array
 
 
-def tie(paint, stack):
-    """Every terminal of a dummy stack joined in Metal1. Returns the Metal1 over its S/D strips."""
-    strips = stack.strips
-    band = paint.box("Metal1", strips[0].left, strips[0].bottom, strips[-1].right, strips[0].top)
-    for pad in stack.pads:
-        if pad.bottom > band.top:
-            paint.box("Metal1", pad.left, band.top, pad.right, pad.top)
-        else:
-            paint.box("Metal1", pad.left, pad.bottom, pad.right, band.bottom)
-    return band
-
-
 # placement
 
 @dataclass
@@ -198,12 +175,6 @@ class Placement:
     @property
     def chain(self):
         return self.bank[1:-1]
-
-
-def turn(cell, left, top):
-    """A quarter turn clockwise of cell, moved to put its bounding box's left edge at left and top edge at top."""
-    box = db.DTrans(db.DTrans.R270) * cell.dbbox()
-    return db.DTrans(db.DTrans.R270, db.DVector(snap(left - box.left), snap(top - box.top)))
 
 
 def place(paint, sizes):
@@ -260,32 +231,13 @@ def out_line(pair_y, pair_w):
 # wiring
 
 def pair_stubs(paint, pairs, y):
-    """Net and x of a via stack up to Metal3 on every source and drain of the pair row.
-
-    Neighbouring strips of one net across a unit gap are joined in Metal1 and
-    share one stack.
-    """
+    """Net and x of a via stack up to Metal3 on every source and drain of the pair row."""
     nets = {1: ("S1", "D1"), 2: ("S2", "OUT")}
     strips = []
     for side, device in pairs:
         source, drain = nets[side]
         strips += [(strip, source) for strip in device.sources] + [(strip, drain) for strip in device.drains]
-    strips.sort(key=lambda entry: entry[0].left)
-
-    stubs, index = [], 0
-    while index < len(strips):
-        strip, net = strips[index]
-        if index + 1 < len(strips) and strips[index + 1][1] == net:
-            other = strips[index + 1][0]
-            paint.box("Metal1", strip.left, strip.bottom, other.right, strip.top)
-            x = snap((strip_centre(strip) + strip_centre(other)) / 2)
-            index += 2
-        else:
-            x = strip_centre(strip)
-            index += 1
-        via(paint, x, y, 1, 3)
-        stubs.append((net, x))
-    return stubs
+    return stubs(paint, strips, y)
 
 
 def route(paint, placed, sizes):

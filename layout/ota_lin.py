@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from layout.common import (BANK_TO_TAP, BLOCK_SIDE, CONTACTED, CONTACTED_HEAD, NTAP_CLEAR, RING_MARGIN, RISER_PITCH,
-                           ROW_GAP, TAP_CLEAR, WELL_POST, LayoutError, bank, bus, chain, mirror_wiring,
+from layout.common import (BANK_CLEAR, BANK_TO_TAP, BLOCK_SIDE, CONTACTED, CONTACTED_HEAD, NTAP_CLEAR, RING_MARGIN,
+                           RISER_PITCH, ROW_GAP, TAP_CLEAR, WELL_POST, LayoutError, bank, bus, chain, mirror_wiring,
                            read_cell, row, run, strip_centre, tie_down, tie_up, track, track_room, tracks, well)
 from layout.primitives import (PLUS_OVER_TAP, RING_WIDTH, TAP_WIDTH, Painter, guard_ring, port, rppd_span, snap, tap,
                                via, wire)
@@ -14,8 +14,6 @@ CELL = "ota_lin"
 # the device whose size range bounds each part
 PARTS = {"pair": "sg13_lv_nmos", "tail": "sg13_lv_nmos", "mirror": "sg13_lv_pmos", "deg": "rppd"}
 COUNTS = ("pair_units", "tail_units", "mirror_units", "deg_segments")
-
-BANK_CLEAR = 1.00      # NWell and pair row to the resistor bank
 
 # widths below which the drawing breaks or fails a kit rule
 DRAWN_MINIMA = {
