@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import itertools
 import math
 import sys
@@ -24,8 +25,12 @@ METALS = [layer(name) for name in METAL_NAMES]
 VIAS = [layer(name) for name in VIA_NAMES]
 LABELS = [[layer(name), layer(f"{name}.pin"), layer(f"{name}.text")] for name in METAL_NAMES]
 
+# the schematic name of each device, which the layout scripts write over its gate
+DEVICE_LABELS = layer("TEXT")
+
 LIMIT_KEYS = {"centroid_um", "area_spread", "dummy_gap_um", "ring_contact_reach_um"}
-SELECTOR_KEYS = {"gate", "drain", "diode"}
+SELECTOR_KEYS = {"gate", "drain", "diode", "name"}
+GROUP_LIMIT_KEYS = {"centroid_um"}
 RING_STEP_UM = 0.1
 
 
@@ -46,6 +51,7 @@ class Group:
     split: str
     unit_area: bool
     rows: str
+    limits: dict
 
 
 @dataclass
@@ -65,6 +71,7 @@ class Mos:
     area: float
     centre: tuple
     axis: int
+    name: str = ""
     row: int = -1
     cross_row: int = -1
 
@@ -130,11 +137,13 @@ def parse_selector(table, ports, where):
             raise ConfigError(f"{where}.{key} names {table[key]!r}, which is no port of the cell")
     if "diode" in table and not isinstance(table["diode"], bool):
         raise ConfigError(f"{where}.diode must be true or false")
+    if "name" in table and (not isinstance(table["name"], str) or not table["name"]):
+        raise ConfigError(f"{where}.name must be a device name or a pattern of names")
     return dict(table)
 
 
 def parse_group(table, ports, where):
-    check_keys(table, {"name", "device", "sides", "select", "split", "unit_area", "rows"}, where)
+    check_keys(table, {"name", "device", "sides", "select", "split", "unit_area", "rows", "limits"}, where)
     name = table.get("name")
     if not isinstance(name, str) or not name:
         raise ConfigError(f"{where} needs a name")
@@ -160,7 +169,9 @@ def parse_group(table, ports, where):
     rows = table.get("rows", "along")
     if rows not in ("along", "across"):
         raise ConfigError(f"{where}.rows must be along or across")
-    return Group(name, device, sides, select, split, unit_area, rows)
+    limits = table.get("limits", {})
+    check_keys(limits, GROUP_LIMIT_KEYS, f"{where}.limits")
+    return Group(name, device, sides, select, split, unit_area, rows, parse_limits(limits, f"{where}.limits"))
 
 
 def load_config(path):
@@ -323,6 +334,12 @@ def extract(layout, cell):
         for net in labels[label]["nets"]:
             names.setdefault(net, label)
 
+    device_labels = []
+    index = layout.find_layer(*DEVICE_LABELS)
+    if index is not None:
+        device_labels = [(kdb.Point(text.x, text.y), text.string)
+                         for text in kdb.Texts(cell.begin_shapes_rec(index)).each()]
+
     diffusion = flat["nsd"] + flat["psd"]
     devices = []
     for device in circuit.each_device():
@@ -341,6 +358,8 @@ def extract(layout, cell):
                     gate_region += region
         area, centre_x, centre_y = area_centroid(gate_region)
         box = gate_region.bbox()
+        found = {string for point, string in device_labels
+                 if box.contains(point) and any(polygon.inside(point) for polygon in gate_region.each())}
         devices.append(Mos(
             kind=device_class.name,
             gate=terminals["G"].cluster_id,
@@ -349,6 +368,7 @@ def extract(layout, cell):
             area=area * dbu * dbu,
             centre=(centre_x * dbu, centre_y * dbu),
             axis=gate_axis(box, diffusion),
+            name=found.pop() if len(found) == 1 else "",
         ))
     assign_rows(devices)
 
@@ -458,6 +478,8 @@ class CellCheck:
             return False
         if "diode" in selector and device.diode != selector["diode"]:
             return False
+        if "name" in selector and not fnmatch.fnmatchcase(device.name, selector["name"]):
+            return False
         return True
 
     def describe(self, selector):
@@ -468,6 +490,8 @@ class CellCheck:
             parts.append(f"drain {selector['drain']}")
         if "diode" in selector:
             parts.append("diode" if selector["diode"] else "no diode")
+        if "name" in selector:
+            parts.append(f"name {selector['name']}")
         return ", ".join(parts) or "any connection"
 
     def find_sides(self, group):
@@ -511,7 +535,7 @@ class CellCheck:
             self.report.line(False, f"{title}: {error}")
             return
         self.check_area(title, sides, group.unit_area)
-        self.check_centroid(title, sides)
+        self.check_centroid(title, sides, group.limits.get("centroid_um", self.limits["centroid_um"]))
         self.check_dummies(title, [device for _, members in sides for device in members], group.rows == "across")
 
     def check_area(self, title, sides, unit_area):
@@ -527,7 +551,7 @@ class CellCheck:
         self.report.line(spread <= limit,
                          f"{title} area: {listing}, {what} {100 * spread:.2f}% (limit {100 * limit:.2f}%)")
 
-    def check_centroid(self, title, sides):
+    def check_centroid(self, title, sides, limit):
         centres = []
         for label, members in sides:
             total = sum(device.area for device in members)
@@ -537,7 +561,6 @@ class CellCheck:
         worst = max(itertools.combinations(centres, 2),
                     key=lambda pair: math.hypot(pair[0][1] - pair[1][1], pair[0][2] - pair[1][2]))
         offset = math.hypot(worst[0][1] - worst[1][1], worst[0][2] - worst[1][2])
-        limit = self.limits["centroid_um"]
         where = ", ".join(f"{label} ({x:.3f}, {y:.3f})" for label, x, y in centres)
         text = f"{title} centroid: {where}, "
         if len(centres) > 2:

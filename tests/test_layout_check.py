@@ -222,6 +222,65 @@ def test_broken_config_fails(tmp_path):
     assert_fails_only(code, lines, "no port of the cell")
 
 
+# groups by device name and a group's own limit
+
+NAMED_CONFIG = SPLIT_CONFIG + """
+[[ota_lin.group]]
+name = "named pair"
+device = "nmos"
+sides = [{ name = "M1*" }, { name = "M2*" }]
+"""
+
+
+def named_case(pair="D A B B A D"):
+    case = ota_lin_case(pair=pair)
+    devices = case.rows[1].devices
+    devices["A"] = layout_cases.Device("INP", "S1", "D1", 5.0, 2.0, name="M1A")
+    devices["B"] = layout_cases.Device("INN", "S2", "OUT", 5.0, 2.0, name="M2A")
+    return case
+
+
+def run_named(tmp_path, config, pair="D A B B A D"):
+    path = tmp_path / "matched.toml"
+    path.write_text(config)
+    return run_check(layout_cases.write(named_case(pair), tmp_path / "case.gds"), config=path)
+
+
+def test_sides_by_device_name_pass(tmp_path):
+    code, lines = run_named(tmp_path, NAMED_CONFIG)
+    assert code == 0, "\n".join(lines)
+    assert any(line.startswith("PASS ota_lin named pair centroid: name M1* (") for line in lines)
+
+
+def test_name_that_matches_nothing_fails(tmp_path):
+    code, lines = run_named(tmp_path, NAMED_CONFIG.replace('name = "M2*"', 'name = "M3*"'))
+    assert_fails_only(code, lines, "named pair: no nmos with name M3*")
+
+
+def test_names_do_not_pass_an_aabb_pair(tmp_path):
+    code, lines = run_named(tmp_path, NAMED_CONFIG, pair="D A A B B D")
+    assert_fails_only(code, lines, "named pair centroid")
+
+
+def test_group_limit_replaces_the_cell_limit(tmp_path):
+    config = NAMED_CONFIG + "limits = { centroid_um = 20.0 }\n"
+    code, lines = run_named(tmp_path, config, pair="D A A B B D")
+    assert code == 0, "\n".join(lines)
+    assert figure(lines, "named pair centroid", r"limit ([0-9.]+) um") == 20.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "M2*"', 'name = ""', "name must be a device name or a pattern of names"),
+    ('name = "M2*"', "name = 2", "name must be a device name or a pattern of names"),
+    ('sides = [{ name = "M1*" }, { name = "M2*" }]', 'sides = [{ name = "M1*" }, { name = "M2*" }]\n'
+     'limits = { dummy_gap_um = 9.0 }', "unknown keys dummy_gap_um"),
+])
+def test_bad_name_config_fails(tmp_path, old, new, message):
+    assert old in NAMED_CONFIG
+    code, lines = run_named(tmp_path, NAMED_CONFIG.replace(old, new))
+    assert_fails_only(code, lines, message)
+
+
 # binary groups side by side across the channel
 
 TRIM_CONFIG = SPLIT_CONFIG.replace('split = "drain"', 'split = "drain"\nunit_area = true\nrows = "across"')
@@ -396,3 +455,4 @@ def test_ota_g6_without_ring_fails(tmp_path):
     gds = remove_ring(build_layout(tmp_path, "ota_g6"), tmp_path / "ota_g6_no_ring.gds")
     code, lines = run_check(gds)
     assert_fails_only(code, lines, "guard ring")
+

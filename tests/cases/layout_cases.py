@@ -15,6 +15,7 @@ GATPOLY = layer("GatPoly")
 CONT = layer("Cont")
 METAL1 = layer("Metal1")
 METAL1_TEXT = layer("Metal1.text")
+TEXT = layer("TEXT")
 METAL2 = layer("Metal2")
 PSD = layer("pSD")
 VIA1 = layer("Via1")
@@ -35,6 +36,7 @@ class Device:
     right: str
     w: float
     l: float
+    name: str = ""
 
 
 @dataclass
@@ -112,6 +114,8 @@ class Drawing:
         self.terminal(device.gate, gate_x, y + device.w + 0.6)
         if kind == "pmos":
             self.box(PSD, x - 0.2, y - 0.2, right + 0.2, y + device.w + 0.2)
+        if device.name:
+            self.cell.shapes(self.layout.layer(*TEXT)).insert(kdb.DText(device.name, gate_x, y + device.w / 2))
         return right + ISLAND_SPACE
 
     def device_across(self, kind, device, x, y):
