@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CELLS := ota_lin ota_g6 hyst
-DRAWN := ota_lin ota_g6
+DRAWN := ota_lin ota_g6 hyst
+TABLED := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
@@ -77,7 +78,7 @@ benches: bench-bias bench-ac bench-g6 bench-g6-loop
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/primitives.py layout/common.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py
+build/gds/%.gds: layout/%.py layout/primitives.py layout/common.py design/sizes.toml skyspiral/kit.py skyspiral/sizes.py skyspiral/netlist.py
 	$(PYTHON) -m layout.$* -o $@
 
 check-layout: layout
@@ -126,12 +127,12 @@ g6-doubled:
 signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop
 	signoff run $(CONFIG)
 
-# per-corner tables of the drawn cells from the last sign-off run's spec/values.csv
+# per-corner tables of the cells with benches, from the last sign-off run's spec/values.csv
 corners:
-	for c in $(DRAWN); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst || exit 1; done
+	for c in $(TABLED); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst || exit 1; done
 
 corners-check:
-	for c in $(DRAWN); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst --check || exit 1; done
+	for c in $(TABLED); do $(PYTHON) -m skyspiral.corners $$c -o doc/$${c}_corners.rst --check || exit 1; done
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ from skyspiral.kit import layer
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.toml"
-CELLS = ("ota_lin", "ota_g6")
+CELLS = ("ota_lin", "ota_g6", "hyst")
 
 # pin purpose of each metal and its drawing layer
 METALS = {layer(f"Metal{level}.pin"): layer(f"Metal{level}") for level in (1, 2, 3)}
@@ -69,6 +69,8 @@ def test_schematic_ports():
     assert schematic_ports("ota_lin") == ["INP", "INN", "OUT", "VBN", "VDD", "VSS"]
     assert schematic_ports("ota_g6") == ["INP", "INN", "OUT", "VBN", "G6TRIM3", "G6TRIM2", "G6TRIM1", "G6TRIM0",
                                          "VDD", "VSS"]
+    assert schematic_ports("hyst") == ["IN", "F1", "F2", "VR", "VBN", "VBH", "VBS", "G4TRIM3", "G4TRIM2", "G4TRIM1",
+                                       "G4TRIM0", "VDD", "VSS"]
 
 
 def renamed_table(text, cell):
@@ -95,6 +97,10 @@ def odd_half(text, cell):
     return edit_table(text, cell, r"^half_segments\s*=.*$", "half_segments = 3")[0]
 
 
+def odd_pair(text, cell):
+    return edit_table(text, cell, r"^pair_units\s*=.*$", "pair_units = 3")[0]
+
+
 @pytest.mark.parametrize("cell, edit, message", [
     *((cell, renamed_table, f"no table [{cell}]") for cell in CELLS),
     *((cell, dropped_key, f"[{cell}] no key deg_l") for cell in CELLS),
@@ -102,6 +108,9 @@ def odd_half(text, cell):
     *((cell, broken_toml, "not a TOML file") for cell in CELLS),
     ("ota_lin", narrow_pair, "pair_w = 0.1 um is below 2.7 um"),
     ("ota_g6", odd_half, "half_segments = 3 must be even"),
+    ("hyst", narrow_pair, "pair_w = 0.1 um is below 0.38 um, the narrowest pair unit whose via stacks clear the VTH "
+                          "via on its gate bus"),
+    ("hyst", odd_pair, "pair_units = 3 must be even"),
 ])
 def test_bad_sizes_fail(tmp_path, cell, edit, message):
     output = tmp_path / f"{cell}.gds"

@@ -9,6 +9,7 @@ import pytest
 from cases import layout_cases
 from cases.layout_cases import ota_lin_case
 from conftest import edit_table
+from layout.common import UNIT_GAP, unit_length
 from skyspiral.kit import layer
 from skyspiral.sizes import read_table
 
@@ -456,3 +457,25 @@ def test_ota_g6_without_ring_fails(tmp_path):
     code, lines = run_check(gds)
     assert_fails_only(code, lines, "guard ring")
 
+
+HYST_GROUPS = ("replica pair", "replica tails", "replica mirror", "G4 pair", "G4 tail units", "G4 tail switches",
+               "amplifier tails", "amplifier mirror", "steps")
+
+
+def test_hyst_layout_passes(tmp_path):
+    code, lines = run_check(build_layout(tmp_path, "hyst"))
+    assert code == 0, "\n".join(lines)
+    for group in HYST_GROUPS:
+        assert any(line.startswith(f"PASS hyst {group} centroid:") and "0.000 um apart" in line
+                   for line in lines), group
+        assert any(line.startswith(f"PASS hyst {group} dummies:") for line in lines), group
+
+    # the amplifier pair stands side by side, one unit pitch apart
+    pitch = unit_length(read_table(ROOT / "design" / "sizes.toml", "hyst")["amp_l"]) + UNIT_GAP
+    assert figure(lines, "hyst amplifier pair centroid", r"([0-9.]+) um apart") == pytest.approx(pitch)
+
+
+def test_hyst_without_ring_fails(tmp_path):
+    gds = remove_ring(build_layout(tmp_path, "hyst"), tmp_path / "hyst_no_ring.gds")
+    code, lines = run_check(gds)
+    assert_fails_only(code, lines, "guard ring")
