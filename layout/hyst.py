@@ -4,13 +4,14 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from layout.common import (BANK_CLEAR, BANK_TO_TAP, BLOCK_SIDE, CONTACTED, CONTACTED_HEAD, NTAP_CLEAR, RING_MARGIN,
-                           RISER_PITCH, ROW_GAP, TAP_CLEAR, TRACK_PITCH, UNIT_GAP, WELL_OVER_TAP, WELL_POST,
-                           LayoutError, bank, bus, chain, check_size, mirror_wiring, read_cell, row, run, strip_centre,
-                           stubs, symmetric, tie, tie_down, tie_up, track, track_room, tracks, unit_length, well)
+                           RISER_PITCH, ROW_GAP, SEGMENT_SPACE, TAP_CLEAR, TRACK_PITCH, UNIT_GAP, WELL_MARGIN,
+                           WELL_OVER_TAP, WELL_POST, LayoutError, bank, bus, centroid, chain, check_size,
+                           mirror_wiring, read_cell, row, run, strip_centre, stubs, symmetric, tie, tie_down, tie_up,
+                           track, track_room, tracks, unit_length, well)
 from layout.primitives import (CONT, CONTACTED_ACTIV, GATE_ENDCAP, HEAD_GAP, HEAD_REACH, INNER_SD, OUTER_SD, PAD,
                                PLUS_OVER_TAP, PSD_OVER_PFET_GATE, RING_WIDTH, TAP_WIDTH, TRACK, VIA_REACH, VIAS,
-                               Painter, dbox, dummy_mos, guard_ring, mos, port, rppd_span, series, snap, snap_up, tap,
-                               via, wire)
+                               Painter, dbox, dummy_mos, guard_ring, mos, nwell, port, rppd_span, series, snap,
+                               snap_up, tap, via, wire)
 from skyspiral import kit
 from skyspiral.netlist import SUFFIXES
 from skyspiral.sizes import number, read_table
@@ -21,7 +22,7 @@ CELL = "hyst"
 PARTS = {"unit": "sg13_lv_nmos", "pair": "sg13_lv_nmos", "deg": "rppd", "load": "rppd", "step_pair": "sg13_lv_nmos",
          "amp": "sg13_lv_nmos", "amp_load": "sg13_lv_pmos", "inv": "sg13_lv_nmos", "step": "sg13_lv_nmos",
          "replica_pair": "sg13_lv_nmos", "replica_tail": "sg13_lv_nmos", "replica_mirror": "sg13_lv_pmos",
-         "replica_deg": "rppd"}
+         "replica_deg": "rppd", "shift": "rppd", "shift_mirror": "sg13_lv_pmos"}
 
 
 @dataclass(frozen=True)
@@ -51,7 +52,7 @@ OUT_TAIL = Sink("out_tail_units", "TO", "Z")
 AMP_TAILS = (OUT_TAIL, Sink("amp_tail_units", "TA", "S5"), Sink("step_tail_units", "TS", "SG3"))
 STEPS = (Sink("f2_units", "F2", "NF2"), Sink("f1_units", "F1", "NF1"))
 
-COUNTS = ("pair_units", "half_segments", "load_segments", "replica_pair_units", "replica_tail_units",
+COUNTS = ("pair_units", "amp_units", "half_segments", "load_segments", "replica_pair_units", "replica_tail_units",
           "replica_mirror_units", "replica_deg_segments") + tuple(group.key for group in GROUPS) + \
     tuple(sink.key for sink in AMP_TAILS + STEPS)
 
@@ -84,6 +85,8 @@ DRAWN_MINIMA = {
     "deg_w": [CONTACTED_HEAD],
     "load_w": [CONTACTED_HEAD],
     "replica_deg_w": [CONTACTED_HEAD],
+    "shift_w": [CONTACTED_HEAD],
+    "shift_mirror_w": [HALVES],
     "unit_l": lambda sizes: [(track_room(node_tracks(sizes)),
                               f"the shortest tail gate under the G4 tail array's {node_tracks(sizes)} Metal2 tracks")],
 }
@@ -101,7 +104,7 @@ def read_sizes(path):
         sizes[key] = check_size(key, number(table, key, f"{path} [{CELL}] "), model, EXTRA_MINIMA.get(key, []))
 
     # each row is placed ABBA, which needs an even count a side for a common centroid
-    for key in ("pair_units", "replica_tail_units", "replica_mirror_units", "load_segments"):
+    for key in ("pair_units", "amp_units", "replica_tail_units", "replica_mirror_units", "load_segments"):
         if sizes[key] % 2:
             raise LayoutError(f"{key} = {sizes[key]} must be even, so that the row is placed ABBA about a "
                               f"common centroid")
@@ -127,42 +130,48 @@ def read_sizes(path):
 class Sheet:
     units: list                # (group, Stack) from one end to the other
     dummies: list
-    head: db.DBox              # Metal1 pad of the gate sheet
+    heads: list                # Metal1 pads of the gate sheet, the first unit's before the last unit's
     lines: dict = field(default_factory=dict)
     strap: db.DBox = None
     ties: list = field(default_factory=list)
+
+    @property
+    def head(self):
+        return self.heads[0]
 
     def sources(self):
         return [unit.strips[-1] for _, unit in self.units]
 
 
-def sheet(paint, w, lengths, order, labels, gap, head_last=False):
+def sheet(paint, w, lengths, order, labels, gap, ends=("first",)):
     """Units stacked along y, each a series stack on its own Activ, with the first gate of every unit on one poly
     sheet and a dummy at each end.
 
-    The sheet is contacted beside the first unit, or beside the last with
-    head_last. Every further gate has its own head above its Activ.
+    The sheet is contacted beside the first unit, the last or both, as ends
+    names them. Every further gate has its own head above its Activ.
     """
     extra = ["top"] * (len(lengths) - 1)
     dummies = [series(paint, w, lengths, 0.0, 0.0, ["bottom"] + extra, name="dummy")]
     y = snap(w + UNIT_SPACE)
-    units = []
+    units, heads = [], []
     for index, (group, label) in enumerate(zip(order, labels)):
         last = index == len(order) - 1
         head = None
-        if index == 0 and not head_last:
+        if index == 0 and "first" in ends:
             head = "bottom"
-        elif last and head_last:
+        elif last and "last" in ends:
             head = "top"
-        units.append((group, series(paint, w, lengths, 0.0, y, [head] + extra, name=label)))
+        unit = series(paint, w, lengths, 0.0, y, [head] + extra, name=label)
+        if head:
+            heads.append(unit.pads[0])
+        units.append((group, unit))
         y = snap(y + w + (UNIT_SPACE if last else gap))
     dummies.append(series(paint, w, lengths, 0.0, y, ["top"] * len(lengths), name="dummy"))
 
     first, final = units[0][1], units[-1][1]
     gate = first.gates[0]
     paint.box("GatPoly", gate, first.activ.bottom, gate + lengths[0], final.activ.top)
-    head = (final if head_last else first).pads[0]
-    return Sheet(units, dummies, head, ties=[tie(paint, dummy) for dummy in dummies])
+    return Sheet(units, dummies, heads, ties=[tie(paint, dummy) for dummy in dummies])
 
 
 def labelled(order, prefix):
@@ -188,9 +197,9 @@ def drain_tracks(paint, array, nets):
     array.lines = {net: wire(paint, 2, x, min(points[net]), x, max(points[net])) for net, x in columns.items()}
 
 
-def sinks(paint, sizes, kinds, order, w, l):
+def sinks(paint, sizes, kinds, order, w, l, ends=("first",)):
     """An array of one-gate sink units of the given kinds in the given order, with their drain tracks."""
-    array = sheet(paint, w, [l], order, labelled(order, lambda sink: sink.prefix), SHEET_GAP)
+    array = sheet(paint, w, [l], order, labelled(order, lambda sink: sink.prefix), SHEET_GAP, ends)
     drain_tracks(paint, array, [sink.drain for sink in kinds])
     return array
 
@@ -203,6 +212,32 @@ def amp_order(sizes):
     return spread[:half] + [OUT_TAIL] * sizes[OUT_TAIL.key] + spread[half:]
 
 
+# PK1 and PK2 of the threshold shift, a diode and its copy into VRP
+SHIFT_MIRROR = (Sink(None, "PK1", "PK"), Sink(None, "PK2", "VRP"))
+
+
+def shift_mirror(paint, sizes):
+    """PK1 and PK2 as halves, ABBA across one gate sheet, their drains on tracks of PK and VRP and the sheet's head
+    on PK."""
+    w, l = snap(sizes["shift_mirror_w"] / 2), sizes["shift_mirror_l"]
+    diode, output = SHIFT_MIRROR
+    order = [diode, output, output, diode]
+    array = sheet(paint, w, [l], order, [side.prefix for side in order], SHEET_GAP)
+    for stack in [unit for _, unit in array.units] + array.dummies:
+        activ = stack.activ
+        paint.box("pSD", activ.left - PSD_OVER_PFET_GATE, activ.bottom - PSD_OVER_PFET_GATE,
+                  activ.right + PSD_OVER_PFET_GATE, activ.top + PSD_OVER_PFET_GATE)
+    drain_tracks(paint, array, [diode.drain, output.drain])
+
+    # the diode's gate on its drains' track
+    line, pad = array.lines[diode.drain], array.head
+    x, y = line.center().x, pad.center().y
+    paint.box("Metal1", x - VIA_REACH, pad.bottom, pad.left, pad.top)
+    via(paint, x, y)
+    array.lines[diode.drain] = wire(paint, 2, x, y, x, line.top - VIA_REACH)
+    return array
+
+
 def g4_tail(paint, sizes):
     """The G4 tail units over their series switches, the drains strapped as SC4.
 
@@ -212,7 +247,7 @@ def g4_tail(paint, sizes):
     w, lengths = sizes["unit_w"], [sizes["unit_l"], sizes["switch_l"]]
     order = symmetric({group: sizes[group.key] for group in GROUPS})
     array = sheet(paint, w, lengths, order, labelled(order, lambda group: f"T{group.tag}"), UNIT_SPACE,
-                  head_last=True)
+                  ends=("last",))
     first, final = array.units[0][1], array.units[-1][1]
     array.strap = paint.box("Metal1", first.strips[0].left, first.strips[0].bottom, final.strips[0].right,
                             final.strips[0].top)
@@ -312,7 +347,7 @@ class Replica:
     tails: list
     tail_dummies: list
     vdd: db.DBox
-    vr: db.DBox
+    vrp: db.DBox
     vbn: db.DBox
     vth: db.DBox
 
@@ -379,7 +414,7 @@ def replica(paint, sizes):
     if len(points["VTH"]) > 1:
         track(paint, out_y, points["VTH"])
     track(paint, d1_y, points["D1R"] + diodes)
-    vr = bus(paint, [device.gate_pad for side, device in pairs if side == 1])
+    vrp = bus(paint, [device.gate_pad for side, device in pairs if side == 1])
     rm2 = bus(paint, [device.gate_pad for side, device in pairs if side == 2])
 
     # tail drains and the chain ends on the source tracks
@@ -416,7 +451,7 @@ def replica(paint, sizes):
     tie_up(paint, mirror_dummies, vdd)
     for segment in (segments[0], segments[-1]):
         paint.box("Metal1", segment.bottom.left, vss.bottom, segment.bottom.right, segment.top.top)
-    return Replica([device for _, device in tails], tail_dummies, vdd, vr, vbn, vth)
+    return Replica([device for _, device in tails], tail_dummies, vdd, vrp, vbn, vth)
 
 
 # rows drawn in place
@@ -458,7 +493,6 @@ LOAD_ROW = ("dummy", "AL1", "AL2", "AL2", "AL1", "dummy", "AO", "AO", "dummy")
 @dataclass
 class Columns:
     amp: float             # left end of the amplifier row
-    pair: float            # centre of the amplifier pair and of its mirror
     g3: float
     loads: float           # left end of the mirror row
     z: float               # Z between AO's halves
@@ -467,19 +501,19 @@ class Columns:
 
 
 def columns(sizes, x):
-    """Where the amplifier, its mirror row, G3, the inverters and the supply and logic risers are placed, from the
-    amplifier row's left end."""
+    """Where the amplifier, G3, the mirror row, the inverters and the supply and logic risers are placed, from the
+    amplifier row's left end.
+
+    G3 follows the amplifier row and Z's column follows G3, so that XB ends
+    at G3 and keeps clear of Z.
+    """
     amp_pitch = unit_length(sizes["amp_l"]) + UNIT_GAP
     load_pitch = unit_length(sizes["amp_load_l"]) + UNIT_GAP
-    pair = snap(x + 2 * amp_pitch - UNIT_GAP / 2)
-    loads = snap(pair - 3 * load_pitch + UNIT_GAP / 2)
-    z = snap(loads + 7 * load_pitch - UNIT_GAP / 2)
-
-    # G3 beside the amplifier, or beyond Z where Z's column would cross it
     g3_length = 2 * OUTER_SD + 2 * sizes["step_pair_l"] + INNER_SD
-    g3 = snap(x + 4 * amp_pitch)
-    if z - (g3 + g3_length) < RISER_PITCH - 1e-9:
-        g3 = snap(z + RISER_PITCH)
+    g3 = snap(x + (2 * sizes["amp_units"] + 2) * amp_pitch)
+    z = snap(g3 + g3_length + RISER_PITCH)
+    loads = snap(z - 7 * load_pitch + UNIT_GAP / 2)
+
     # the inverters' PMOS shares the mirror row's pSD, or stands clear of it
     beside = loads + len(LOAD_ROW) * load_pitch
     inv = max(beside, z + 2 * RISER_PITCH, g3 + g3_length + UNIT_GAP)
@@ -488,17 +522,19 @@ def columns(sizes, x):
     inv = snap(inv)
     inv_right = inv + 2 * OUTER_SD + 2 * sizes["inv_l"] + INNER_SD
     risers = snap(inv_right + NTAP_CLEAR + TAP_WIDTH + WELL_OVER_TAP + JOG_CLEAR + VIA_REACH)
-    return Columns(x, pair, g3, loads, z, inv, risers)
+    return Columns(x, g3, loads, z, inv, risers)
 
 
 @dataclass
 class Logic:
-    amp: list              # dummy, A1, A2, dummy
+    amp: list              # dummy, the pair's units in row order, dummy
+    sides: list            # side of each unit, 1 for A1 and 2 for A2
     g3: object
     inv_n: object
     inv_p: object
     loads: list            # (name, Mos) of the mirror row
     ntap: db.DBox
+    well: db.DBox
     columns: Columns
     y_p: float
 
@@ -509,10 +545,13 @@ def logic(paint, sizes, at_x, y_n, lines):
     where = columns(sizes, at_x)
     amp_w, amp_l = sizes["amp_w"], sizes["amp_l"]
     pitch = unit_length(amp_l) + UNIT_GAP
-    amp = [dummy_mos(paint, "n", amp_w, amp_l, at_x, y_n, gate="top"),
-           mos(paint, "n", amp_w, amp_l, at_x + pitch, y_n, flip=True, name="A1"),
-           mos(paint, "n", amp_w, amp_l, at_x + 2 * pitch, y_n, name="A2"),
-           dummy_mos(paint, "n", amp_w, amp_l, at_x + 3 * pitch, y_n, gate="top")]
+
+    # amplifier pair ABBA, every other unit flipped so that neighbours share YD, S5 or Y across each gap
+    order = centroid(sizes["amp_units"], {1: "A1", 2: "A2"})
+    amp = [dummy_mos(paint, "n", amp_w, amp_l, at_x, y_n, gate="top")]
+    for index, (_, name) in enumerate(order):
+        amp.append(mos(paint, "n", amp_w, amp_l, at_x + (index + 1) * pitch, y_n, flip=index % 2 == 0, name=name))
+    amp.append(dummy_mos(paint, "n", amp_w, amp_l, at_x + (len(order) + 1) * pitch, y_n, gate="top"))
 
     g3 = series(paint, sizes["step_pair_w"], [sizes["step_pair_l"]] * 2, where.g3, y_n, ["top", "top"])
     label_gates(paint, g3, ["G3B", "G3A"])
@@ -537,8 +576,8 @@ def logic(paint, sizes, at_x, y_n, lines):
     label_gates(paint, inv_n, ["I1N", "I2N"])
     label_gates(paint, inv_p, ["I1P", "I2P"])
 
-    ntap, _ = well(paint, [loads[0][1], inv_p], y_p, snap(y_p + load_w + NTAP_CLEAR))
-    return Logic(amp, g3, inv_n, inv_p, loads, ntap, where, y_p)
+    ntap, box = well(paint, [loads[0][1], inv_p], y_p, snap(y_p + load_w + NTAP_CLEAR))
+    return Logic(amp, [side for side, _ in order], g3, inv_n, inv_p, loads, ntap, box, where, y_p)
 
 
 @dataclass
@@ -565,12 +604,13 @@ def steering(paint, sizes, x, y):
 
 # placement
 
-LOGIC_GAP = 2.00       # G4 pair row to the amplifier row, room for the XA and XB drops
+LOGIC_GAP = UNIT_GAP   # G4 pair row to the amplifier row, which go on as one row
 ARRAY_GAP = 0.60       # G4 tail array to the amplifier tail array
 RAIL_CLEAR = 0.50      # Activ ends of the arrays to the substrate rail between them
 BLOCK_GAP = 1.00       # between blocks stacked in y
 DEG_GAP = 1.50         # degeneration bank to the G4 pair row, room for the chain ends' three risers
 VIA_SPREAD = 2.00      # vias along the replica's well tap to the VDD rail
+NMOS_CLEAR = 1.00      # NWell to the Activ of an NMOS outside it
 
 
 def insert(paint, cell, trans):
@@ -611,18 +651,27 @@ class Placement:
     load_trans: db.DTrans
     replica: Replica
     replica_trans: db.DTrans
+    shift: Sheet
+    shift_trans: db.DTrans
+    tk: object
+    rk: list
+    vrp_x: float           # VRP's riser between RK and the shift mirror
+    vrp_y: float           # VRP's track between the load bank and the replica
 
 
 def place(paint, sizes):
-    """The blocks from the bottom up: steps, the tail arrays, G4 and the amplifier, the loads, the replica."""
+    """The blocks from the bottom up: steps, the tail arrays, G4 and the amplifier, the threshold shift, the loads,
+    the replica."""
     steps_cell, steps = subcell(paint, "steps", lambda p: sinks(p, sizes, STEPS, symmetric(
         {sink: sizes[sink.key] for sink in STEPS}), sizes["step_w"], sizes["step_l"]))
     tail_cell, tail = subcell(paint, "tail", lambda p: g4_tail(p, sizes))
     amp_cell, amp_tail = subcell(paint, "amp_tail", lambda p: sinks(p, sizes, AMP_TAILS, amp_order(sizes),
-                                                                    sizes["unit_w"], sizes["unit_l"]))
+                                                                    sizes["unit_w"], sizes["unit_l"],
+                                                                    ends=("first", "last")))
     deg_cell, deg = subcell(paint, "deg", lambda p: deg_bank(p, sizes))
     load_cell, load = subcell(paint, "load", lambda p: load_bank(p, sizes))
     replica_cell, rep = subcell(paint, "replica", lambda p: replica(p, sizes))
+    shift_cell, shift = subcell(paint, "shift", lambda p: shift_mirror(p, sizes))
 
     # across: the load bank's right end sets the G4 pair's, which the amplifier and its risers follow
     pair_w, pair_l = sizes["pair_w"], sizes["pair_l"]
@@ -632,7 +681,9 @@ def place(paint, sizes):
     deg_box = db.DTrans(db.DTrans.R90) * deg_cell.dbbox()
     where = columns(sizes, 0.0)
     well_left = where.loads - NTAP_CLEAR - TAP_WIDTH - WELL_OVER_TAP
-    pair_to_load = LOGIC_GAP + well_left - BANK_CLEAR
+    # the load bank ends short of the mirror's well and, with a long amplifier row, over its first dummy, which keeps
+    # the XA and XB drops off the pair
+    pair_to_load = LOGIC_GAP + min(well_left - BANK_CLEAR, unit_length(sizes["amp_l"]))
     pair_right = snap(max(load_box.width() - pair_to_load, deg_box.width() + DEG_GAP + pair_span))
     pair_x = snap(pair_right - pair_span)
     where = columns(sizes, snap(pair_right + LOGIC_GAP))
@@ -693,6 +744,31 @@ def place(paint, sizes):
                                            snap(tap_y + TAP_WIDTH + PLUS_OVER_TAP + BANK_TO_TAP)))
     block = logic(paint, sizes, where.amp, pair_y, lines)
 
+    # threshold shift over the mirror's well, PK1 and PK2 in a well joined to the mirror's and TK over them, both
+    # ending at the far head of the amplifier tails' gate sheet, which brings TK its VBH
+    vbh_x = snap((amp_trans * amp_tail.heads[-1]).center().x)
+    activs = dbox(0.0, shift.dummies[0].activ.bottom, shift.dummies[0].activ.right, shift.dummies[-1].activ.top)
+    span = turned * activs
+    tap_top = block.well.top - WELL_OVER_TAP
+    shift_trans = insert(paint, shift_cell, db.DTrans(db.DTrans.R270, db.DVector(
+        snap(vbh_x - RISER_PITCH - WELL_MARGIN - span.right), snap(tap_top + NTAP_CLEAR - span.bottom))))
+    shift_well = nwell(paint, (shift_trans * activs).enlarged(WELL_MARGIN, WELL_MARGIN))
+    tk_x = snap(vbh_x - RISER_PITCH - unit_length(sizes["unit_l"]))
+    tk = mos(paint, "n", sizes["unit_w"], sizes["unit_l"], tk_x, snap(shift_well.top + NMOS_CLEAR), flip=True,
+             name="TK")
+
+    # RK beside the load bank
+    pitch = sizes["shift_w"] + SEGMENT_SPACE
+    head = (rppd_span(sizes["shift_l"]) - sizes["shift_l"]) / 2
+    rk_x = snap(pair_right + pair_to_load + BANK_CLEAR + BLOCK_SIDE)
+    rk_right = rk_x + 2 * pitch + sizes["shift_w"] + BLOCK_SIDE
+    if rk_right + BANK_CLEAR > min(shift_well.left, tk_x) + 1e-9:
+        raise LayoutError("RK, PK1, PK2 and TK do not fit between the load bank and the VBH riser over the "
+                          "mirror's well")
+    rk = bank(paint, sizes["shift_w"], sizes["shift_l"], 1, rk_x,
+              snap(block.well.top + BANK_CLEAR + BLOCK_SIDE + head), names=["RK"])
+    vrp_x = snap(shift_well.left - BANK_CLEAR / 2)
+
     # the load bank over G4, its outputs at the right end
     deg_top = (deg_trans * deg_cell.dbbox()).top
     load_bottom = snap(max(deg_top, lines["XB"]) + BLOCK_GAP)
@@ -704,9 +780,12 @@ def place(paint, sizes):
     replica_bottom = snap(max(load_top, paint.cell.dbbox().top) + BLOCK_GAP)
     replica_trans = insert(paint, replica_cell, at(replica_cell, db.DTrans.M0, 0.0, replica_bottom))
 
+    vrp_y = snap((load_top + replica_bottom) / 2)
+
     vss = tap(paint, "p", 0.0, tap_y, snap(where.risers - JOG_CLEAR - VIA_REACH), tap_y + TAP_WIDTH)
     return Placement(steps, steps_trans, steer, rail, tail, tail_trans, amp_tail, amp_trans, vss, pairs,
-                     pair_dummies, pair_y, lines, deg, deg_trans, block, load, load_trans, rep, replica_trans)
+                     pair_dummies, pair_y, lines, deg, deg_trans, block, load, load_trans, rep, replica_trans,
+                     shift, shift_trans, tk, rk, vrp_x, vrp_y)
 
 
 # wiring
@@ -782,13 +861,18 @@ def route_amplifier(paint, placed, sizes, points):
     block = placed.logic
     tails = {net: placed.amp_trans * line for net, line in placed.amp_tail.lines.items()}
 
-    # amplifier pair: YD and Y up to the mirror row, S5 down to its tails, gates to XA and XB
-    _, a1, a2, _ = block.amp
+    # amplifier pair: YD at the ends and Y at the centre up to the mirror row, S5 down to its tails, gates to XA
+    # and XB
+    units = list(zip(block.sides, block.amp[1:-1]))
     amp_via = snap(placed.pair_y + sizes["amp_w"] / 2)
-    amp = dict(stubs(paint, [(a1.drains[0], "YD"), (a1.sources[0], "S5"), (a2.sources[0], "S5"),
-                             (a2.drains[0], "Y")], amp_via))
-    points["XA"].append(reach(paint, a1.gate_pad, lines["XA"]))
-    points["XB"].append(reach(paint, a2.gate_pad, lines["XB"]))
+    drains = {1: "YD", 2: "Y"}
+    strips = []
+    for side, device in units:
+        strips += [(strip, "S5") for strip in device.sources] + [(strip, drains[side]) for strip in device.drains]
+    amp = stubs(paint, strips, amp_via)
+    for side, device in units:
+        net = "XA" if side == 1 else "XB"
+        points[net].append(reach(paint, device.gate_pad, lines[net]))
 
     # G3: XB up, SG3 down to its tails, VDD up, gates to HB and H
     g3 = placed.logic.g3
@@ -832,7 +916,7 @@ def route_amplifier(paint, placed, sizes, points):
             for strip in device.drains:
                 paint.box("Metal1", strip.left, device.gate_pad.bottom, strip.right, strip.top)
     yd_bus = bus(paint, [device.gate_pad for name, device in loads if name != "AO"])
-    y_points = [amp["Y"]] + [reach(paint, device.gate_pad, lines["Y"]) for name, device in loads if name == "AO"]
+    y_points = [reach(paint, device.gate_pad, lines["Y"]) for name, device in loads if name == "AO"]
     load_via = snap(block.y_p + sizes["amp_load_w"] / 4)
     drains = [(strip, "Z" if name == "AO" else "Y") for name, device in loads if name != "AL1"
               for strip in device.drains]
@@ -841,9 +925,20 @@ def route_amplifier(paint, placed, sizes, points):
         if net == "Y":
             stub(paint, x, load_via, lines["Y"])
             y_points.append(x)
-    wire(paint, 3, amp["YD"], amp_via, amp["YD"], yd_bus.center().y)
-    via(paint, amp["YD"], yd_bus.center().y, 1, 3)
-    stub(paint, amp["Y"], amp_via, lines["Y"])
+    # YD rises a riser pitch in from each end of the row, away from the XA and XB drops beyond it
+    yd_y = yd_bus.center().y
+    ends = {amp[0][1]: RISER_PITCH, amp[-1][1]: -RISER_PITCH}
+    for net, x in amp:
+        if net == "Y":
+            stub(paint, x, amp_via, lines["Y"])
+            y_points.append(x)
+        elif net == "YD":
+            riser = snap(x + ends.get(x, 0.0))
+            landing = snap(min(max(riser, yd_bus.left + VIA_REACH), yd_bus.right - VIA_REACH))
+            wire(paint, 3, x, amp_via, riser, amp_via)
+            wire(paint, 3, riser, amp_via, riser, yd_y)
+            wire(paint, 3, riser, yd_y, landing, yd_y)
+            via(paint, landing, yd_y, 1, 3)
     track(paint, lines["Y"], y_points)
 
     # Z: one Metal3 column from the output sinks' track through the inverters' track to AO's drains
@@ -855,7 +950,8 @@ def route_amplifier(paint, placed, sizes, points):
     line_to(paint, tails["Z"], z)
 
     # S5 and SG3 down to their tails
-    for net, x, y in (("S5", amp["S5"], amp_via), ("SG3", sg3, g3_via)):
+    downs = [(net, x, amp_via) for net, x in amp if net == "S5"] + [("SG3", sg3, g3_via)]
+    for net, x, y in downs:
         wire(paint, 3, x, tails[net].center().y, x, y)
         via(paint, x, tails[net].center().y, 2, 3)
         line_to(paint, tails[net], x)
@@ -866,7 +962,9 @@ def route_loads(paint, placed, points):
     lines = placed.lines
     trans = placed.load_trans
     xa, xb = trans * placed.load.xa, trans * placed.load.xb
-    xa_x = snap(max(xa.right, xb.right) + JOG_CLEAR)
+
+    # XA drops from its own head and XB a riser pitch beside it, which keeps both clear of the amplifier's YD
+    xa_x = snap(xa.center().x)
     for net, head, x in (("XA", xa, xa_x), ("XB", xb, snap(xa_x + RISER_PITCH))):
         paint.box("Metal1", head.left, head.bottom, x + VIA_REACH, head.top)
         drop(paint, x, lines[net], head.center().y, high=1)
@@ -923,6 +1021,51 @@ def route_supply(paint, placed, points):
     via(paint, vdd_x, block.ntap.center().y, 1, 3)
 
 
+def route_shift(paint, placed):
+    """VBH up to TK, PK from the shift mirror to TK's drain, VRP from the mirror and RK to the replica's input, and
+    the sources and dummies to the mirror row's well tap."""
+    block, trans = placed.logic, placed.shift_trans
+    shift, tk, rk = placed.shift, placed.tk, placed.rk
+    lines = {net: trans * line for net, line in shift.lines.items()}
+
+    # VBH from the far head of the amplifier tails' gate sheet
+    head = placed.amp_trans * placed.amp_tail.heads[-1]
+    x, pad = snap(head.center().x), tk.gate_pad
+    paint.box("Metal1", pad.left, pad.bottom, x + VIA_REACH, pad.top)
+    drop(paint, x, head.center().y, pad.center().y, low=1, high=1)
+
+    # PK down to TK's drain
+    drain = tk.drains[0]
+    x = strip_centre(drain)
+    line_to(paint, lines["PK"], x)
+    drop(paint, x, lines["PK"].center().y, drain.center().y, high=1)
+
+    # VRP from the mirror's track and RK's upper head to a track under the replica, which runs to the RM1 gates
+    resistor = rk[1]
+    y = placed.vrp_y
+    line_to(paint, lines["VRP"], placed.vrp_x)
+    drop(paint, placed.vrp_x, lines["VRP"].center().y, y)
+    end = resistor.top
+    drop(paint, snap(end.center().x), end.center().y, y, low=1)
+    gates = placed.replica_trans * placed.replica.vrp
+    vth_x = snap(next(device for side, device in placed.pairs if side == 2).gate_pad.center().x)
+    landing = snap(gates.right - VIA_REACH)
+    riser = snap(max(landing, vth_x) + RISER_PITCH)
+    drop(paint, riser, y, gates.center().y)
+    wire(paint, 2, landing, gates.center().y, riser, gates.center().y)
+    via(paint, landing, gates.center().y)
+    wire(paint, 2, riser, y, placed.vrp_x, y)
+
+    # sources and dummies of the shift mirror, and RK's dummy segments, down to the well tap
+    ntap = block.ntap
+    for strip in shift.sources() + shift.ties:
+        box = trans * strip
+        paint.box("Metal1", box.left, ntap.bottom, box.right, box.top)
+    for segment in (rk[0], rk[-1]):
+        paint.box("Metal1", segment.bottom.left, ntap.bottom, segment.bottom.right, segment.top.top)
+    return resistor.bottom
+
+
 def route(paint, placed, sizes):
     """Signal and supply wiring. Returns the port shapes as name: (metal, box)."""
     points = {net: [] for net in ("S4A", "S4B", "XA", "XB", "HB", "H", "VDD")}
@@ -930,6 +1073,7 @@ def route(paint, placed, sizes):
     route_amplifier(paint, placed, sizes, points)
     route_loads(paint, placed, points)
     route_supply(paint, placed, points)
+    vr = route_shift(paint, placed)
 
     # VTH from the replica's mirror down to the first G4B gate
     rep, trans = placed.replica, placed.replica_trans
@@ -945,7 +1089,7 @@ def route(paint, placed, sizes):
         via(paint, head.center().x, y, 1, 3)
     wire(paint, 3, heads[0].center().x, y, heads[1].center().x, y)
 
-    ports = {"IN": (1, inn), "VR": (1, trans * rep.vr), "VBN": (1, trans * rep.vbn), "VBH": (1, heads[0]),
+    ports = {"IN": (1, inn), "VR": (1, vr), "VBN": (1, trans * rep.vbn), "VBH": (1, heads[0]),
              "VBS": (1, placed.steps_trans * placed.steps.head)}
     for stack, name in zip(placed.steer.stacks, ("F1", "F2")):
         ports[name] = (1, stack.strips[0])
@@ -987,6 +1131,10 @@ def enclose(paint, placed):
             left = min(ends, key=lambda box: box.left)
             right = max(ends, key=lambda box: box.right)
             paint.box("Metal1", centre_left, left.bottom, right.right, left.top)
+
+    # TK's source across to the right side of the ring
+    source = placed.tk.sources[0]
+    paint.box("Metal1", source.left, source.bottom, centre_right, source.top)
 
     # the replica's tails up to the top of the ring
     rep, trans = placed.replica, placed.replica_trans

@@ -9,7 +9,6 @@ import pytest
 from cases import layout_cases
 from cases.layout_cases import ota_lin_case
 from conftest import edit_table
-from layout.common import UNIT_GAP, unit_length
 from skyspiral.kit import layer
 from skyspiral.sizes import read_table
 
@@ -459,7 +458,7 @@ def test_ota_g6_without_ring_fails(tmp_path):
 
 
 HYST_GROUPS = ("replica pair", "replica tails", "replica mirror", "G4 pair", "G4 tail units", "G4 tail switches",
-               "amplifier tails", "amplifier mirror", "steps")
+               "amplifier tails", "amplifier pair", "amplifier mirror", "shift mirror", "steps")
 
 
 def test_hyst_layout_passes(tmp_path):
@@ -470,9 +469,8 @@ def test_hyst_layout_passes(tmp_path):
                    for line in lines), group
         assert any(line.startswith(f"PASS hyst {group} dummies:") for line in lines), group
 
-    # the amplifier pair stands side by side, one unit pitch apart
-    pitch = unit_length(read_table(ROOT / "design" / "sizes.toml", "hyst")["amp_l"]) + UNIT_GAP
-    assert figure(lines, "hyst amplifier pair centroid", r"([0-9.]+) um apart") == pytest.approx(pitch)
+    # no group of the cell sets a limit of its own
+    assert all("(limit 0.050 um)" in line for line in lines if " centroid:" in line)
 
 
 def test_hyst_without_ring_fails(tmp_path):

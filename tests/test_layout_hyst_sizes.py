@@ -49,6 +49,9 @@ BOUNDS = [
     ("replica_pair_w", 0.755, 0.76, "0.76 um, twice the narrowest pair unit whose via stacks clear the VTH via on its "
                                     "gate bus, because each unit is drawn as two halves"),
     ("replica_mirror_w", 0.335, 0.34, "0.34 um, the shortest NWell tap post beside the mirror that meets Act.d"),
+    ("shift_mirror_w", 0.595, 0.6, "0.6 um, twice the narrowest contacted Activ, because each unit is drawn as two "
+                                   "halves"),
+    ("shift_l", 0.495, 0.5, "0.5 um, the kit's smallest L of rppd"),
     ("step_w", 0.295, 0.3, "0.3 um, the narrowest contacted Activ"),
     ("f1_steer_w", 0.295, 0.3, "0.3 um, the narrowest contacted Activ"),
     ("steer_l", 0.125, 0.13, "0.13 um, the kit's smallest L of sg13_lv_nmos"),
@@ -93,6 +96,8 @@ def test_larger_lower_bound_named(tmp_path, key, value, bound):
     ({"trim1_units": "3"}, "trim0_units and trim1_units are odd"),
     ({"f2_units": "21"}, "f2_units and f1_units are odd"),
     ({"amp_tail_units": "9"}, "amp_tail_units = 9 must be even, because the output sinks take the centre"),
+    ({"amp_units": "1"}, "amp_units = 1 must be even, so that the row is placed ABBA"),
+    ({"shift_mirror_w": "4.0"}, "RK, PK1, PK2 and TK do not fit between the load bank and the VBH riser"),
 ])
 def test_bad_value_fails(tmp_path, values, message):
     result = draw(tmp_path, **values)
@@ -111,8 +116,9 @@ def test_missing_key_fails(tmp_path, key):
 DEVICES = [
     ("RM1A", "replica_pair", 0.5), ("RT1A", "replica_tail", 1), ("RM3A", "replica_mirror", 1),
     ("G4AA", "pair", 1), ("TBA", "unit", 1), ("T3H", "unit", 1), ("TOA", "unit", 1), ("TSB", "unit", 1),
-    ("A1", "amp", 1), ("AL1", "amp_load", 0.5), ("AO", "amp_load", 0.5), ("G3B", "step_pair", 1),
-    ("I2P", "inv", 1), ("F1AA", "step", 1),
+    ("A1A", "amp", 1), ("A2B", "amp", 1), ("AL1", "amp_load", 0.5), ("AO", "amp_load", 0.5), ("G3B", "step_pair", 1),
+    ("I2P", "inv", 1), ("F1AA", "step", 1), ("TK", "unit", 1), ("PK1", "shift_mirror", 0.5),
+    ("PK2", "shift_mirror", 0.5),
 ]
 
 
@@ -137,10 +143,18 @@ def test_split_units_are_drawn_in_halves(tmp_path):
     found = gates(tmp_path)
     assert len(found["RM1A"]) == len(found["RM2A"]) == 2
     assert len(found["AL1"]) == len(found["AL2"]) == len(found["AO"]) == 2
+    assert len(found["PK1"]) == len(found["PK2"]) == 2
+
+
+def test_amplifier_pair_units_are_drawn(tmp_path):
+    found = gates(tmp_path, amp_units=4)
+    for side in ("A1", "A2"):
+        assert sorted(name for name in found if name.startswith(side)) == [f"{side}{unit}" for unit in "ABCD"]
 
 
 @pytest.mark.parametrize("values", [
     {"pair_units": 4},
+    {"amp_units": 4},
     {"load_segments": 4},
     {"half_segments": 4},
     {"replica_pair_units": 2, "replica_mirror_units": 4},

@@ -8,7 +8,7 @@ The sizes of every cell are kept in `design/sizes.toml`. The sized schematic net
 
 The equation sizer is written: `skyspiral size` proves that the system of (10.3.25) is chaotic (a continuous map at X_sep, a point of Li and Yorke and a positive Lyapunov exponent) and maps it through the ratio chain (10.5.36) onto gm, step and shift currents at the design point, beside the document's own values. gm/ID tables of the kit's low-voltage devices are swept at the five corners into `tables/`. The device sizer (`make sizes`) turns these into `design/sizes.toml` for ota_lin and ota_g6.
 
-Two cells of the core are drawn, laid out and run through sign-off: `ota_lin` (G1 and G2, an rppd-degenerated NMOS pair with split tail sinks and a PMOS mirror, `doc/ota_lin.rst`) and `ota_g6` (G6, the same pair with one tail at the centre of its rppd chain and a binary 4-bit tail trim on g6trim[3:0], `doc/ota_g6.rst`). The hysteresis cell `hyst` (the G4 pair with its rppd loads and a binary 4-bit tail trim on G4TRIM[3:0], the G3 step, the amplifier, output stage and inverters, the F1 and F2 step sinks with their steering switches, and a half-scale ota_lin replica that sets VTH) is drawn by `layout/hyst.py` and passes DRC, LVS and extraction, but has no bench yet. Every row, cell, view and fault that is not built or not met is listed in `signoff/pending`, which CI prints.
+Two cells of the core are drawn, laid out and run through sign-off: `ota_lin` (G1 and G2, an rppd-degenerated NMOS pair with split tail sinks and a PMOS mirror, `doc/ota_lin.rst`) and `ota_g6` (G6, the same pair with one tail at the centre of its rppd chain and a binary 4-bit tail trim on g6trim[3:0], `doc/ota_g6.rst`). The hysteresis cell `hyst` (the G4 pair with its rppd loads and a binary 4-bit tail trim on G4TRIM[3:0], the G3 step, the amplifier, output stage and inverters, the F1 and F2 step sinks with their steering switches, and a half-scale ota_lin replica that sets VTH, its input lifted above VR by one hysteresis unit's current in rppd) is drawn by `layout/hyst.py` and passes DRC, LVS and extraction, but has no bench yet. Every row, cell, view and fault that is not built or not met is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
