@@ -30,7 +30,6 @@ DEVICE_LABELS = layer("TEXT")
 
 LIMIT_KEYS = {"centroid_um", "area_spread", "dummy_gap_um", "ring_contact_reach_um"}
 SELECTOR_KEYS = {"gate", "drain", "diode", "name"}
-GROUP_LIMIT_KEYS = {"centroid_um"}
 RING_STEP_UM = 0.1
 
 
@@ -51,7 +50,6 @@ class Group:
     split: str
     unit_area: bool
     rows: str
-    limits: dict
 
 
 @dataclass
@@ -143,7 +141,7 @@ def parse_selector(table, ports, where):
 
 
 def parse_group(table, ports, where):
-    check_keys(table, {"name", "device", "sides", "select", "split", "unit_area", "rows", "limits"}, where)
+    check_keys(table, {"name", "device", "sides", "select", "split", "unit_area", "rows"}, where)
     name = table.get("name")
     if not isinstance(name, str) or not name:
         raise ConfigError(f"{where} needs a name")
@@ -169,9 +167,7 @@ def parse_group(table, ports, where):
     rows = table.get("rows", "along")
     if rows not in ("along", "across"):
         raise ConfigError(f"{where}.rows must be along or across")
-    limits = table.get("limits", {})
-    check_keys(limits, GROUP_LIMIT_KEYS, f"{where}.limits")
-    return Group(name, device, sides, select, split, unit_area, rows, parse_limits(limits, f"{where}.limits"))
+    return Group(name, device, sides, select, split, unit_area, rows)
 
 
 def load_config(path):
@@ -535,7 +531,7 @@ class CellCheck:
             self.report.line(False, f"{title}: {error}")
             return
         self.check_area(title, sides, group.unit_area)
-        self.check_centroid(title, sides, group.limits.get("centroid_um", self.limits["centroid_um"]))
+        self.check_centroid(title, sides, self.limits["centroid_um"])
         self.check_dummies(title, [device for _, members in sides for device in members], group.rows == "across")
 
     def check_area(self, title, sides, unit_area):

@@ -222,7 +222,7 @@ def test_broken_config_fails(tmp_path):
     assert_fails_only(code, lines, "no port of the cell")
 
 
-# groups by device name and a group's own limit
+# groups by device name
 
 NAMED_CONFIG = SPLIT_CONFIG + """
 [[ota_lin.group]]
@@ -262,18 +262,11 @@ def test_names_do_not_pass_an_aabb_pair(tmp_path):
     assert_fails_only(code, lines, "named pair centroid")
 
 
-def test_group_limit_replaces_the_cell_limit(tmp_path):
-    config = NAMED_CONFIG + "limits = { centroid_um = 20.0 }\n"
-    code, lines = run_named(tmp_path, config, pair="D A A B B D")
-    assert code == 0, "\n".join(lines)
-    assert figure(lines, "named pair centroid", r"limit ([0-9.]+) um") == 20.0
-
-
 @pytest.mark.parametrize("old, new, message", [
     ('name = "M2*"', 'name = ""', "name must be a device name or a pattern of names"),
     ('name = "M2*"', "name = 2", "name must be a device name or a pattern of names"),
     ('sides = [{ name = "M1*" }, { name = "M2*" }]', 'sides = [{ name = "M1*" }, { name = "M2*" }]\n'
-     'limits = { dummy_gap_um = 9.0 }', "unknown keys dummy_gap_um"),
+     'limits = { centroid_um = 9.0 }', "unknown keys limits"),
 ])
 def test_bad_name_config_fails(tmp_path, old, new, message):
     assert old in NAMED_CONFIG
