@@ -4,7 +4,7 @@ DRAWN := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 bench-g6-loop benches layout check-layout pytest test signoff corners corners-check headroom headroom-g6 trim-reach budget timing held-low timing-loop g6-doubled clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst benches layout check-layout pytest test signoff corners corners-check headroom headroom-g6 trim-reach budget timing held-low timing-loop g6-doubled clean
 
 all: netlist layout
 
@@ -67,12 +67,20 @@ bench-g6: build/benches/ota_g6_bias.spi
 build/benches/ota_g6_bias.spi: design/sizes.toml design/choices.toml benches/benches.toml skyspiral/g6bench.py skyspiral/bench.py skyspiral/trim.py skyspiral/sizer.py skyspiral/admittance.py skyspiral/headroom.py skyspiral/chain.py skyspiral/sizes.py
 	$(PYTHON) -m skyspiral.g6bench -o $@
 
+# the hyst bench's include: ota_lin's VBN and VR stand-ins and the VBH and VBS stand-ins on V/R of rppd,
+# from design/sizes.toml, benches/benches.toml and the kit's rppd model
+bench-hyst: build/benches/hyst_bias.spi
+
+build/benches/hyst_bias.spi: design/sizes.toml benches/benches.toml skyspiral/hystbench.py skyspiral/bench.py skyspiral/kit.py skyspiral/sizes.py
+	$(PYTHON) -m skyspiral.hystbench include -o $@
+
 # refresh the committed includes
-benches: bench-bias bench-ac bench-g6 bench-g6-loop
+benches: bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst
 	cp build/benches/ota_lin_bias.spi benches/ota_lin_bias.spi
 	cp build/benches/ota_lin_ac.spi benches/ota_lin_ac.spi
 	cp build/benches/ota_g6_bias.spi benches/ota_g6_bias.spi
 	cp build/benches/ota_g6_loop.spi benches/ota_g6_loop.spi
+	cp build/benches/hyst_bias.spi benches/hyst_bias.spi
 
 # layouts
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -123,7 +131,7 @@ timing-loop:
 g6-doubled:
 	$(PYTHON) -m skyspiral.g6loop doubled --jobs 4
 
-signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop
+signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst
 	signoff run $(CONFIG)
 
 # per-corner tables of the drawn cells from the last sign-off run's spec/values.csv

@@ -212,3 +212,24 @@ def zero_crossing(vd, iout):
         return float(vd[index])
     share = -iout[index] / (iout[index + 1] - iout[index])
     return float(vd[index] + share * (vd[index + 1] - vd[index]))
+
+
+def crossings(time, values, level):
+    """Every time at which values cross level, interpolated linearly, as (time, +1) for a rise and
+    (time, -1) for a fall. A point exactly at level counts as above it."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise MeasureError("the times and their values must be 1-D arrays of one length")
+    if time.size < 2:
+        raise MeasureError(f"{time.size} points, at least 2 are needed")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise MeasureError("the waveform holds a non-finite value")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("the times are not strictly increasing")
+    above = values >= level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        moment = time[index] + share * (time[index + 1] - time[index])
+        found.append((float(moment), 1 if above[index + 1] else -1))
+    return found
