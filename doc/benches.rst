@@ -453,6 +453,204 @@ The budget of the chaos core's benches expects about 0.8 s per simulated microse
 
 This loop of three OTAs is already more than twice over the 44 core-minutes of the mismatch samples and over the 8 core-minutes of the corners, before the hysteresis cell, F1 and F2 and the bias cell join it. About 0.5 s of each 1.3 s seeded turn is the start of an ngspice process, which a sample's seeded returns in one session would save, and the free run alone runs at twice the plan's 0.8 s per microsecond.
 
+hyst_cell (hyst)
+----------------
+
+The hysteresis cell is measured by a command bench, ``python3 -m skyspiral.hystbench``, which signoff runs once for each corner and mismatch sample. The command writes its deck into ``$SIGNOFF_DIR`` from ``$SIGNOFF_HEADER``, the cell netlist in ``$SIGNOFF_NETLIST``, ``cells/ota_lin.spice`` (left out when the netlist defines ota_lin) and ``benches/hyst_bias.spi``, and runs every analysis of the corner or sample in one ngspice process in pipe mode (``skyspiral/session.py``). The kit draws its mismatch when the deck is parsed, and the seed in the header keeps that draw across ``alterparam`` and ``reset``, so the calibration and the measurement see one sample (R13, ``tests/test_session.py``). IN is driven from VR by a piecewise-linear source, F1 and F2 are held at VR by voltage sources whose currents are read, and the trim pins are set by ``alterparam`` and ``reset``. Any ngspice error line or aborted analysis ends the command with exit status 1.
+
+The biases come from testbench stand-ins that follow the laws of the bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - stand-in
+     - law
+   * - VR, VBN
+     - ``ota_lin_vr`` and ``ota_lin_bias`` of the ota_lin benches
+     - constant gm: the tail current of the run's corner from ``[[ota_lin_corner]]`` of ``design/sizes.toml``; a corner without a row fails
+   * - VBH
+     - one hysteresis unit (``unit_w``, ``unit_l``) as a diode at ``unit_current_ua``
+     - V/R of rppd
+   * - VBS
+     - one step unit (``step_w``, ``step_l``) at ``step_unit_current_ua``, its drain held by an op-amp at the source of a steering switch (``f2_steer_w``, ``steer_l``, gate and drain at VDD) that carries the F2 step from an ideal sink
+     - V/R of rppd
+
+A plain diode would run the sinks about 15% high through channel-length modulation, so the step unit works at the drain level of the cell's sinks. The V/R law is built in the circuit: ``vref_rppd`` across an rppd of the degeneration's segment size (``deg_w``, ``deg_l`` of ``[ota_lin]``), at the run's resistor corner and temperature, gives ``reference_current_ua`` at tt and 27 C, and F sources copy that current into the stand-ins and the sink. The op-amp is a B source of gain ``opamp_gain`` whose output is limited to the rails, because without the limit the operating point settles with its output hundreds of volts below VSS, and ``drain_cap_pf`` on the step unit's drain keeps its loop within what the time step resolves. ``make bench-hyst`` writes the include from ``design/sizes.toml``, ``[hyst_bias]`` of ``benches/benches.toml`` and the kit's rppd model, and the sign-off run fails when the committed copy differs.
+
+A run takes these steps, with the levels, slopes, margins and time steps of ``[hyst]`` in ``benches/benches.toml``.
+
+1. gm2 is the slope of an ota_lin's output current with INN swept a few millivolts about VR, INP and OUT at VR.
+2. The G4 code is found by successive approximation, MSB first, over four hysteresis measurements. A bit is kept while the normalised width (X_U - X_L) abs(gm2) / F2 step stays above the centre of the locked row ``hyst_width`` (0.3). The code is written into ``g4trim.txt`` as a trim register holds it (``g4trim = 1000``), read back by a reader that refuses anything but one line of four bits, and the measurement runs at the code read back.
+3. U = F2 step / gm2 and V2_eq = VR + s U with s from ``[design_point]``. V1_eq is the INN level of an ota_lin in the role of G1 (INP at VR, OUT held at V2_eq) at zero output current.
+4. Rising and falling ramps at 0.05, 0.2, 0.6 and 2.6 mV/ns give the delays.
+5. One more hysteresis measurement at the code with its bits reversed gives the width that the ``trim_bits_reversed`` fault leaves (R8).
+
+A code is measured once in a session, since a second run of it repeats the first exactly. Every run starts from an operating point outside the band, below X_L for a switch up and above X_U for a switch down, where only one state exists, and every state inside the band is set by history. A switch is read where the later of the two outputs crosses half its step, and a crossing more than ``edge_ns`` after a switch's first is counted as chatter. A transient that ngspice abandons with too small a time step is run once more at half the step.
+
+A hysteresis measurement begins with a triangle at 0.2 mV/ns from ``low_v`` to ``high_v`` and back, whose start and top give the held output currents of the low and the high state. Runs at 0.008, 0.002 and 0.0005 mV/ns follow, each passing up through X_U and down through X_L in a window that begins a margin short of the last reading, after a hold of 1.2 us. A switch that comes within ``settle_ns`` of its window's start doubles that margin, twice at most. The thresholds are extrapolated linearly to zero slope from the last two readings. The readings run past the threshold by a lag that grows as the slope to a power of at most 1, so the extrapolation lies between the threshold and the slowest reading.
+
+The slow windows are needed because VBH recovers in about 200 ns: one 0.2 uA unit diode has a 1/gm of about 170 kohm against the gate capacitance of the 37 units on VBH. A ramp displaces VBH in proportion to its slope, and X_U at code 8 and tt still read 0.21 mV above the fold at 0.0005 mV/ns and 1.1 mV above it at 0.004 mV/ns. With VBH held by an ideal source the same ramps read 0.05 and 0.24 mV above it. The hold before each window lets VBH recover from the fast approach. Without it the windows read X_U 0.1 mV higher.
+
+Each delay ramp starts at ``low_v`` or ``high_v``, or ``ramp_lead_ns`` of its own slope before the threshold where that is nearer, and runs ``ramp_after_ns`` past the threshold. The delay is the time from IN's crossing of the zero-slope threshold to each output's first half-step crossing after the ramp began, so a glitch before the ramp is not read, and the figure takes the later output. The two figure slopes run at a 0.2 ns time step and the others at 0.5 ns.
+
+The checks against a second method are in ``tests/test_hyst_handcalc.py``, on the schematic netlist at tt and code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - bench
+     - second method
+   * - X_U
+     - 46.322 mV
+     - 46.230 mV, the fold of a dc sweep in 0.02 mV steps from below X_L
+   * - X_L
+     - 2.794 mV
+     - 2.880 mV, the fold of a dc sweep from above X_U
+   * - width
+     - 43.53 mV
+     - 44.93 mV, the G3 step (0.4788 uA, G3's tail below X_L) over gm4 (10.66 uS, G4's current difference 2 to 8 mV above X_L in the high state)
+   * - rising delay at 0.6 mV/ns
+     - 19.209 ns at a 0.2 ns step
+     - 19.169 ns at 0.05 ns
+
+Both thresholds lie within 0.1 mV of the folds, and the width within 0.2 mV. The falling threshold follows the slow passage of a saddle-node, whose lag grows as the slope to the power 2/3, which the linear extrapolation corrects only in part.
+
+In a mismatch sample the command runs the calibration, the thresholds and V1_eq, and leaves out the ramps and the reversed code, which no sampled row reads. The header tells the two runs apart. A nominal run's header names the corner's sections (``mos_tt``, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt`` for tt, with ``res_wcs`` and ``cap_wcs`` at ss_hot), ``.option seed=1``, ``.temp`` and ``.param vdd``, and ``SIGNOFF_SEED`` is set but empty. A sample's header names the ``_mismatch`` sections of MOS, resistor, capacitor and HBT and ``.option seed=N``, and ``SIGNOFF_SEED`` is N. Rows with ``at = {vdd = [...]}`` run the command once for each value, with ``.param vdd`` and ``SIGNOFF_VDD`` set to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``hyst_cell.width_norm``
+     - (X_U - X_L) abs(gm2) / F2 step at the code read back from the trim file
+   * - ``hyst_cell.step_ratio_err_pct``
+     - abs(F1 step / F2 step / 1.35 - 1), in %
+   * - ``hyst_cell.xl_offset_mv``, ``hyst_cell.xl_offset_abs_mv``
+     - X_L - V1_eq and its magnitude
+   * - ``hyst_cell.delay_up_norm``, ``hyst_cell.delay_down_norm``
+     - the rising delay at 0.6 mV/ns and the falling delay at 2.6 mV/ns, times omega0 = gm2 / C with C from ``c_pf`` of ``[design_point]``
+   * - ``hyst_cell.code``
+     - the G4 code read back from the trim file
+   * - ``hyst_cell.xl_mv``, ``hyst_cell.xu_mv``, ``hyst_cell.width_mv``
+     - X_L and X_U from VR and their difference
+   * - ``hyst_cell.f1_step_ua``, ``hyst_cell.f2_step_ua``
+     - the steps, held current high less held current low
+   * - ``hyst_cell.gm2_us``, ``hyst_cell.u_mv``, ``hyst_cell.v1_eq_mv``
+     - gm2, U and V1_eq from VR
+   * - ``hyst_cell.delay_up_ns_0p05`` to ``hyst_cell.delay_down_ns_2p6``
+     - the delays at each slope
+   * - ``hyst_cell.width_reversed_norm``
+     - the normalised width at the code with its bits reversed
+   * - ``hyst_cell.chatter``
+     - crossings outside the switches' edges over the static runs and ramps at the code
+
+The schematic netlist gave the following on one core each (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - code
+     - 8
+     - 12
+     - 6
+     - 13
+     - 6
+   * - width_norm
+     - 0.3025
+     - 0.3014
+     - 0.3123
+     - 0.3023
+     - 0.3044
+   * - X_L, mV from VR
+     - 2.79
+     - -3.85
+     - 7.06
+     - -1.44
+     - 5.04
+   * - X_U, mV from VR
+     - 46.32
+     - 40.35
+     - 50.38
+     - 42.61
+     - 47.53
+   * - F1 and F2 steps, uA
+     - 4.431, 3.278
+     - 4.024, 2.975
+     - 4.806, 3.559
+     - 4.390, 3.247
+     - 4.354, 3.224
+   * - step_ratio_err_pct
+     - 0.13
+     - 0.19
+     - 0.04
+     - 0.16
+     - 0.03
+   * - gm2, uS
+     - 22.78
+     - 20.29
+     - 25.65
+     - 22.28
+     - 23.10
+   * - X_L - V1_eq, mV
+     - -1.13
+     - -1.05
+     - -1.19
+     - -1.19
+     - -1.18
+   * - rising delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
+     - 63.5, 25.4, 19.2, 14.0
+     - 64.3, 28.9, 22.8, 16.8
+     - 63.8, 23.6, 16.8, 12.1
+     - 63.3, 27.4, 21.3, 15.6
+     - 63.9, 24.4, 17.8, 13.2
+   * - falling delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
+     - 32.9, 22.1, 18.0, 14.1
+     - 41.0, 27.4, 22.2, 17.2
+     - 31.6, 19.7, 16.0, 12.7
+     - 38.8, 26.4, 21.7, 16.7
+     - 35.4, 19.6, 16.3, 13.2
+   * - delay_up_norm
+     - 0.219
+     - 0.231
+     - 0.215
+     - 0.237
+     - 0.206
+   * - delay_down_norm
+     - 0.161
+     - 0.175
+     - 0.163
+     - 0.186
+     - 0.152
+   * - width_reversed_norm
+     - 0.473
+     - 0.445
+     - 0.312
+     - 0.317
+     - 0.304
+   * - chatter
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - run time, s
+     - 75
+     - 70
+     - 61
+     - 76
+     - 57
+
+The cold corners calibrate to code 6, a 4-bit palindrome, and sf_hot's reversed code 11 stays inside the width row, so the ``trim_bits_reversed`` fault shows at tt and ss_hot alone. A mismatch sample at tt took 37 to 45 s. Each transient begins with an operating point of about 0.7 s, in which ngspice needs about 940 Newton iterations and gmin stepping, and each time point of the bench's 229 devices costs about 3 ms, so a hysteresis measurement takes 7 to 10 s and the ramps about 20 s.
+
 Benches of the core and the comparator
 --------------------------------------
 

@@ -54,7 +54,7 @@ First review
      - Bits reversed inside the SAR search end on 0, 1, 3, 7 or 15, and a mid-scale code moves by one LSB, which can pass the width row.
      - serious
      - The fault reverses the bits where the calibrated code is written into the trim file. The G4 LSB is at least 2% of the width, and no nominal code is a 4-bit palindrome.
-     - Not built yet. Pending: ``skyspiral:fault:trim_bits_reversed``.
+     - Built, not yet run by the sign-off's fault check. ``tests/faults/trim_bits_reversed.patch`` reverses the bits in the trim file's writer alone (``tests/test_calibrate.py``), and the hyst_cell bench prints the width at the reversed code: 0.473 at tt and 0.445 at ss_hot, outside the row, but ff_cold and fs_cold calibrate to the palindrome 6 and sf_hot's 13 reverses to 11 at 0.317, inside it (``doc/benches.rst``, hyst_cell). Pending: ``skyspiral:fault:trim_bits_reversed``.
    * - R9
      - Doubling only the pair width of G6 moves gm6 by 10 to 22% with rppd degeneration, which the trim absorbs.
      - serious
@@ -79,7 +79,7 @@ First review
      - Calibration and measurement in separate ngspice processes with one seed can draw different mismatch, so the trim belongs to another sample.
      - serious
      - Every run of one sample takes place in one ngspice session, through ``alterparam`` and ``reset``.
-     - Not built yet. A test will read one device's threshold in the calibration step and in the measurement step of one sample and require them equal.
+     - Built for the hyst_cell bench. ``tests/test_session.py`` reads a G4 device's threshold and current at code 8 before and after runs at another code, through ``alterparam`` and ``reset`` in one session on a mismatch sample's header, and requires them equal, and different from the nominal run's and from another seed's.
 
 Cases from the plan alone
 -------------------------
@@ -188,7 +188,7 @@ The lead compensation
      - A hysteresis bench that drives the capacitor plate reads the wrong thresholds. With c = 11 ns the whole F2 step flows through the lead resistor in the high state, so the falling edge switches at V1 = X_L + c omega0 U. X_L then reads 21 mV high and the width 0.169 instead of 0.3.
      - serious
      - The hysteresis bench drives the hysteresis input, which is V1T in the core. V1_eq stays on V1, which equals V1T at dc.
-     - Not built yet (hysteresis bench with the rows ``hyst_cell_width`` and ``hyst_xl_offset_abs``). The rule is written into the hyst bench's description in ``doc/benches.rst``.
+     - Built. The hyst_cell bench drives IN and holds F1 and F2 at VR, with the rows ``hyst_cell_width`` and ``hyst_xl_offset_abs`` (``doc/benches.rst``, hyst_cell).
    * - R26
      - One lead cannot match both switching delays. In a free run V1T crosses X_U at 0.2 to 0.83 mV/ns and X_L at 1.8 to 2.6 mV/ns. With a delay that follows the slope to the power -0.27 the falling delay is 0.78 of the rising one, and with c = 11 ns the null moves to -0.119, outside the G6 range.
      - serious

@@ -39,7 +39,8 @@ Other targets:
 | `make bench-ac` | writes the ac bench's include (f0 and the OUT offset, from `design/choices.toml` and the attractor's x2 range) into `build/benches/` |
 | `make bench-g6` | writes the ota_g6 dc bench's include (its VBN diode, the VR replica, the trim levels of codes 0, 8 and 15 and the sweep) into `build/benches/` |
 | `make bench-g6-loop` | writes the g6_loop bench's include (the sweep, the codes and their trim levels, the G6 bias, and Cx1 and Cx2 drawn from an AC run of the sized netlists at tt) into `build/benches/` |
-| `make benches` | refreshes the committed `benches/ota_lin_bias.spi`, `benches/ota_lin_ac.spi`, `benches/ota_g6_bias.spi` and `benches/ota_g6_loop.spi` |
+| `make bench-hyst` | writes the hyst bench's include (ota_lin's VBN and VR stand-ins and the VBH and VBS stand-ins on V/R of rppd, from `design/sizes.toml`, `benches/benches.toml` and the kit's rppd model) into `build/benches/` |
+| `make benches` | refreshes the committed `benches/ota_lin_bias.spi`, `benches/ota_lin_ac.spi`, `benches/ota_g6_bias.spi`, `benches/ota_g6_loop.spi` and `benches/hyst_bias.spi` |
 | `make headroom` | regenerates `doc/ota_lin_headroom.rst` |
 | `make headroom-g6` | regenerates `doc/ota_g6_headroom.rst`: ota_g6 at codes 0, 8 and 15 with INP and OUT on V2, at every transistor corner at 1.08 V, the crossings and the constant-gm currents |
 | `make held-low` | after a sign-off run, regenerates `doc/g6_held_low.rst`: sigma_eff and f0 of the held-low loop from transients against the g6_loop bench's AC figures |
