@@ -490,7 +490,7 @@ A code is measured once in a session, since a second run of it repeats the first
 
 A hysteresis measurement begins with a triangle at 0.2 mV/ns from ``low_v`` to ``high_v`` and back, whose start and top give the held output currents of the low and the high state. Runs at 0.008, 0.002 and 0.0005 mV/ns follow, each passing up through X_U and down through X_L in a window that begins a margin short of the last reading, after a hold of 1.2 us. A switch that comes within ``settle_ns`` of its window's start doubles that margin, twice at most. The thresholds are extrapolated linearly to zero slope from the last two readings. The readings run past the threshold by a lag that grows as the slope to a power of at most 1, so the extrapolation lies between the threshold and the slowest reading.
 
-The slow windows are needed because VBH recovers in about 200 ns: one 0.2 uA unit diode has a 1/gm of about 170 kohm against the gate capacitance of the 37 units on VBH. A ramp displaces VBH in proportion to its slope, and X_U at code 8 and tt still read 0.21 mV above the fold at 0.0005 mV/ns and 1.1 mV above it at 0.004 mV/ns. With VBH held by an ideal source the same ramps read 0.05 and 0.24 mV above it. The hold before each window lets VBH recover from the fast approach. Without it the windows read X_U 0.1 mV higher.
+The slow windows are needed because VBH recovers in about 200 ns: one 0.2 uA unit diode has a 1/gm of about 170 kohm against the gate capacitance of the 38 units on VBH. A ramp displaces VBH in proportion to its slope. On the cell before its threshold shift, X_U at code 8 and tt still read 0.21 mV above the fold at 0.0005 mV/ns and 1.1 mV above it at 0.004 mV/ns, and with VBH held by an ideal source the same ramps read 0.05 and 0.24 mV above it. The hold before each window lets VBH recover from the fast approach, and on that cell the windows read X_U 0.1 mV higher without it.
 
 Each delay ramp starts at ``low_v`` or ``high_v``, or ``ramp_lead_ns`` of its own slope before the threshold where that is nearer, and runs ``ramp_after_ns`` past the threshold. The delay is the time from IN's crossing of the zero-slope threshold to each output's first half-step crossing after the ramp began, so a glitch before the ramp is not read, and the figure takes the later output. The two figure slopes run at a 0.2 ns time step and the others at 0.5 ns.
 
@@ -503,17 +503,17 @@ The checks against a second method are in ``tests/test_hyst_handcalc.py``, on th
      - bench
      - second method
    * - X_U
-     - 46.322 mV
-     - 46.230 mV, the fold of a dc sweep in 0.02 mV steps from below X_L
+     - 47.105 mV
+     - 47.010 mV, the fold of a dc sweep in 0.02 mV steps from below X_L
    * - X_L
-     - 2.794 mV
-     - 2.880 mV, the fold of a dc sweep from above X_U
+     - 3.567 mV
+     - 3.650 mV, the fold of a dc sweep from above X_U
    * - width
-     - 43.53 mV
-     - 44.93 mV, the G3 step (0.4788 uA, G3's tail below X_L) over gm4 (10.66 uS, G4's current difference 2 to 8 mV above X_L in the high state)
+     - 43.54 mV
+     - 44.92 mV, the G3 step (0.4788 uA, G3's tail below X_L) over gm4 (10.66 uS, G4's current difference 2 to 8 mV above X_L in the high state)
    * - rising delay at 0.6 mV/ns
-     - 19.209 ns at a 0.2 ns step
-     - 19.169 ns at 0.05 ns
+     - 19.555 ns at a 0.2 ns step
+     - 19.592 ns at 0.05 ns
 
 Both thresholds lie within 0.1 mV of the folds, and the width within 0.2 mV. The falling threshold follows the slow passage of a saddle-node, whose lag grows as the slope to the power 2/3, which the linear extrapolation corrects only in part.
 
@@ -547,7 +547,8 @@ In a mismatch sample the command runs the calibration, the thresholds and V1_eq,
    * - ``hyst_cell.chatter``
      - crossings outside the switches' edges over the static runs and ramps at the code
 
-The schematic netlist gave the following on one core each (2026-12-23).
+The schematic netlist with its threshold shift gave the following, each corner on one core with three
+corners at a time (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -565,35 +566,35 @@ The schematic netlist gave the following on one core each (2026-12-23).
      - 13
      - 6
    * - width_norm
-     - 0.3025
+     - 0.3026
      - 0.3014
-     - 0.3123
+     - 0.3138
      - 0.3023
-     - 0.3044
+     - 0.3039
    * - X_L, mV from VR
-     - 2.79
-     - -3.85
-     - 7.06
-     - -1.44
-     - 5.04
+     - 3.57
+     - -3.15
+     - 7.90
+     - -0.71
+     - 5.75
    * - X_U, mV from VR
-     - 46.32
-     - 40.35
-     - 50.38
-     - 42.61
-     - 47.53
+     - 47.11
+     - 41.04
+     - 51.24
+     - 43.33
+     - 48.35
    * - F1 and F2 steps, uA
      - 4.431, 3.278
      - 4.024, 2.975
-     - 4.806, 3.559
+     - 4.783, 3.542
      - 4.390, 3.247
-     - 4.354, 3.224
+     - 4.374, 3.238
    * - step_ratio_err_pct
      - 0.13
      - 0.19
-     - 0.04
+     - 0.02
      - 0.16
-     - 0.03
+     - 0.05
    * - gm2, uS
      - 22.78
      - 20.29
@@ -601,40 +602,40 @@ The schematic netlist gave the following on one core each (2026-12-23).
      - 22.28
      - 23.10
    * - X_L - V1_eq, mV
-     - -1.13
-     - -1.05
-     - -1.19
-     - -1.19
-     - -1.18
+     - -0.35
+     - -0.35
+     - -0.34
+     - -0.46
+     - -0.47
    * - rising delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
-     - 63.5, 25.4, 19.2, 14.0
-     - 64.3, 28.9, 22.8, 16.8
-     - 63.8, 23.6, 16.8, 12.1
-     - 63.3, 27.4, 21.3, 15.6
-     - 63.9, 24.4, 17.8, 13.2
+     - 62.8, 25.5, 19.6, 14.5
+     - 63.3, 28.9, 23.0, 17.1
+     - 63.4, 23.6, 17.3, 12.7
+     - 61.9, 27.3, 21.4, 15.8
+     - 63.9, 24.8, 18.6, 13.9
    * - falling delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
-     - 32.9, 22.1, 18.0, 14.1
-     - 41.0, 27.4, 22.2, 17.2
-     - 31.6, 19.7, 16.0, 12.7
-     - 38.8, 26.4, 21.7, 16.7
-     - 35.4, 19.6, 16.3, 13.2
+     - 31.7, 22.0, 18.4, 14.4
+     - 39.6, 26.5, 21.8, 17.3
+     - 31.0, 19.2, 16.1, 13.0
+     - 37.4, 25.5, 21.2, 16.6
+     - 37.6, 20.0, 16.8, 13.8
    * - delay_up_norm
-     - 0.219
-     - 0.231
+     - 0.223
+     - 0.233
+     - 0.222
+     - 0.239
      - 0.215
-     - 0.237
-     - 0.206
    * - delay_down_norm
-     - 0.161
+     - 0.164
      - 0.175
-     - 0.163
-     - 0.186
-     - 0.152
+     - 0.167
+     - 0.185
+     - 0.160
    * - width_reversed_norm
-     - 0.473
+     - 0.480
      - 0.445
-     - 0.312
-     - 0.317
+     - 0.314
+     - 0.318
      - 0.304
    * - chatter
      - 0
@@ -643,13 +644,13 @@ The schematic netlist gave the following on one core each (2026-12-23).
      - 0
      - 0
    * - run time, s
-     - 75
+     - 83
+     - 83
      - 70
-     - 61
-     - 76
-     - 57
+     - 84
+     - 75
 
-The cold corners calibrate to code 6, a 4-bit palindrome, and sf_hot's reversed code 11 stays inside the width row, so the ``trim_bits_reversed`` fault shows at tt and ss_hot alone. A mismatch sample at tt took 37 to 45 s. Each transient begins with an operating point of about 0.7 s, in which ngspice needs about 940 Newton iterations and gmin stepping, and each time point of the bench's 229 devices costs about 3 ms, so a hysteresis measurement takes 7 to 10 s and the ramps about 20 s.
+The cold corners calibrate to code 6, a 4-bit palindrome, and sf_hot's reversed code 11 stays inside the width row, so the ``trim_bits_reversed`` fault shows at tt and ss_hot alone. A mismatch sample at tt took 37 to 47 s. Each transient begins with an operating point of about 0.7 s, in which ngspice needs about 940 Newton iterations and gmin stepping, and each time point of the bench's 235 devices costs about 3 ms, so a hysteresis measurement takes 7 to 10 s and the ramps about 20 s.
 
 Benches of the core and the comparator
 --------------------------------------

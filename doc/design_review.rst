@@ -54,7 +54,7 @@ First review
      - Bits reversed inside the SAR search end on 0, 1, 3, 7 or 15, and a mid-scale code moves by one LSB, which can pass the width row.
      - serious
      - The fault reverses the bits where the calibrated code is written into the trim file. The G4 LSB is at least 2% of the width, and no nominal code is a 4-bit palindrome.
-     - Built, not yet run by the sign-off's fault check. ``tests/faults/trim_bits_reversed.patch`` reverses the bits in the trim file's writer alone (``tests/test_calibrate.py``), and the hyst_cell bench prints the width at the reversed code: 0.473 at tt and 0.445 at ss_hot, outside the row, but ff_cold and fs_cold calibrate to the palindrome 6 and sf_hot's 13 reverses to 11 at 0.317, inside it (``doc/benches.rst``, hyst_cell). Pending: ``skyspiral:fault:trim_bits_reversed``.
+     - Built, not yet run by the sign-off's fault check. ``tests/faults/trim_bits_reversed.patch`` reverses the bits in the trim file's writer alone (``tests/test_calibrate.py``), and the hyst_cell bench prints the width at the reversed code: 0.480 at tt and 0.445 at ss_hot, outside the row, but ff_cold and fs_cold calibrate to the palindrome 6 and sf_hot's 13 reverses to 11 at 0.318, inside it (``doc/benches.rst``, hyst_cell). Pending: ``skyspiral:fault:trim_bits_reversed``.
    * - R9
      - Doubling only the pair width of G6 moves gm6 by 10 to 22% with rppd degeneration, which the trim absorbs.
      - serious

@@ -62,11 +62,11 @@ def test_the_width_against_the_g3_step_over_gm4(bench):
     gm4, offset = np.polyfit(table["v-sweep"][near], table["apart"][near], 1)
     balance = -offset / gm4
 
-    hand = step / gm4
+    estimate = step / gm4
     print(f"G3 step {1e6 * step:.4f} uA, gm4 {1e6 * gm4:.4f} uS at {1e3 * balance:.3f} mV, "
-          f"width {1e3 * hand:.3f} mV by hand and {1e3 * hysteresis.width:.3f} mV in the bench")
+          f"width {1e3 * estimate:.3f} mV from them and {1e3 * hysteresis.width:.3f} mV in the bench")
     # gm4 is taken near balance and the G3 tail far below X_L, while both move over the width
-    assert hysteresis.width == pytest.approx(hand, rel=0.05)
+    assert hysteresis.width == pytest.approx(estimate, rel=0.05)
     assert balance == pytest.approx(hysteresis.lower, abs=0.5e-3)
 
 
