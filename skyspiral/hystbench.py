@@ -353,7 +353,8 @@ class Drive:
         return self.points[-1][1]
 
     def hold(self, duration):
-        self.points.append((self.time + duration, self.level))
+        if duration > 0:
+            self.points.append((self.time + duration, self.level))
 
     def ramp(self, level, slope):
         """Moves to level at slope and returns the segment's start and end times."""

@@ -136,6 +136,7 @@ def test_a_drive_is_a_pwl_of_its_ramps():
     drive = Drive(-0.1)
     assert drive.ramp(0.1, 2e5) == pytest.approx((0.0, 1e-6))
     drive.hold(5e-8)
+    drive.hold(0)
     drive.ramp(0.0, 1e5)
     flat = [value for point in drive.points for value in point]
     assert flat == pytest.approx([0, -0.1, 1e-6, 0.1, 1.05e-6, 0.1, 2.05e-6, 0.0])
