@@ -650,6 +650,8 @@ corners at a time (2026-12-23).
      - 84
      - 75
 
+``signoff sim signoff/chaos_core.toml hyst_cell --corner tt --schematic`` (signoff 1.6c, one core, 30 minutes) gave the same tt figures, X_L - V1_eq of -0.30 and -0.39 mV at 1.08 and 1.32 V, and over 40 mismatch samples a sigma of X_L - V1_eq of 4.86 mV against the row's 1.5 mV, with X_L alone at 4.77 mV and V1_eq at 1.84 mV, codes from 5 to 11 and every width inside the row.
+
 The cold corners calibrate to code 6, a 4-bit palindrome, and sf_hot's reversed code 11 stays inside the width row, so the ``trim_bits_reversed`` fault shows at tt and ss_hot alone. A mismatch sample at tt took 37 to 47 s. Each transient begins with an operating point of about 0.7 s, in which ngspice needs about 940 Newton iterations and gmin stepping, and each time point of the bench's 235 devices costs about 3 ms, so a hysteresis measurement takes 7 to 10 s and the ramps about 20 s.
 
 Benches of the core and the comparator
