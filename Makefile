@@ -5,7 +5,7 @@ TABLED := ota_lin ota_g6
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 
-.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst benches layout check-layout pytest test signoff corners corners-check headroom headroom-g6 trim-reach budget timing held-low timing-loop g6-doubled clean
+.PHONY: all size sizes sizes-build tables mismatch netlist cells bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst benches layout check-layout pytest test signoff corners corners-check headroom headroom-g6 trim-reach budget timing held-low timing-loop g6-doubled lead hyst-crossings clean
 
 all: netlist layout
 
@@ -25,7 +25,7 @@ mismatch:
 # committed design/sizes.toml equal to the built one
 sizes-build: build/design/sizes.toml
 
-build/design/sizes.toml: design/choices.toml design/budget.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/hystsizer.py skyspiral/trim.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
+build/design/sizes.toml: design/choices.toml design/budget.toml design/lead.toml design/trim.toml design/trim_reach.toml $(wildcard tables/*.csv) skyspiral/sizer.py skyspiral/hystsizer.py skyspiral/lead.py skyspiral/trim.py skyspiral/mismatch.py skyspiral/gmid.py skyspiral/kit.py
 	$(PYTHON) -m skyspiral.sizer -o $@
 
 # refresh the committed sizes
@@ -131,6 +131,14 @@ timing-loop:
 # sized cell at code 15
 g6-doubled:
 	$(PYTHON) -m skyspiral.g6loop doubled --jobs 4
+
+# the hyst delays at tt that size the lead, from the last sign-off run; make sizes then writes [lead]
+lead:
+	$(PYTHON) -m skyspiral.lead -o design/lead.toml
+
+# both hyst benches at the corner crossings, on the extracted hyst of the last sign-off run
+hyst-crossings:
+	$(PYTHON) -m skyspiral.hystbench crossings -o doc/hyst_crossings.rst --jobs 4
 
 signoff: sizes-build netlist layout bench-bias bench-ac bench-g6 bench-g6-loop bench-hyst
 	signoff run $(CONFIG)

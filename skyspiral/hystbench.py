@@ -1,7 +1,8 @@
-"""The bench of the hysteresis cell: the G4 calibration, the thresholds and steps at the trimmed code,
-and the delays against slope, all in one ngspice session for each corner and sample.
+"""The benches of the hysteresis cell, each in one ngspice session for each corner and sample: the G4
+calibration, then the thresholds and steps at the trimmed code, or the delays against slope there.
 
-    python3 -m skyspiral.hystbench                  the signoff command, run in $SIGNOFF_DIR
+    python3 -m skyspiral.hystbench                  the signoff command of the thresholds, in $SIGNOFF_DIR
+    python3 -m skyspiral.hystbench delays           the signoff command of the delays, in $SIGNOFF_DIR
     python3 -m skyspiral.hystbench include -o build/benches/hyst_bias.spi
 """
 
@@ -11,12 +12,13 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from skyspiral import calibrate, kit, trim
+from skyspiral import calibrate, headroom, kit, spec, trim
 from skyspiral.bench import SETTINGS, BenchError, bias, tail_diodes, vr_replica
 from skyspiral.files import read_toml, write_beside
 from skyspiral.measure import MeasureError, centre_slope, check_grid, crossings, read_wrdata, zero_crossing
@@ -74,11 +76,13 @@ class Settings:
     top_hold: float
     window_holds: tuple
     start_below: float
+    lag_exponent: float
     slow_step: float
     retries: int
     ramps: tuple
     delay_up: float
     delay_down: float
+    approach: float
     ramp_lead: float
     ramp_after: float
     ramp_steps: tuple
@@ -126,11 +130,13 @@ def settings(path=ROOT / SETTINGS):
             top_hold=ns * number(table, "top_hold_ns", where),
             window_holds=tuple(ns * value for value in _numbers(table, "window_hold_ns", where, zero=True)),
             start_below=mv * number(table, "start_below_mv", where),
+            lag_exponent=number(table, "lag_exponent", where),
             slow_step=ns * number(table, "slow_step_ns", where),
             retries=count(table, "retries", where),
             ramps=tuple(per_ns * value for value in _numbers(table, "ramp_mv_per_ns", where)),
             delay_up=per_ns * number(table, "delay_up_mv_per_ns", where),
             delay_down=per_ns * number(table, "delay_down_mv_per_ns", where),
+            approach=per_ns * number(table, "approach_mv_per_ns", where),
             ramp_lead=ns * number(table, "ramp_lead_ns", where),
             ramp_after=ns * number(table, "ramp_after_ns", where),
             ramp_steps=tuple(ns * value for value in _numbers(table, "ramp_step_ns", where)),
@@ -147,6 +153,8 @@ def settings(path=ROOT / SETTINGS):
                              "window_hold_ns one value for each")
     if not all(slower < faster for faster, slower in zip((found.fast, *found.windows), found.windows)):
         raise HystBenchError(f"{where}each window slope must lie under fast_mv_per_ns and the slope before it")
+    if not found.lag_exponent <= 1:
+        raise HystBenchError(f"{where}lag_exponent must lie above 0 and at most 1")
     if len(found.ramp_steps) != len(found.ramps):
         raise HystBenchError(f"{where}ramp_step_ns needs one step for each of ramp_mv_per_ns")
     for name in ("delay_up", "delay_down"):
@@ -177,6 +185,7 @@ class StandIns:
     reference_ua: float
     gain: float
     drain_pf: float
+    diode_units: int
 
 
 def stand_ins(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS):
@@ -198,7 +207,8 @@ def stand_ins(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS):
                         reference_l=number(lin, "deg_l", f"{sizes}: [ota_lin] "),
                         reference_ua=number(own, "reference_current_ua", bench_where),
                         gain=number(own, "opamp_gain", bench_where),
-                        drain_pf=number(own, "drain_cap_pf", bench_where))
+                        drain_pf=number(own, "drain_cap_pf", bench_where),
+                        diode_units=count(own, "vbh_diode_units", bench_where))
     except SizesError as error:
         raise HystBenchError(str(error)) from None
 
@@ -261,9 +271,9 @@ def include_text(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS):
         f"l={spice_number(parts.reference_l, 'u')} m=1 b=0",
         "vsense sense vss 0",
         "",
-        "* one hysteresis tail unit as a diode",
-        f"fhyst supply vbh vsense {gain(parts.unit_current_ua)}",
-        mos("xunit", "vbh", "vbh", parts.unit_w, parts.unit_l),
+        f"* {parts.diode_units} hysteresis tail units as a diode, each at the unit current",
+        f"fhyst supply vbh vsense {gain(parts.diode_units * parts.unit_current_ua)}",
+        *(mos(f"xdiode{index}", "vbh", "vbh", parts.unit_w, parts.unit_l) for index in range(parts.diode_units)),
         "",
         "* one step unit, its drain held at the source of a steering switch that carries the F2 step,",
         "* so that it sees the drain level of the cell's sinks",
@@ -299,7 +309,8 @@ def deck_text(header, netlist, include, tail_ua, lin=None):
         f".include {include}",
         f".param itail={spice_number(round(tail_ua, 6), 'u')}",
         f".param {trim_params(0)}",
-        ".option noinit",
+        "* KLU solves the extracted netlist's thousands of RC nodes about four times as fast as SPARSE",
+        ".option noinit klu",
         "",
         "* supplies; the stand-ins draw from their own",
         "vdd vdd 0 {vdd}",
@@ -387,27 +398,28 @@ def coarse_drive(found):
     return drive, up, down, top
 
 
-def window_drive(found, slope, upper, lower, margins, hold):
+def window_drive(found, slope, upper, lower, margins, hold, end=None):
     """Up through upper and then down through lower at slope, each window beginning its margin short
     of the last reading and ending window_end_mv past it, with fast_mv_per_ns in between and a hold
     before each window. The run starts start_below_mv under the last X_L, where the low state is the
-    only one."""
+    only one. end, where given, takes the place of window_end_mv."""
+    end = found.window_end if end is None else end
     drive = Drive(_clip(found, lower - found.start_below))
     drive.ramp(_clip(found, upper - margins[True]), found.fast)
     drive.hold(hold)
-    up = Window(*drive.ramp(_clip(found, upper + found.window_end), slope), True)
+    up = Window(*drive.ramp(_clip(found, upper + end), slope), True)
     drive.ramp(_clip(found, lower + margins[False]), found.fast)
     drive.hold(hold)
-    down = Window(*drive.ramp(_clip(found, lower - found.window_end), slope), False)
+    down = Window(*drive.ramp(_clip(found, lower - end), slope), False)
     return drive, up, down
 
 
 def ramp_drive(found, slope, threshold, rising):
     """From low for a switch up, or high for a switch down, at slope through threshold, from ramp_lead
-    before it to ramp_after past it, and no slower than fast_mv_per_ns up to there."""
+    before it to ramp_after past it, and no slower than approach_mv_per_ns up to there."""
     sign = 1 if rising else -1
     drive = Drive(found.low if rising else found.high)
-    drive.ramp(_clip(found, threshold - sign * slope * found.ramp_lead), max(found.fast, slope))
+    drive.ramp(_clip(found, threshold - sign * slope * found.ramp_lead), max(found.approach, slope))
     window = Window(*drive.ramp(_clip(found, threshold + sign * slope * found.ramp_after), slope), rising)
     return drive, window
 
@@ -501,14 +513,13 @@ def level_at(table, moment):
     return float(np.interp(moment, table["time"], table["vin"]))
 
 
-def zero_slope(readings):
-    """The threshold at zero slope, extrapolated linearly from the last two (slope, level) readings.
-    The reading runs past the threshold by a lag that grows as slope**p with p at most 1, so the
-    extrapolation stays between the threshold and the slowest reading."""
+def zero_slope(readings, power):
+    """The threshold at zero slope from the last two (slope, level) readings, for a lag past the
+    threshold that grows as slope**power."""
     (fast, fast_level), (slow, slow_level) = readings[-2:]
     if not 0 < slow < fast:
         raise HystBenchError(f"readings at {fast:g} and then {slow:g} V/s, the later one must be slower")
-    return slow_level - (fast_level - slow_level) * slow / (fast - slow)
+    return slow_level - (fast_level - slow_level) / ((fast / slow) ** power - 1)
 
 
 def ramp_delays(table, steps, threshold, window, edge):
@@ -561,7 +572,7 @@ class Run:
 
     def __init__(self, session, folder, found):
         self.session, self.folder, self.found = session, Path(folder), found
-        self.measured, self.chatter, self.ramp_chatter = {}, {}, 0
+        self.measured, self.chatter, self.ramp_chatter, self.latest = {}, {}, 0, None
         (self.folder / LOG).write_text("")
         session.send("set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
@@ -618,27 +629,44 @@ class Run:
         return zero_crossing(vd, current)
 
     def hysteresis(self, code):
-        """Both thresholds at code: a coarse triangle, then windows at each slower slope; a switch before
-        its window settled starts that window twice as far back, up to retries times. A code is run once,
-        because a second run of it in the same session repeats the first exactly."""
+        """Both thresholds at code, from windows at each slower slope; a switch before its window settled
+        starts that window twice as far back, up to retries times. The first code of a session begins
+        with a coarse triangle, and a later one with its first window a margin either side of the last
+        code's thresholds, or the triangle where that window finds none. A code is run once, because a
+        second run of it in the same session repeats the first exactly."""
         self.set_code(code)
         if code not in self.measured:
             self.measured[code] = self._hysteresis(code)
+            self.latest = self.measured[code]
         return self.measured[code]
 
     def _hysteresis(self, code):
         found = self.found
+        if self.latest is not None:
+            try:
+                return self._windows(code, self.latest.steps, self.latest.upper, self.latest.lower,
+                                     found.margins[0])
+            except HystBenchError as error:
+                self.note(f"code {code}: {error}; the coarse triangle runs")
         drive, up, down, top = coarse_drive(found)
         table = self.transient(drive, found.slow_step, f"hyst_c{code:02d}_coarse")
         steps = held_steps(table, top)
         *moments, extra = switch_moments(table, steps, up, down, found.edge)
-        self.chatter[code] = extra
         upper, lower = (level_at(table, moment) for moment in moments)
+        result = self._windows(code, steps, upper, lower)
+        self.chatter[code] += extra
+        return result
+
+    def _windows(self, code, steps, upper, lower, first_end=None):
+        found = self.found
+        self.chatter[code] = 0
         readings = []
         for stage, (slope, margin) in enumerate(zip(found.windows, found.margins), start=1):
             margins = {True: margin, False: margin}
+            end = first_end if stage == 1 else None
             for attempt in range(found.retries + 1):
-                drive, up, down = window_drive(found, slope, upper, lower, margins, found.window_holds[stage - 1])
+                drive, up, down = window_drive(found, slope, upper, lower, margins, found.window_holds[stage - 1],
+                                               end)
                 name = f"hyst_c{code:02d}_w{stage}" + (f"_{attempt}" if attempt else "")
                 table = self.transient(drive, found.slow_step, name)
                 try:
@@ -653,8 +681,9 @@ class Run:
             upper, lower = (level_at(table, moment) for moment in moments)
             readings.append((slope, upper, lower))
             self.note(f"code {code} at {slope / 1e6:g} mV/ns: X_U {1e3 * upper:.4f} mV, X_L {1e3 * lower:.4f} mV")
-        result = Hysteresis(upper=zero_slope([(slope, value) for slope, value, _ in readings]),
-                            lower=zero_slope([(slope, value) for slope, _, value in readings]),
+        power = found.lag_exponent
+        result = Hysteresis(upper=zero_slope([(slope, value) for slope, value, _ in readings], power),
+                            lower=zero_slope([(slope, value) for slope, _, value in readings], power),
                             steps=steps, readings=tuple(readings))
         self.note(f"code {code} at zero slope: X_U {1e3 * result.upper:.4f} mV, X_L {1e3 * result.lower:.4f} mV")
         return result
@@ -678,6 +707,9 @@ def width_norm(hysteresis, gm2):
     return hysteresis.width * gm2 / hysteresis.steps.height("f2")
 
 
+BENCHES = ("thresholds", "delays")
+
+
 def reversed_code(code):
     return int("".join(str(level) for level in trim.bits(code))[::-1], 2)
 
@@ -689,13 +721,25 @@ def _environment(name):
     return value
 
 
-def bench(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS, include=ROOT / INCLUDE):
-    """The figures of one corner or sample by name. A mismatch sample, which signoff gives a seed, runs
-    the calibration and the thresholds alone."""
+def bench(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS, include=ROOT / INCLUDE, kind="thresholds"):
+    """The figures of one corner or sample of signoff's run, by name."""
+    if kind not in BENCHES:
+        raise HystBenchError(f"no bench kind {kind!r}; the kinds are {', '.join(BENCHES)}")
     folder = Path(_environment("SIGNOFF_DIR"))
     header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
     tail = tail_current_ua(_environment("SIGNOFF_CORNER"), sizes)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    return run_bench(folder, header, netlist, tail, kind, sample, sizes, bench_settings, include)
+
+
+def run_bench(folder, header, netlist, tail, kind, sample=False, sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS,
+              include=ROOT / INCLUDE):
+    """The G4 calibration and then the thresholds, steps and X_L - V1_eq at the trimmed code and the
+    width at the reversed code (kind "thresholds"; a mismatch sample leaves out the reversed code), or
+    the delays against slope at the trimmed code (kind "delays"), in folder, ota_lin's tail at tail uA."""
+    if kind not in BENCHES:
+        raise HystBenchError(f"no bench kind {kind!r}; the kinds are {', '.join(BENCHES)}")
+    folder, header, netlist = Path(folder), Path(header), Path(netlist)
     for path in (header, netlist, include):
         if not path.is_file():
             raise HystBenchError(f"{path}: no such file")
@@ -717,26 +761,133 @@ def bench(sizes=ROOT / SIZES, bench_settings=ROOT / SETTINGS, include=ROOT / INC
         trim_file = folder / calibrate.G4_FILE
         calibrate.write_trim(trim_file, search.code)
         code = calibrate.read_trim(trim_file)
-
         hysteresis = run.hysteresis(code)
+
+        if kind == "delays":
+            return delay_figures(run, hysteresis, gm2, point, code)
         unit = hysteresis.steps.height("f2") / gm2
         v1_eq = run.v1_eq(point.shift * unit)
         printed = figures(code, hysteresis, gm2, v1_eq)
         printed["chatter"] = run.chatter[code]
-        if sample:
-            return printed
-
-        omega0 = gm2 / (1e-12 * point.c_pf)
-        delays = {slope: run.delays(slope, hysteresis) for slope in found.ramps}
-        printed["delay_up_norm"] = max(delays[found.delay_up][True].values()) * omega0
-        printed["delay_down_norm"] = max(delays[found.delay_down][False].values()) * omega0
-        printed["chatter"] += run.ramp_chatter
-        for slope, both in delays.items():
-            printed[f"delay_up_ns_{slope_name(slope)}"] = 1e9 * max(both[True].values())
-            printed[f"delay_down_ns_{slope_name(slope)}"] = 1e9 * max(both[False].values())
-
-        printed["width_reversed_norm"] = width_norm(run.hysteresis(reversed_code(code)), gm2)
+        if not sample:
+            printed["width_reversed_norm"] = width_norm(run.hysteresis(reversed_code(code)), gm2)
     return printed
+
+
+def delay_figures(run, hysteresis, gm2, point, code):
+    """The delays of each ramp slope at the trimmed code, the two rows' delays times omega0, and the
+    chatter of the ramps."""
+    found = run.found
+    omega0 = gm2 / (1e-12 * point.c_pf)
+    delays = {slope: run.delays(slope, hysteresis) for slope in found.ramps}
+    printed = {"code": code,
+               "delay_up_norm": max(delays[found.delay_up][True].values()) * omega0,
+               "delay_down_norm": max(delays[found.delay_down][False].values()) * omega0,
+               "omega0_rad_per_us": 1e-6 * omega0,
+               "chatter": run.ramp_chatter}
+    for slope, both in delays.items():
+        printed[f"delay_up_ns_{slope_name(slope)}"] = 1e9 * max(both[True].values())
+        printed[f"delay_down_ns_{slope_name(slope)}"] = 1e9 * max(both[False].values())
+    return printed
+
+
+# the corner crossings
+
+CROSSING_RUN = Path("build") / "hyst_crossings"
+CROSSING_NETLIST = Path("build") / "signoff" / "chaos_core" / "netlists" / "hyst.spice"
+CROSSING_GENERATOR = "python3 -m skyspiral.hystbench crossings"
+# (figure, heading, digits, limit), the limit as (least, greatest) or None
+CROSSING_COLUMNS = [
+    ("code", "G4 code", 0, None),
+    ("width_norm", "normalised width", 4, (0.27, 0.33)),
+    ("step_ratio_err_pct", "step ratio error (%)", 3, (None, 1.0)),
+    ("xl_offset_mv", "X_L - V1_eq (mV)", 3, (-1.0, 1.0)),
+    ("delay_up_norm", "rising delay x omega0 at 0.6 mV/ns", 4, (None, 0.23)),
+    ("delay_down_norm", "falling delay x omega0 at 2.6 mV/ns", 4, (None, 0.23)),
+    ("gm2_us", "gm2 (uS)", 2, None),
+    ("chatter", "chatter, static runs and ramps", 0, None),
+]
+
+
+def crossing_header(condition, path):
+    """The kit's corner sections of a crossing, as signoff writes a corner's header."""
+    _, mos, res, vdd, temp = condition
+    models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
+    Path(path).write_text("\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{mos}",
+        f".lib {models / 'cornerRES.lib'} {res}",
+        ".option seed=1",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]) + "\n")
+
+
+def crossing_tail(condition, sizes=ROOT / SIZES):
+    """ota_lin's tail current of the specification's corner with the crossing's transistors. The
+    sizer predicts the law only at those corners, and G1 and G2 serve to normalise the width and
+    find V1_eq, which the bench measures on them."""
+    _, mos, _, _, _ = condition
+    names = [name for name, corner in spec.corners().items() if corner["process"] == mos]
+    if not names:
+        raise HystBenchError(f"no corner of the specification has {mos} transistors")
+    return names[0], tail_current_ua(names[0], sizes)
+
+
+def _crossing_task(index, condition, kind, netlist):
+    folder = ROOT / CROSSING_RUN / f"{index}_{kind}"
+    prepare(folder)
+    crossing_header(condition, folder / "header.spice")
+    _, tail = crossing_tail(condition)
+    return run_bench(folder, folder / "header.spice", netlist, tail, kind)
+
+
+def crossing_rows(netlist, jobs):
+    try:
+        conditions = headroom.crossing_conditions(headroom.corners())
+    except headroom.HeadroomError as error:
+        raise HystBenchError(str(error)) from None
+    if not Path(netlist).is_file():
+        raise HystBenchError(f"{netlist}: no such file, run signoff first")
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {(index, kind): pool.submit(_crossing_task, index, condition, kind, Path(netlist).resolve())
+                   for index, condition in enumerate(conditions) for kind in BENCHES}
+        results = {key: future.result() for key, future in futures.items()}
+    rows = []
+    for index, condition in enumerate(conditions):
+        merged = dict(results[(index, "thresholds")])
+        delays = results[(index, "delays")]
+        merged["delay_up_norm"], merged["delay_down_norm"] = delays["delay_up_norm"], delays["delay_down_norm"]
+        merged["chatter"] += delays["chatter"]
+        if delays["code"] != merged["code"]:
+            raise HystBenchError(f"{condition[0]}: the two benches calibrated to codes {merged['code']} and "
+                                 f"{delays['code']}")
+        rows.append((condition[0], crossing_tail(condition)[0], merged))
+    return rows
+
+
+def outside(value, limit):
+    if limit is None:
+        return False
+    least, greatest = limit
+    return (least is not None and value < least) or (greatest is not None and value > greatest)
+
+
+def crossing_text(rows, netlist):
+    heading = ["crossing", "ota_lin tail of", *(title for _, title, _, _ in CROSSING_COLUMNS)]
+    body = []
+    for label, corner, values in rows:
+        cells = [label, corner]
+        for figure, _, digits, limit in CROSSING_COLUMNS:
+            text = f"{values[figure]:.{digits}f}"
+            cells.append(f"**{text}**" if outside(values[figure], limit) else text)
+        body.append(cells)
+    widths = [max(len(row[column]) for row in [heading, *body]) for column in range(len(heading))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. generated by {CROSSING_GENERATOR} from {netlist}; do not edit", "",
+             rule, "  ".join(cell.ljust(width) for cell, width in zip(heading, widths)).rstrip(), rule,
+             *("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body),
+             rule, ""]
+    return "\n".join(lines)
 
 
 def figures(code, hysteresis, gm2, v1_eq):
@@ -764,12 +915,21 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command")
     written = commands.add_parser("include", help="write the stand-ins' include")
     written.add_argument("-o", "--output", required=True)
+    commands.add_parser("delays", help="the signoff command of the delays, run in $SIGNOFF_DIR")
+    crossed = commands.add_parser("crossings", help="both benches at the corner crossings, into a table")
+    crossed.add_argument("-o", "--output", required=True)
+    crossed.add_argument("--netlist", default=str(CROSSING_NETLIST))
+    crossed.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "include":
             write_beside(arguments.output, include_text())
             return 0
-        printed = bench()
+        if arguments.command == "crossings":
+            write_beside(arguments.output, crossing_text(crossing_rows(arguments.netlist, arguments.jobs),
+                                                         arguments.netlist))
+            return 0
+        printed = bench(kind=arguments.command or "thresholds")
     except (MeasureError, SessionError, TrimError, BenchError, SizesError, kit.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

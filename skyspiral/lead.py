@@ -7,13 +7,17 @@ import argparse
 import datetime
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from skyspiral.corners import CornersError, read_values
 from skyspiral.files import read_toml, write_beside
 
 RUN = Path("build") / "signoff" / "chaos_core"
+ROOT = Path(__file__).resolve().parents[1]
 LEAD = Path("design") / "lead.toml"
+TRIM = ROOT / "design" / "trim.toml"
+STUDY = ROOT / "design" / "trim_reach.toml"
 GENERATOR = "python3 -m skyspiral.lead"
 CORNER = "tt"
 # the rows of the delays at the slopes of the delay rows, in ns
@@ -80,9 +84,20 @@ def read(path):
     return delays
 
 
+@dataclass(frozen=True)
+class Lead:
+    """c = R_lead Cx1 and R_lead in s and ohm, the c that the rule asks, and whether the chatter limit
+    cut it."""
+
+    c: float
+    resistance: float
+    wanted: float
+    capped: bool
+
+
 def size_lead(picks, delays, capacitance, omega0):
-    """c = R_lead Cx1 from the delay that the lead follows, and c omega0 under its chatter limit."""
-    where = "choices [lead] "
+    """c = R_lead Cx1 from the delay that the lead follows, cut to the chatter limit of c omega0."""
+    where = "[lead] "
     edge = picks.get("follows")
     if edge not in ROWS:
         raise LeadError(f"{where}follows is {edge!r}, not one of {', '.join(ROWS)}")
@@ -90,10 +105,21 @@ def size_lead(picks, delays, capacitance, omega0):
     for key, value in (("c_over_delay", ratio), ("c_omega0_max", limit)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise LeadError(f"{where}{key} is {value!r}, not a positive number")
-    c = ratio * delays[edge]
-    if c * omega0 > limit:
-        raise LeadError(f"c = {c * 1e9:.2f} ns gives c omega0 = {c * omega0:.3f}, over the chatter limit of {limit:g}")
-    return c, c / capacitance
+    wanted = ratio * delays[edge]
+    c = min(wanted, limit / omega0)
+    return Lead(c=c, resistance=c / capacitance, wanted=wanted, capped=c < wanted)
+
+
+def picks(trim=TRIM, study=STUDY):
+    """The edge that the trim-reach study's lead follows, its ratio of c to that delay and the chatter
+    limit on c omega0, from the study's settings and its results."""
+    found = read_toml(trim, LeadError).get("lead")
+    rule, chatter = (read_toml(study, LeadError).get(name) for name in ("lead_rule", "chatter"))
+    for path, name, table in ((trim, "lead", found), (study, "lead_rule", rule), (study, "chatter", chatter)):
+        if not isinstance(table, dict):
+            raise LeadError(f"{path}: no table [{name}]")
+    return {"follows": found.get("follows"), "c_over_delay": rule.get("delay_ratio"),
+            "c_omega0_max": chatter.get("c_omega0")}
 
 
 def main(argv=None):

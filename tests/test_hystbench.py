@@ -108,26 +108,31 @@ def test_the_figure_takes_the_later_output_in_both_orders():
 
 # the zero-slope threshold
 
-def test_a_lag_proportional_to_slope_extrapolates_exactly():
-    assert zero_slope([(8e3, 0.05 + 4e-7 * 8e3), (2e3, 0.05 + 4e-7 * 2e3), (5e2, 0.05 + 4e-7 * 5e2)]) == \
-        pytest.approx(0.05)
+@pytest.mark.parametrize("power", [2 / 3, 1.0])
+def test_a_lag_at_the_given_power_extrapolates_exactly(power):
+    readings = [(slope, 0.05 + 4e-5 * slope ** power) for slope in (3e4, 6e3, 1.2e3)]
+    assert zero_slope(readings, power) == pytest.approx(0.05, abs=1e-12)
 
 
-@pytest.mark.parametrize("power", [0.5, 2 / 3, 0.9])
-def test_a_lag_under_proportional_ends_between_the_threshold_and_the_slowest_reading(power):
-    readings = [(slope, 0.05 + 2e-5 * slope ** power) for slope in (2e3, 5e2)]
-    assert 0.05 < zero_slope(readings) < readings[-1][1]
+@pytest.mark.parametrize("power, inside", [(0.5, True), (0.9, False)])
+def test_a_lag_at_another_power_misses_by_part_of_the_slowest_lag(power, inside):
+    # a lag under the assumed power leaves the reading between the threshold and the slowest reading;
+    # one over it carries the extrapolation past the threshold
+    readings = [(slope, 0.05 + 2e-5 * slope ** power) for slope in (6e3, 1.2e3)]
+    found = zero_slope(readings, 2 / 3)
+    assert (0.05 < found < readings[-1][1]) == inside
+    assert abs(found - 0.05) < 0.75 * (readings[-1][1] - 0.05)
 
 
 def test_the_falling_threshold_extrapolates_the_other_way():
-    readings = [(2e3, 0.003 - 3e-4), (5e2, 0.003 - 1.2e-4)]
-    assert readings[-1][1] < zero_slope(readings) <= 0.003
+    readings = [(6e3, 0.003 - 3e-4), (1.2e3, 0.003 - 1.2e-4)]
+    assert readings[-1][1] < zero_slope(readings, 2 / 3) <= 0.003
 
 
 @pytest.mark.parametrize("readings", [[(5e2, 0.05), (2e3, 0.051)], [(2e3, 0.05), (2e3, 0.051)], [(2e3, 0.05)]])
 def test_readings_not_slowing_down_fail(readings):
     with pytest.raises((HystBenchError, ValueError)):
-        zero_slope(readings)
+        zero_slope(readings, 2 / 3)
 
 
 # drives
@@ -157,12 +162,22 @@ def test_window_drives_start_below_x_l_and_hold_before_each_window():
     assert up.start - times[times.index(up.start) - 1] == pytest.approx(1e-6)
 
 
+def test_a_window_may_end_a_margin_past_the_last_reading():
+    found = hystbench.settings()
+    margins = {True: 0.01, False: 0.01}
+    drive, up, down = hystbench.window_drive(found, 3e4, 0.047, 0.0035, margins, 1e-7, end=0.01)
+    assert drive.points[-1][1] == pytest.approx(0.0035 - 0.01)
+    assert up.end - up.start == pytest.approx(0.02 / 3e4)
+    assert down.end - down.start == pytest.approx(0.02 / 3e4)
+
+
 def test_ramp_drives_begin_their_lead_before_the_threshold_or_at_the_outer_level():
     found = hystbench.settings()
     slow, window = hystbench.ramp_drive(found, 5e4, 0.047, True)
     assert slow.points[0][1] == found.low
     assert window.start == pytest.approx(slow.points[1][0])
     assert slow.points[1][1] == pytest.approx(0.047 - 5e4 * found.ramp_lead)
+    assert slow.points[1][0] == pytest.approx((slow.points[1][1] - found.low) / found.approach)
     fast, window = hystbench.ramp_drive(found, 2.6e6, 0.003, False)
     assert fast.points[0][1] == found.high and window.start == 0
 
@@ -184,6 +199,7 @@ def test_slope_names():
     ("uneven_gm_step.toml", "gm_step_v does not divide"),
     ("text_settle.toml", "settle_ns is not a number"),
     ("negative_hold.toml", "not a number of 0 or more"),
+    ("lag_over_one.toml", "lag_exponent must lie above 0 and at most 1"),
 ])
 def test_bench_settings_that_cannot_be_used_fail(case, says):
     with pytest.raises(HystBenchError, match=says):
@@ -218,10 +234,13 @@ def test_the_stand_ins_follow_the_sizes():
     volts = float(text.split("vref_rppd=")[1].split()[0])
     # the reference gives 1 uA at tt, 27 C, and each F source scales it to its stand-in
     assert volts == pytest.approx(1e-6 * reference, rel=1e-6)
-    assert f"fhyst supply vbh vsense {cell['unit_current_ua']:g}" in text
+    units = tomllib.loads((ROOT / "benches" / "benches.toml").read_text())["hyst_bias"]["vbh_diode_units"]
+    assert f"fhyst supply vbh vsense {units * cell['unit_current_ua']:g}" in text
     assert f"fstep supply drain vsense {cell['step_unit_current_ua']:g}" in text
     assert f"fsink steer vss vsense {cell['f2_units'] * cell['step_unit_current_ua']:g}" in text
-    assert f"xunit vbh vbh vss vss sg13_lv_nmos w={cell['unit_w']:g}u l={cell['unit_l']:g}u" in text
+    diodes = [line for line in text.splitlines() if line.startswith("xdiode")]
+    assert len(diodes) == units
+    assert all(f"vbh vbh vss vss sg13_lv_nmos w={cell['unit_w']:g}u l={cell['unit_l']:g}u" in line for line in diodes)
     assert f"xsteer supply supply steer vss sg13_lv_nmos w={cell['f2_steer_w']:g}u l={cell['steer_l']:g}u" in text
 
 
@@ -264,9 +283,15 @@ def test_reversed_codes(code, other):
     assert reversed_code(code) == other
 
 
-def test_the_command_without_signoff_fails(monkeypatch, capsys):
+def test_an_unknown_bench_kind_fails():
+    with pytest.raises(HystBenchError, match="no bench kind 'sweeps'"):
+        hystbench.bench(kind="sweeps")
+
+
+@pytest.mark.parametrize("argv", [[], ["delays"]])
+def test_the_command_without_signoff_fails(monkeypatch, capsys, argv):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert hystbench.main([]) == 1
+    assert hystbench.main(argv) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
@@ -301,3 +326,47 @@ def test_a_transient_without_its_file_fails(tmp_path, case):
     run = hystbench.Run(session, tmp_path, hystbench.settings())
     with pytest.raises(MeasureError):
         run.transient(Drive(0.0), 1e-8, "hyst_c08_coarse")
+
+
+# the corner crossings
+
+CROSSING = ("slow and cold: ss, wcs, 1.08 V, -40 C", "ss", "res_wcs", 1.08, -40.0)
+
+
+def crossing_values(**changed):
+    values = {"code": 8, "width_norm": 0.3, "step_ratio_err_pct": 0.1, "xl_offset_mv": -0.4,
+              "delay_up_norm": 0.2, "delay_down_norm": 0.2, "gm2_us": 22.8, "chatter": 0}
+    return {**values, **changed}
+
+
+@pytest.mark.parametrize("figure, value, marked", [
+    ("width_norm", 0.2699, True), ("width_norm", 0.2701, False), ("width_norm", 0.3301, True),
+    ("xl_offset_mv", -1.001, True), ("xl_offset_mv", 1.001, True), ("xl_offset_mv", 0.999, False),
+    ("delay_up_norm", 0.2301, True), ("delay_down_norm", 0.2301, True), ("delay_down_norm", 0.2299, False),
+    ("step_ratio_err_pct", 1.001, True), ("gm2_us", 1e3, False),
+])
+def test_a_crossing_past_a_limit_is_marked(figure, value, marked):
+    text = hystbench.crossing_text([("a crossing", "tt", crossing_values(**{figure: value}))], "hyst.spice")
+    digits = next(places for name, _, places, _ in hystbench.CROSSING_COLUMNS if name == figure)
+    assert (f"**{value:.{digits}f}**" in text) == marked
+
+
+def test_the_crossing_header_names_the_kit_sections(tmp_path):
+    hystbench.crossing_header(CROSSING, tmp_path / "header.spice")
+    lines = (tmp_path / "header.spice").read_text().splitlines()
+    assert lines[0].endswith("cornerMOSlv.lib mos_ss") and lines[1].endswith("cornerRES.lib res_wcs")
+    assert lines[2:] == [".option seed=1", ".temp -40", ".param vdd=1.08"]
+
+
+def test_a_crossing_takes_the_tail_of_its_transistors_corner():
+    assert hystbench.crossing_tail(CROSSING) == ("ss_hot", hystbench.tail_current_ua("ss_hot"))
+
+
+def test_a_crossing_of_transistors_without_a_corner_fails():
+    with pytest.raises(HystBenchError, match="no corner of the specification has nokit transistors"):
+        hystbench.crossing_tail(("nokit", "nokit", "res_typ", 1.2, 27.0))
+
+
+def test_crossings_without_a_netlist_fail(tmp_path):
+    with pytest.raises(HystBenchError, match="no such file"):
+        hystbench.crossing_rows(tmp_path / "hyst.spice", 1)

@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 
 import pytest
 
@@ -33,20 +34,33 @@ def test_delays_at_tt(run, tmp_path):
 
 
 def test_lead_by_hand():
-    c, resistance = lead.size_lead(PICKS, {"rising": 16.5e-9, "falling": 14.3e-9}, 2e-12, OMEGA0)
-    assert c == pytest.approx(18.15e-9)
-    assert resistance == pytest.approx(9075.0)
+    found = lead.size_lead(PICKS, {"rising": 16.5e-9, "falling": 14.3e-9}, 2e-12, OMEGA0)
+    assert found.c == pytest.approx(18.15e-9) and found.wanted == found.c and not found.capped
+    assert found.resistance == pytest.approx(9075.0)
     # the other edge when the study follows it
-    c, _ = lead.size_lead({**PICKS, "follows": "falling"}, {"rising": 16.5e-9, "falling": 14.3e-9}, 2e-12, OMEGA0)
-    assert c == pytest.approx(15.73e-9)
+    found = lead.size_lead({**PICKS, "follows": "falling"}, {"rising": 16.5e-9, "falling": 14.3e-9}, 2e-12, OMEGA0)
+    assert found.c == pytest.approx(15.73e-9)
 
 
 def test_chatter_limit():
     # c omega0 of 0.25 falls at a delay of 0.25 / (1.1 omega0)
     edge = 0.25 / (1.1 * OMEGA0)
-    lead.size_lead(PICKS, {"rising": edge * 0.999, "falling": 1e-9}, 2e-12, OMEGA0)
-    with pytest.raises(LeadError, match="chatter"):
-        lead.size_lead(PICKS, {"rising": edge * 1.001, "falling": 1e-9}, 2e-12, OMEGA0)
+    under = lead.size_lead(PICKS, {"rising": edge * 0.999, "falling": 1e-9}, 2e-12, OMEGA0)
+    assert not under.capped and under.c == pytest.approx(1.1 * edge * 0.999)
+    over = lead.size_lead(PICKS, {"rising": edge * 1.001, "falling": 1e-9}, 2e-12, OMEGA0)
+    assert over.capped and over.c == pytest.approx(0.25 / OMEGA0)
+    assert over.wanted == pytest.approx(1.1 * edge * 1.001)
+
+
+def test_the_committed_study_gives_the_picks():
+    assert lead.picks() == {"follows": "rising", "c_over_delay": 1.1, "c_omega0_max": 0.25}
+
+
+def test_a_study_without_its_chatter_limit_fails(tmp_path):
+    path = tmp_path / "trim_reach.toml"
+    path.write_text("[lead_rule]\ndelay_ratio = 1.1\n")
+    with pytest.raises(LeadError, match=r"no table \[chatter\]"):
+        lead.picks(study=path)
 
 
 @pytest.mark.parametrize("picks, message", [
@@ -93,3 +107,16 @@ def test_garbled_delay_file_fails(tmp_path, text, message):
 def test_command_fails_with_one_line(tmp_path, capsys):
     assert lead.main(["-o", str(tmp_path / "lead.toml"), "--run", str(tmp_path)]) == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_the_committed_lead_against_a_hand_calculation():
+    sizes = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())
+    found, point = sizes["lead"], sizes["design_point"]
+    delay = lead.read(ROOT / lead.LEAD)[found["follows"]]
+    omega0 = 2 * math.pi * 1e6 * point["f0_mhz"]
+    # 1.1 times 25.15 ns is 27.7 ns, past 0.25 / omega0 = 20.94 ns at 1.9 MHz, so c sits at the limit
+    wanted = 1.1 * delay
+    c = min(wanted, 0.25 / omega0)
+    assert found["c_ns"] == pytest.approx(1e9 * c, abs=1e-3)
+    assert found["r_ohm"] == pytest.approx(c / (1e-12 * point["c_pf"]), abs=1)
+    assert found["c_omega0"] == pytest.approx(c * omega0, abs=1e-4)

@@ -15,6 +15,7 @@ window_margin_mv = [8.0, 2.5, 1.0]
 window_hold_ns = [0, -1200, 1200]
 window_end_mv = 0.2
 start_below_mv = 10
+lag_exponent = 0.6667
 settle_ns = 300
 # an output may cross half its step again within edge_ns of a switch; a later crossing is chatter
 edge_ns = 3
@@ -29,6 +30,7 @@ ramp_mv_per_ns = [0.05, 0.2, 0.6, 2.6]
 ramp_step_ns = [0.5, 0.5, 0.2, 0.2]
 delay_up_mv_per_ns = 0.6
 delay_down_mv_per_ns = 2.6
+approach_mv_per_ns = 1.0
 ramp_lead_ns = 400
 ramp_after_ns = 100
 # G2's slope about INN = VR, and G1's INN about VR for V1_eq
