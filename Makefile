@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := ota_lin ota_g6 hyst
 DRAWN := ota_lin ota_g6 hyst
-TABLED := ota_lin ota_g6
+TABLED := ota_lin ota_g6 hyst
 CONFIG := signoff/chaos_core.toml
 KIT := ihp-sg13g2
 

@@ -456,7 +456,7 @@ This loop of three OTAs is already more than twice over the 44 core-minutes of t
 hyst_cell (hyst)
 ----------------
 
-The hysteresis cell is measured by a command bench, ``python3 -m skyspiral.hystbench``, which signoff runs once for each corner and mismatch sample. The command writes its deck into ``$SIGNOFF_DIR`` from ``$SIGNOFF_HEADER``, the cell netlist in ``$SIGNOFF_NETLIST``, ``cells/ota_lin.spice`` (left out when the netlist defines ota_lin) and ``benches/hyst_bias.spi``, and runs every analysis of the corner or sample in one ngspice process in pipe mode (``skyspiral/session.py``). The kit draws its mismatch when the deck is parsed, and the seed in the header keeps that draw across ``alterparam`` and ``reset``, so the calibration and the measurement see one sample (R13, ``tests/test_session.py``). IN is driven from VR by a piecewise-linear source, F1 and F2 are held at VR by voltage sources whose currents are read, and the trim pins are set by ``alterparam`` and ``reset``. Any ngspice error line or aborted analysis ends the command with exit status 1.
+The hysteresis cell is measured by two command benches, which signoff runs once for each corner, supply point and mismatch sample that their rows ask: ``hyst_cell`` (``python3 -m skyspiral.hystbench``) for the thresholds, steps and X_L - V1_eq, and ``hyst_delay`` (``python3 -m skyspiral.hystbench delays``) for the delays. Each runs the G4 calibration first, so that each measures at its own trimmed code, and the delay bench runs at the corners alone. The command writes its deck into ``$SIGNOFF_DIR`` from ``$SIGNOFF_HEADER``, the cell netlist in ``$SIGNOFF_NETLIST``, ``cells/ota_lin.spice`` (left out when the netlist defines ota_lin) and ``benches/hyst_bias.spi``, and runs every analysis of the corner or sample in one ngspice process in pipe mode (``skyspiral/session.py``). The kit draws its mismatch when the deck is parsed, and the seed in the header keeps that draw across ``alterparam`` and ``reset``, so the calibration and the measurement see one sample (R13, ``tests/test_session.py``). IN is driven from VR by a piecewise-linear source, F1 and F2 are held at VR by voltage sources whose currents are read, and the trim pins are set by ``alterparam`` and ``reset``. Any ngspice error line or aborted analysis ends the command with exit status 1.
 
 The biases come from testbench stand-ins that follow the laws of the bias cell.
 
@@ -470,7 +470,7 @@ The biases come from testbench stand-ins that follow the laws of the bias cell.
      - ``ota_lin_vr`` and ``ota_lin_bias`` of the ota_lin benches
      - constant gm: the tail current of the run's corner from ``[[ota_lin_corner]]`` of ``design/sizes.toml``; a corner without a row fails
    * - VBH
-     - one hysteresis unit (``unit_w``, ``unit_l``) as a diode at ``unit_current_ua``
+     - ``vbh_diode_units`` hysteresis units (``unit_w``, ``unit_l``) as a diode, each at ``unit_current_ua``
      - V/R of rppd
    * - VBS
      - one step unit (``step_w``, ``step_l``) at ``step_unit_current_ua``, its drain held by an op-amp at the source of a steering switch (``f2_steer_w``, ``steer_l``, gate and drain at VDD) that carries the F2 step from an ideal sink
@@ -482,17 +482,16 @@ A run takes these steps, with the levels, slopes, margins and time steps of ``[h
 
 1. gm2 is the slope of an ota_lin's output current with INN swept a few millivolts about VR, INP and OUT at VR.
 2. The G4 code is found by successive approximation, MSB first, over four hysteresis measurements. A bit is kept while the normalised width (X_U - X_L) abs(gm2) / F2 step stays above the centre of the locked row ``hyst_width`` (0.3). The code is written into ``g4trim.txt`` as a trim register holds it (``g4trim = 1000``), read back by a reader that refuses anything but one line of four bits, and the measurement runs at the code read back.
-3. U = F2 step / gm2 and V2_eq = VR + s U with s from ``[design_point]``. V1_eq is the INN level of an ota_lin in the role of G1 (INP at VR, OUT held at V2_eq) at zero output current.
-4. Rising and falling ramps at 0.05, 0.2, 0.6 and 2.6 mV/ns give the delays.
-5. One more hysteresis measurement at the code with its bits reversed gives the width that the ``trim_bits_reversed`` fault leaves (R8).
+3. In ``hyst_cell``, U = F2 step / gm2 and V2_eq = VR + s U with s from ``[design_point]``. V1_eq is the INN level of an ota_lin in the role of G1 (INP at VR, OUT held at V2_eq) at zero output current. One more hysteresis measurement at the code with its bits reversed gives the width that the ``trim_bits_reversed`` fault leaves (R8); a mismatch sample leaves it out.
+4. In ``hyst_delay``, rising and falling ramps at 0.05, 0.2, 0.6 and 2.6 mV/ns give the delays.
 
 A code is measured once in a session, since a second run of it repeats the first exactly. Every run starts from an operating point outside the band, below X_L for a switch up and above X_U for a switch down, where only one state exists, and every state inside the band is set by history. A switch is read where the later of the two outputs crosses half its step, and a crossing more than ``edge_ns`` after a switch's first is counted as chatter. A transient that ngspice abandons with too small a time step is run once more at half the step.
 
-A hysteresis measurement begins with a triangle at 0.2 mV/ns from ``low_v`` to ``high_v`` and back, whose start and top give the held output currents of the low and the high state. Runs at 0.008, 0.002 and 0.0005 mV/ns follow, each passing up through X_U and down through X_L in a window that begins a margin short of the last reading, after a hold of 1.2 us. A switch that comes within ``settle_ns`` of its window's start doubles that margin, twice at most. The thresholds are extrapolated linearly to zero slope from the last two readings. The readings run past the threshold by a lag that grows as the slope to a power of at most 1, so the extrapolation lies between the threshold and the slowest reading.
+The first measurement of a session begins with a triangle at 0.2 mV/ns from ``low_v`` to ``high_v`` and back, whose start and top give the held output currents of the low and the high state. Runs at 0.03, 0.006 and 0.0012 mV/ns follow, each passing up through X_U and down through X_L in a window that begins a margin short of the last reading, after a hold of 100 ns. A switch that comes within ``settle_ns`` of its window's start doubles that margin, twice at most. A later code keeps the held currents and begins its first window a margin either side of the last code's thresholds, and it runs the triangle only where that window finds no switch. The thresholds are extrapolated to zero slope from the last two readings for a lag that grows as the slope to the power ``lag_exponent`` (2/3, the slow passage through a saddle-node). Three readings of X_L and X_U at code 8 on the extracted netlist at tt gave powers of 0.59 and 0.79, so the extrapolation leaves a few hundredths of a millivolt on either side.
 
-The slow windows are needed because VBH recovers in about 200 ns: one 0.2 uA unit diode has a 1/gm of about 170 kohm against the gate capacitance of the 38 units on VBH. A ramp displaces VBH in proportion to its slope. On the cell before its threshold shift, X_U at code 8 and tt still read 0.21 mV above the fold at 0.0005 mV/ns and 1.1 mV above it at 0.004 mV/ns, and with VBH held by an ideal source the same ramps read 0.05 and 0.24 mV above it. The hold before each window lets VBH recover from the fast approach, and on that cell the windows read X_U 0.1 mV higher without it.
+The windows were slower at first (0.008 to 0.0005 mV/ns with holds of 1.2 us), because VBH recovered in about 200 ns from each switch on a diode of one unit, whose 1/gm of about 170 kohm works against the gate capacitance of the 37 units on VBH. With ten diode units and the present windows the same measurement at code 8, tt, extracted, moved X_U by -0.12 mV and X_L by +0.04 mV, and the four codes of the tt calibration took 44 s on one core, where the slower windows with SPARSE had taken 440 s with eight runs at a time.
 
-Each delay ramp starts at ``low_v`` or ``high_v``, or ``ramp_lead_ns`` of its own slope before the threshold where that is nearer, and runs ``ramp_after_ns`` past the threshold. The delay is the time from IN's crossing of the zero-slope threshold to each output's first half-step crossing after the ramp began, so a glitch before the ramp is not read, and the figure takes the later output. The two figure slopes run at a 0.2 ns time step and the others at 0.5 ns.
+Each delay ramp comes from ``low_v`` or ``high_v`` at ``approach_mv_per_ns`` to ``ramp_lead_ns`` of its own slope before the threshold, or starts at the outer level where that is nearer, and runs ``ramp_after_ns`` past the threshold. The delay is the time from IN's crossing of the zero-slope threshold to each output's first half-step crossing after the ramp began, so a glitch before the ramp is not read, and the figure takes the later output. The two figure slopes run at a 0.2 ns time step and the others at 0.5 ns.
 
 The checks against a second method are in ``tests/test_hyst_handcalc.py``, on the schematic netlist at tt and code 8.
 
@@ -503,21 +502,23 @@ The checks against a second method are in ``tests/test_hyst_handcalc.py``, on th
      - bench
      - second method
    * - X_U
-     - 47.105 mV
-     - 47.010 mV, the fold of a dc sweep in 0.02 mV steps from below X_L
+     - 46.999 mV
+     - 47.020 mV, the fold of a dc sweep in 0.02 mV steps from below X_L
    * - X_L
-     - 3.567 mV
-     - 3.650 mV, the fold of a dc sweep from above X_U
+     - 3.598 mV
+     - 3.660 mV, the fold of a dc sweep from above X_U
    * - width
-     - 43.54 mV
+     - 43.40 mV
      - 44.92 mV, the G3 step (0.4788 uA, G3's tail below X_L) over gm4 (10.66 uS, G4's current difference 2 to 8 mV above X_L in the high state)
    * - rising delay at 0.6 mV/ns
-     - 19.555 ns at a 0.2 ns step
-     - 19.592 ns at 0.05 ns
+     - 19.543 ns at a 0.2 ns step
+     - 19.530 ns at 0.05 ns
 
-Both thresholds lie within 0.1 mV of the folds, and the width within 0.2 mV. The falling threshold follows the slow passage of a saddle-node, whose lag grows as the slope to the power 2/3, which the linear extrapolation corrects only in part.
+Both thresholds lie within 0.1 mV of the folds (pytest run of 2026-12-23). The hand width is 3.5% wide of the bench because gm4 is read over a span above X_L rather than at the balance. With the extrapolation linear in slope, as the bench had it before, X_L read 0.15 mV under its fold on the same windows.
 
-In a mismatch sample the command runs the calibration, the thresholds and V1_eq, and leaves out the ramps and the reversed code, which no sampled row reads. The header tells the two runs apart. A nominal run's header names the corner's sections (``mos_tt``, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt`` for tt, with ``res_wcs`` and ``cap_wcs`` at ss_hot), ``.option seed=1``, ``.temp`` and ``.param vdd``, and ``SIGNOFF_SEED`` is set but empty. A sample's header names the ``_mismatch`` sections of MOS, resistor, capacitor and HBT and ``.option seed=N``, and ``SIGNOFF_SEED`` is N. Rows with ``at = {vdd = [...]}`` run the command once for each value, with ``.param vdd`` and ``SIGNOFF_VDD`` set to it.
+The deck sets ``.option klu``. On the extracted netlist, with its 2387 wiring resistors and 1413 capacitors, one triangle took 3.9 s with KLU and 14.9 s with the default SPARSE solver, and both read the switch up at the same time and the switch down 1.25 ns apart, under one 10 ns time step (tt, code 8, one core, 2026-12-23).
+
+A nominal run's header names the corner's sections (``mos_tt``, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt`` for tt, with ``res_wcs`` and ``cap_wcs`` at ss_hot), ``.option seed=1``, ``.temp`` and ``.param vdd``, and ``SIGNOFF_SEED`` is set but empty. A sample's header names the ``_mismatch`` sections of MOS, resistor, capacitor and HBT and ``.option seed=N``, and ``SIGNOFF_SEED`` is N. Rows with ``at = {vdd = [...]}`` run the command once for each value, with ``.param vdd`` and ``SIGNOFF_VDD`` set to it, and are measured at those values alone.
 
 .. list-table::
    :header-rows: 1
@@ -530,129 +531,26 @@ In a mismatch sample the command runs the calibration, the thresholds and V1_eq,
      - abs(F1 step / F2 step / 1.35 - 1), in %
    * - ``hyst_cell.xl_offset_mv``, ``hyst_cell.xl_offset_abs_mv``
      - X_L - V1_eq and its magnitude
-   * - ``hyst_cell.delay_up_norm``, ``hyst_cell.delay_down_norm``
-     - the rising delay at 0.6 mV/ns and the falling delay at 2.6 mV/ns, times omega0 = gm2 / C with C from ``c_pf`` of ``[design_point]``
-   * - ``hyst_cell.code``
-     - the G4 code read back from the trim file
+   * - ``hyst_cell.code``, ``hyst_delay.code``
+     - the G4 code read back from the trim file by each bench
    * - ``hyst_cell.xl_mv``, ``hyst_cell.xu_mv``, ``hyst_cell.width_mv``
      - X_L and X_U from VR and their difference
    * - ``hyst_cell.f1_step_ua``, ``hyst_cell.f2_step_ua``
      - the steps, held current high less held current low
    * - ``hyst_cell.gm2_us``, ``hyst_cell.u_mv``, ``hyst_cell.v1_eq_mv``
      - gm2, U and V1_eq from VR
-   * - ``hyst_cell.delay_up_ns_0p05`` to ``hyst_cell.delay_down_ns_2p6``
-     - the delays at each slope
    * - ``hyst_cell.width_reversed_norm``
      - the normalised width at the code with its bits reversed
-   * - ``hyst_cell.chatter``
-     - crossings outside the switches' edges over the static runs and ramps at the code
+   * - ``hyst_cell.chatter``, ``hyst_delay.chatter``
+     - crossings outside the switches' edges, over the static runs at the code and over the ramps
+   * - ``hyst_delay.delay_up_norm``, ``hyst_delay.delay_down_norm``
+     - the rising delay at 0.6 mV/ns and the falling delay at 2.6 mV/ns, times omega0 = gm2 / C with C from ``c_pf`` of ``[design_point]``
+   * - ``hyst_delay.omega0_rad_per_us``
+     - that omega0
+   * - ``hyst_delay.delay_up_ns_0p05`` to ``hyst_delay.delay_down_ns_2p6``
+     - the delays at each slope
 
-The schematic netlist with its threshold shift gave the following, each corner on one core with three
-corners at a time (2026-12-23).
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - sf_hot
-     - fs_cold
-   * - code
-     - 8
-     - 12
-     - 6
-     - 13
-     - 6
-   * - width_norm
-     - 0.3026
-     - 0.3014
-     - 0.3138
-     - 0.3023
-     - 0.3039
-   * - X_L, mV from VR
-     - 3.57
-     - -3.15
-     - 7.90
-     - -0.71
-     - 5.75
-   * - X_U, mV from VR
-     - 47.11
-     - 41.04
-     - 51.24
-     - 43.33
-     - 48.35
-   * - F1 and F2 steps, uA
-     - 4.431, 3.278
-     - 4.024, 2.975
-     - 4.783, 3.542
-     - 4.390, 3.247
-     - 4.374, 3.238
-   * - step_ratio_err_pct
-     - 0.13
-     - 0.19
-     - 0.02
-     - 0.16
-     - 0.05
-   * - gm2, uS
-     - 22.78
-     - 20.29
-     - 25.65
-     - 22.28
-     - 23.10
-   * - X_L - V1_eq, mV
-     - -0.35
-     - -0.35
-     - -0.34
-     - -0.46
-     - -0.47
-   * - rising delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
-     - 62.8, 25.5, 19.6, 14.5
-     - 63.3, 28.9, 23.0, 17.1
-     - 63.4, 23.6, 17.3, 12.7
-     - 61.9, 27.3, 21.4, 15.8
-     - 63.9, 24.8, 18.6, 13.9
-   * - falling delay, ns at 0.05, 0.2, 0.6, 2.6 mV/ns
-     - 31.7, 22.0, 18.4, 14.4
-     - 39.6, 26.5, 21.8, 17.3
-     - 31.0, 19.2, 16.1, 13.0
-     - 37.4, 25.5, 21.2, 16.6
-     - 37.6, 20.0, 16.8, 13.8
-   * - delay_up_norm
-     - 0.223
-     - 0.233
-     - 0.222
-     - 0.239
-     - 0.215
-   * - delay_down_norm
-     - 0.164
-     - 0.175
-     - 0.167
-     - 0.185
-     - 0.160
-   * - width_reversed_norm
-     - 0.480
-     - 0.445
-     - 0.314
-     - 0.318
-     - 0.304
-   * - chatter
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - run time, s
-     - 83
-     - 83
-     - 70
-     - 84
-     - 75
-
-``signoff sim signoff/chaos_core.toml hyst_cell --corner tt --schematic`` (signoff 1.6c, one core, 30 minutes) gave the same tt figures, X_L - V1_eq of -0.30 and -0.39 mV at 1.08 and 1.32 V, and over 40 mismatch samples a sigma of X_L - V1_eq of 4.86 mV against the row's 1.5 mV, with X_L alone at 4.77 mV and V1_eq at 1.84 mV, codes from 5 to 11 and every width inside the row.
-
-The cold corners calibrate to code 6, a 4-bit palindrome, and sf_hot's reversed code 11 stays inside the width row, so the ``trim_bits_reversed`` fault shows at tt and ss_hot alone. A mismatch sample at tt took 37 to 47 s. Each transient begins with an operating point of about 0.7 s, in which ngspice needs about 940 Newton iterations and gmin stepping, and each time point of the bench's 235 devices costs about 3 ms, so a hysteresis measurement takes 7 to 10 s and the ramps about 20 s.
+The figures of the extracted cell at the five corners are in the per-corner table of hyst (``make corners``). In the sign-off run of 2026-12-23 (signoff 1.6c, eight cores) the hysteresis transients of the two benches took 3444 core-seconds in all: 44 s for a mismatch sample, 57 to 64 s for a corner or supply point of ``hyst_cell``, 91 s for a corner of ``hyst_delay``, and 70 s for each of the five runs of the ``trim_bits_reversed`` fault. The whole run took 12 minutes and 71 core-minutes.
 
 Benches of the core and the comparator
 --------------------------------------

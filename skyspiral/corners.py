@@ -54,6 +54,24 @@ CELLS = {
         Column("ota_g6_range_low", "margin to the study's code-0 end", 4),
         Column("ota_g6_range_high", "margin to the study's code-15 end", 4),
     ],
+    "hyst": [
+        Column("hyst_code", "G4 code", 0),
+        Column("hyst_cell_width", "normalised width", 3),
+        Column("hyst_xl", "X_L from VR", 2),
+        Column("hyst_xu", "X_U from VR", 2),
+        Column("hyst_f1_step", "F1 step", 3),
+        Column("hyst_f2_step", "F2 step", 3),
+        Column("hyst_step_ratio_err", "step ratio error", 2),
+        Column("hyst_gm2", "gm2", 2),
+        Column("hyst_v1_eq", "V1_eq from VR", 2),
+        Column("hyst_delay_up_ns_0p6", "rising delay at 0.6 mV/ns", 1),
+        Column("hyst_delay_up", "rising delay x omega0", 3),
+        Column("hyst_delay_down_ns_2p6", "falling delay at 2.6 mV/ns", 1),
+        Column("hyst_delay_down", "falling delay x omega0", 3),
+        Column("hyst_width_reversed", "normalised width, code bits reversed", 3),
+        Column("hyst_chatter", "chatter, static runs", 0),
+        Column("hyst_ramp_chatter", "chatter, ramps", 0),
+    ],
 }
 
 
