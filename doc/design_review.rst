@@ -29,7 +29,7 @@ First review
      - A static trim of width and sigma leaves a jump of 7.8% of X_max from a 2 ns switching delay, and 5.8% from a 5 mV X_L offset with a2 = 1.30.
      - serious
      - G6 is trimmed by successive approximation on the measured signed jump. The design budgets 0.5 ns of switching delay, 1.6 mV of X_L offset and 1% on the F1/F2 ratio.
-     - Not built yet (calibration and the Verilog-A model). Pending: ``skyspiral:calibration:trims``.
+     - Partly built. The G4 calibration runs by successive approximation in both hyst benches, and the cell's budgets are measured on the extracted cell at five corners (sign-off run of 2026-12-23): F1/F2 ratio within 0.19%, X_L - V1_eq within 0.69 mV in magnitude, but a random X_L sigma of 6.05 mV and rising delays of 25 ns at tt before the lead. The G6 calibration and the Verilog-A model are not built. Pending: ``skyspiral:calibration:trims``.
    * - R4
      - With X_L a quarter of a millivolt above V1_eq, the 13.8% of returns that switch down on the axis are recorded one turn late, and the map reads 3.6 times high over p = 0.62 to 0.75.
      - serious
@@ -54,7 +54,7 @@ First review
      - Bits reversed inside the SAR search end on 0, 1, 3, 7 or 15, and a mid-scale code moves by one LSB, which can pass the width row.
      - serious
      - The fault reverses the bits where the calibrated code is written into the trim file. The G4 LSB is at least 2% of the width, and no nominal code is a 4-bit palindrome.
-     - Built, not yet run by the sign-off's fault check. ``tests/faults/trim_bits_reversed.patch`` reverses the bits in the trim file's writer alone (``tests/test_calibrate.py``), and the hyst_cell bench prints the width at the reversed code: 0.480 at tt and 0.445 at ss_hot, outside the row, but ff_cold and fs_cold calibrate to the palindrome 6 and sf_hot's 13 reverses to 11 at 0.318, inside it (``doc/benches.rst``, hyst_cell). Pending: ``skyspiral:fault:trim_bits_reversed``.
+     - Built and caught by the sign-off's fault check at 4 of 5 corners (sign-off run of 2026-12-23). ``tests/faults/trim_bits_reversed.patch`` reverses the bits in the trim file's writer alone (``tests/test_calibrate.py``), and the extracted cell's reversed codes give widths of 0.474 (tt), 0.445 (ss_hot), 0.248 (ff_cold, code 7) and 0.452 (sf_hot), outside the row, while fs_cold calibrates to the palindrome 6. The corners use codes 6 to 12, so no nominal code keeps them all off 6 and 9. Pending: ``skyspiral:fault:trim_bits_reversed``.
    * - R9
      - Doubling only the pair width of G6 moves gm6 by 10 to 22% with rppd degeneration, which the trim absorbs.
      - serious
@@ -120,7 +120,7 @@ The first cell and the revised plan
      - With OUT and INN held at 0.6 V the drains of ota_lin's input pair sit 171 mV apart at tt. The systematic offset is -7.6 mV at tt, -3.6 to -11.4 mV over the corners and moves by about -39 mV per volt of VDD, against 1.6 mV allowed between X_L and V1_eq.
      - serious
      - The systematic part of X_L - V1_eq is held under 1 mV at every corner and at 1.08 and 1.32 V, either by OTAs whose own offset is that small or by a threshold reference that follows G1's offset. The topology is chosen when ota_lin is resized from the device sizer.
-     - Partly built. The resized ota_lin keeps a systematic offset (stretch row ``ota_lin_offset``, -7.1 to +1.1 mV at the five corners on the extracted netlist), and ``make headroom`` tables it at the five MOS corners, three temperatures and both supply ends (-11.8 to +5.1 mV). The hysteresis cell will take X_L from a replica of G1 at its own equilibrium; the same run shows that a replica held at VR instead of V2_eq would miss 0.80 to 1.06 mV. The row ``hyst_xl_offset_abs`` comes with the hysteresis cell.
+     - Partly built. The resized ota_lin keeps a systematic offset (stretch row ``ota_lin_offset``, -7.1 to +1.1 mV at the five corners on the extracted netlist), and ``make headroom`` tables it at the five MOS corners, three temperatures and both supply ends (-11.8 to +5.1 mV). The hysteresis cell takes VTH from a half replica of ota_lin with its input lifted by go/gm times s U, and the row ``hyst_xl_offset_abs`` holds X_L - V1_eq within 0.20 to 0.69 mV in magnitude at the five corners at 1.08 and 1.32 V on the extracted cell (sign-off run of 2026-12-23). At the crossing ff, bcs, 1.08 V, 125 C it reached -1.46 mV (``doc/hyst.rst``, Corner crossings).
    * - R15
      - Over 200 mismatch samples at tt the random offset of ota_lin has a sigma of 2.38 mV. I/Gm = 167 mV multiplies every fractional current error, so the split tails (about 1.7 mV) and the mirror (about 1.3 mV) outweigh the pair (about 1.0 mV), and only about half of the samples stay within 1.6 mV.
      - serious
@@ -160,12 +160,12 @@ The first cell and the revised plan
      - A PMOS mirror of 8/2 um units switched through its gate by a 5 uA input step at tt reaches half its output 14.5 ns after the step, thirty times the 0.5 ns budget. Left on and steered by 1/0.13 um switches, it takes 0.12 ns.
      - serious
      - F1 and F2 stay on, and G3 steers their outputs between the capacitor node and a dump node. The glitch charge of the switches is measured with the map.
-     - Not built yet (hysteresis cell and its delay rows ``hyst_delay_up`` and ``hyst_delay_down``).
+     - Built. F1 and F2 are sinks of 27 and 20 units left on and steered by short switches, and no switching glitch shows in the ramps (``hyst_ramp_chatter`` 0 at every corner). The delay rows are open: rising delay times omega0 0.275 to 0.312 and falling 0.217 to 0.246 against 0.23 (sign-off run of 2026-12-23). Pending: ``chaos_core:spec:hyst_delay_up``, ``chaos_core:spec:hyst_delay_down``.
    * - R23
      - A regenerative G3/G4 pair at 7 to 8 uA switches 19 to 26 ns after the threshold at 0.6 mV/ns and 38 to 56 ns at 0.05 mV/ns (tt, ss, ff). Integrating (10.2.7) with a pure delay of 20 ns gives a jump of +82% of X_max at sigma = -0.2 and a null at -0.58.
      - serious
      - The delay is compensated by a lead resistor in series with Cx1, and the hysteresis senses V1T above it, with c = R Cx1 about 1.1 times the measured delay. The hysteresis is sized for 10 ns or less, and c omega0 stays under 0.3 to avoid chatter.
-     - Partly built. ``skyspiral.delaymap`` integrates (10.2.7) with rising and falling delays and the lead term, and its tests give back the plan's figures (a 20 ns delay alone: null -0.575, jump +82.0% at sigma -0.2; c of 1.0, 1.1 and 1.2 times 20 ns: -0.277, -0.230, -0.178). The hysteresis bench and the map rows are not built.
+     - Partly built. ``skyspiral.delaymap`` integrates (10.2.7) with rising and falling delays and the lead term, and its tests give back the plan's figures (a 20 ns delay alone: null -0.575, jump +82.0% at sigma -0.2; c of 1.0, 1.1 and 1.2 times 20 ns: -0.277, -0.230, -0.178). The hyst_delay bench measures the drawn cell at 25.2 ns rising at 0.6 mV/ns and 19.7 ns falling at 2.6 mV/ns at tt (extracted). 1.1 times the rising delay would put c omega0 at 0.330, so the sizer sets the lead at the chatter limit of 0.25, 20.94 ns or 10.47 kohm (``doc/hyst.rst``, Lead resistor). The map rows are not built.
    * - R24
      - No sizing of the first ota_lin topology holds offset, linear range and headroom together at 1.08 V. Long devices with a replica VR gave an offset under 0.25 mV and a random sigma of 1.0 mV, but the tails fell 58 mV into triode at ss, 1.08 V and -40 C (gm deviation 16%), and the INN-side pair device fell 31 mV out of saturation at ff, 1.08 V and 125 C.
      - serious
@@ -193,7 +193,7 @@ The lead compensation
      - One lead cannot match both switching delays. In a free run V1T crosses X_U at 0.2 to 0.83 mV/ns and X_L at 1.8 to 2.6 mV/ns. With a delay that follows the slope to the power -0.27 the falling delay is 0.78 of the rising one, and with c = 11 ns the null moves to -0.119, outside the G6 range.
      - serious
      - Both delays are measured against slope and corner and c is set from them. The hysteresis is designed for a delay that depends little on slope, and the trim-reach study takes the measured delays.
-     - Run in the trim-reach study. With the probes' delays the falling delay lies up to 8 ns under the probe's 22 ns lead, which switches the hysteresis down early: 129 of 396 cases have no null at 22 ns and 52 at the study's 20 ns. The study reproduces this review's case at -0.116 against -0.119. The rows ``hyst_delay_up`` and ``hyst_delay_down`` come with the hysteresis cell.
+     - Run in the trim-reach study. With the probes' delays the falling delay lies up to 8 ns under the probe's 22 ns lead, which switches the hysteresis down early: 129 of 396 cases have no null at 22 ns and 52 at the study's 20 ns. The study reproduces this review's case at -0.116 against -0.119. The drawn cell's delays against slope at the five corners are in the per-corner table of hyst; at tt the rising delay runs 48, 32, 25 and 19 ns at 0.05, 0.2, 0.6 and 2.6 mV/ns and the falling one 37, 29, 24 and 20 ns. The study has not yet been run again with them.
    * - R27
      - A grazing pair with the state forced high never contains the delay of the up-switch. At a 10 ns design the pair's null is -0.126, while the true null is -0.209 when the up delay on the touching orbit is 21.5 ns. At the pair's null the real map jumps 7.3%.
      - serious
@@ -213,7 +213,7 @@ The lead compensation
      - With an ideal 22 ns lead and a fixed tail the null at tt was sigma_eff = -0.20, but at ss, 1.08 V and 125 C the delay rose to 19 to 23.5 ns, f0 fell to 1.47 MHz and the null moved to -0.32 to -0.35.
      - serious
      - Normalised times track. The lead is an rppd like the degeneration, so c omega0 is a resistor ratio, and the hysteresis currents come from the same reference, so its delay follows 1/omega0.
-     - Not built yet (bias cell, hysteresis cell and the calibration). Pending: ``skyspiral:calibration:trims``.
+     - Partly built. The hysteresis bench feeds VBH and VBS from V/R stand-ins of rppd at each corner, and the rising delay times omega0 still spreads from 0.275 (ff_cold) to 0.312 (sf_hot) on the extracted cell. The bias cell and the G6 calibration are not built. Pending: ``skyspiral:calibration:trims``.
    * - R31
      - With every time tracking the null stays in range (sigma_eff -0.212 at tt, -0.247 at ss, -0.204 at ff), but a hysteresis on a constant-gm bias stopped latching at ss through the IR drop on its rppd loads, the up delay times omega0 was still 15% high at ss, and at ff the free run at the null may sit in a periodic window.
      - moderate
