@@ -796,17 +796,33 @@ def delay_figures(run, hysteresis, gm2, point, code):
 CROSSING_RUN = Path("build") / "hyst_crossings"
 CROSSING_NETLIST = Path("build") / "signoff" / "chaos_core" / "netlists" / "hyst.spice"
 CROSSING_GENERATOR = "python3 -m skyspiral.hystbench crossings"
-# (figure, heading, digits, limit), the limit as (least, greatest) or None
+# (figure, heading, digits, the [[spec]] row whose limits mark it, and whether the row bounds its magnitude)
 CROSSING_COLUMNS = [
-    ("code", "G4 code", 0, None),
-    ("width_norm", "normalised width", 4, (0.27, 0.33)),
-    ("step_ratio_err_pct", "step ratio error (%)", 3, (None, 1.0)),
-    ("xl_offset_mv", "X_L - V1_eq (mV)", 3, (-1.0, 1.0)),
-    ("delay_up_norm", "rising delay x omega0 at 0.6 mV/ns", 4, (None, 0.23)),
-    ("delay_down_norm", "falling delay x omega0 at 2.6 mV/ns", 4, (None, 0.23)),
-    ("gm2_us", "gm2 (uS)", 2, None),
-    ("chatter", "chatter, static runs and ramps", 0, None),
+    ("code", "G4 code", 0, None, False),
+    ("width_norm", "normalised width", 4, "hyst_cell_width", False),
+    ("step_ratio_err_pct", "step ratio error (%)", 3, "hyst_step_ratio_err", False),
+    ("xl_offset_mv", "X_L - V1_eq (mV)", 3, "hyst_xl_offset_abs", True),
+    ("delay_up_norm", "rising delay x omega0 at 0.6 mV/ns", 4, "hyst_delay_up", False),
+    ("delay_down_norm", "falling delay x omega0 at 2.6 mV/ns", 4, "hyst_delay_down", False),
+    ("gm2_us", "gm2 (uS)", 2, None, False),
+    ("chatter", "chatter, static runs and ramps", 0, None, False),
 ]
+
+
+def row_limits(config=ROOT / spec.CONFIG):
+    """(least, greatest) of each [[spec]] row that marks a crossing column, from the specification."""
+    try:
+        rows = {row.get("name"): row for row in spec.read(config)["spec"]}
+    except spec.SpecError as error:
+        raise HystBenchError(str(error)) from None
+    found = {}
+    for _, _, _, name, _ in CROSSING_COLUMNS:
+        if name is None:
+            continue
+        if name not in rows:
+            raise HystBenchError(f"the specification has no row {name}")
+        found[name] = (rows[name].get("min"), rows[name].get("max"))
+    return found
 
 
 def crossing_header(condition, path):
@@ -835,7 +851,7 @@ def crossing_tail(condition, sizes=ROOT / SIZES):
 
 def _crossing_task(index, condition, kind, netlist):
     folder = ROOT / CROSSING_RUN / f"{index}_{kind}"
-    prepare(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     crossing_header(condition, folder / "header.spice")
     _, tail = crossing_tail(condition)
     return run_bench(folder, folder / "header.spice", netlist, tail, kind)
@@ -872,14 +888,17 @@ def outside(value, limit):
     return (least is not None and value < least) or (greatest is not None and value > greatest)
 
 
-def crossing_text(rows, netlist):
-    heading = ["crossing", "ota_lin tail of", *(title for _, title, _, _ in CROSSING_COLUMNS)]
+def crossing_text(rows, netlist, limits=None):
+    limits = row_limits() if limits is None else limits
+    heading = ["crossing", "ota_lin tail of", *(title for _, title, _, _, _ in CROSSING_COLUMNS)]
     body = []
     for label, corner, values in rows:
         cells = [label, corner]
-        for figure, _, digits, limit in CROSSING_COLUMNS:
-            text = f"{values[figure]:.{digits}f}"
-            cells.append(f"**{text}**" if outside(values[figure], limit) else text)
+        for figure, _, digits, row, magnitude in CROSSING_COLUMNS:
+            value = values[figure]
+            text = f"{value:.{digits}f}"
+            marked = row is not None and outside(abs(value) if magnitude else value, limits[row])
+            cells.append(f"**{text}**" if marked else text)
         body.append(cells)
     widths = [max(len(row[column]) for row in [heading, *body]) for column in range(len(heading))]
     rule = "  ".join("=" * width for width in widths)

@@ -347,8 +347,20 @@ def crossing_values(**changed):
 ])
 def test_a_crossing_past_a_limit_is_marked(figure, value, marked):
     text = hystbench.crossing_text([("a crossing", "tt", crossing_values(**{figure: value}))], "hyst.spice")
-    digits = next(places for name, _, places, _ in hystbench.CROSSING_COLUMNS if name == figure)
+    digits = next(places for name, _, places, _, _ in hystbench.CROSSING_COLUMNS if name == figure)
     assert (f"**{value:.{digits}f}**" in text) == marked
+
+
+def test_the_crossing_marks_follow_the_specification():
+    assert hystbench.row_limits()["hyst_cell_width"] == (0.27, 0.33)
+    assert hystbench.row_limits()["hyst_xl_offset_abs"] == (None, 1)
+
+
+def test_a_specification_without_a_marking_row_fails(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text("[library]\n")
+    with pytest.raises(HystBenchError):
+        hystbench.row_limits(path)
 
 
 def test_the_crossing_header_names_the_kit_sections(tmp_path):
