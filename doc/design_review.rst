@@ -219,3 +219,21 @@ The lead compensation
      - moderate
      - The hysteresis and the step currents run on a V/R reference and the OTA tails on constant-gm. The chaotic verdict of each sample, not the null alone, decides the yield.
      - Partly built. The sizer writes the constant-gm law of the OTA tails into ``design/sizes.toml`` (``tail_law``) with the predicted tail current at each corner, and ``make budget`` predicts the core's supply current by branch with the law of each (39.7 uA at tt and 54.3 uA at sf_hot with the branches not drawn yet at the plan's estimates). The bias cell and the Monte Carlo of the trimmed core are not built. Pending: ``chaos_core:spec:chaotic_yield`` and ``chaos_core:spec:supply_current``.
+
+The drawn cells
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A G4 code held from 27 C and 1.2 V fails the width at the temperature ends, and the constant-gm tail fails ota_lin's range at two crossings.
+     - moderate
+     - Stated in the documents and the pending list.
+     - Pending: ``skyspiral:study:corner_crossings``.
